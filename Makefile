@@ -1,0 +1,41 @@
+# Bidrow build, benches and tests
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/bidrow.toml
+CORNER ?= tt
+BENCH ?= function
+
+.PHONY: all setup generate check-generated test function bench signoff clean
+
+all: generate test
+
+# install the Python packages the measurement code imports
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# type out the array and the bench stimulus
+generate:
+	$(PYTHON) spice/make_array.py
+	$(PYTHON) -m bidrow.stimulus
+
+# fail when a committed generated file differs from its generator's output
+check-generated: generate
+	git diff --exit-code -- spice/array16x16.spice benches/
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+# main job: the whole macro writes and reads at typical
+function: setup generate
+	$(SIGNOFF) sim $(CONFIG) function --corner tt
+
+# one bench at one corner, e.g. make bench BENCH=access CORNER=ss_cold
+bench: setup generate
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+signoff: setup generate
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build .pytest_cache

@@ -1,0 +1,1 @@
+"""Bidrow measurement code."""
