@@ -6,7 +6,7 @@ CONFIG := signoff/bidrow.toml
 CORNER ?= tt
 BENCH ?= function
 
-.PHONY: all setup generate check-generated test function bench signoff clean
+.PHONY: all setup generate check-generated test function bench signoff cputime clean
 
 all: generate test
 
@@ -21,7 +21,7 @@ generate:
 
 # fail when a committed generated file differs from its generator's output
 check-generated: generate
-	git diff --exit-code -- spice/array16x16.spice benches/
+	git diff --exit-code -- spice/array16x16.spice 'benches/*.stim' 'benches/*.preset' 'benches/*.csv'
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -36,6 +36,10 @@ bench: setup generate
 
 signoff: setup generate
 	$(SIGNOFF) run $(CONFIG)
+
+# CPU time of every bench at every corner of the last sign-off run
+cputime:
+	$(PYTHON) -m bidrow.cputime build/signoff/bidrow/spec
 
 clean:
 	rm -rf build .pytest_cache

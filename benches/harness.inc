@@ -1,9 +1,8 @@
 * Bench harness for the whole macro
 
-* KLU solves the whole macro about 10 % faster than Sparse, and Gear integration keeps the
-* supply current free of the trapezoidal rule's ringing. KLU is kept out of any deck
-* that runs .noise, which it breaks.
-.option klu method=gear
+* KLU solves the whole macro about 10 % faster than Sparse. It is kept out of any deck that
+* runs .noise, which it breaks.
+.option klu
 
 * macro and bench supplies
 Vvdd vdd 0 {vdd}

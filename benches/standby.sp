@@ -5,6 +5,9 @@
 .include "$ROOT/spice/col_slice.spice"
 .include "$ROOT/spice/bidrow.spice"
 
+* integrate with Gear, which keeps the supply current free of the trapezoidal rule's ringing
+.option method=gear
+
 * macro, pin drivers and output loads
 .include "$ROOT/benches/harness.inc"
 .include "$ROOT/benches/standby.stim"

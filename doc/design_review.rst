@@ -4,7 +4,10 @@ Design review
 Bidrow's plan was reviewed before design work by reviewers who had only the specification and
 the plan. They worked concrete cases through it and reported the faults that they could show.
 A second reading of the plan and the specification added three cases (S1 to S3), each tried
-here with the shortest simulation that shows it. The table gives each failing case, how serious
+here with the shortest simulation that shows it. The changes made to the plan while the first
+circuit was built (well-tie ports, the cycle latch in ctrl, the clocked flop input, the bench
+start in sleep, the larger read current, the pin setup and hold limits) were reviewed the same
+way, by a reviewer who had only the specification, the plan and the list of changes (D1 to D7). The table gives each failing case, how serious
 it is, what was done, and the test or run that covers it. A row that names a bench means that
 bench in ``signoff run signoff/bidrow.toml``, at the corners its rows give.
 
@@ -38,8 +41,11 @@ bench in ``signoff run signoff/bidrow.toml``, at the corners its rows give.
      - Sleep is measured before it settles. VDDP and the floating bitlines discharge by leakage
        only, so an early window reads low and the wake from a collapsed rail is never tried.
      - serious
-     - The function and standby benches start from an operating point in sleep with the array
-       preset, and the standby current is taken over two successive windows that must agree.
+     - The function and standby benches start in sleep with the array preset, from the
+       collapsed rail: cells, output latches and the always-on sleep nodes are given and the
+       rest of the macro starts at 0 V (an operating point in sleep with a preset did not
+       converge in reasonable time, see the design notes). The standby bench sleeps 40 us and
+       takes the current over two successive 10 us windows, which must agree within 2 %.
      - standby_settle, standby_retention and function_unique rows.
    * - R4
      - A count of correct read bits passes with 256 wrong bits when a pattern is read more than
@@ -129,3 +135,52 @@ bench in ``signoff run signoff/bidrow.toml``, at the corners its rows give.
        applies each input exactly at those limits and drives its complement outside them. The
        BIST flow must take the hold figure as a minimum output delay. The BIST is not built yet.
      - function bench at every corner; BIST flow pending.
+   * - D1
+     - PCB as described to the reviewer (the complement of SLP, cycle latch or DWL) turns
+       precharge on during the wordline pulse and in sleep.
+     - rejected
+     - The description was wrong, not the circuit: ctrl builds PCB = SLP or cycle latch or DWL
+       (a NOR3 with SLP's PMOS next to VDD, then an inverter, both on VDD).
+     - function bench: every read and write at every corner.
+   * - D2
+     - The standby bitlines start at 0 V and charge through the off precharge PMOS, which could
+       make the two windows differ, or agree while still moving.
+     - minor
+     - Already handled: at ff_hot the bitlines reach 1.97 V by 30 us, and the windows (20 to 30
+       and 30 to 40 us) agree within 0.02 %.
+     - standby_settle row.
+   * - D3
+     - With SAE 0.4 to 0.7 ns after the wordline, taking SAE from the chain's midpoint still
+       leaves about 200 mV at sf_cold, so the planned fault would not fail bl_diff.
+     - serious
+     - Still open. The read wordline must end close to SED, which brings the bitline swing back
+       towards the plan's window, before the fault is built.
+     - signoff/pending (fault_sae_tap, bitline_swing).
+   * - D4
+     - At a bitline swing of 1.5 V the pass gate leaves saturation, so a constant-current model
+       can miss the transistors by more than 15 %.
+     - minor
+     - Still open, with the model. The same swing fix, or a read current taken against the
+       bitline voltage, removes it.
+     - model_bl_diff row, pending.
+   * - D5
+     - A flop of the BIST launching on the same clock edge changes its outputs 0.2 to 0.35 ns
+       after the edge, inside the pins' 0.5 ns hold limit.
+     - minor
+     - The BIST flow must carry the 0.5 ns hold as a minimum output delay, or launch on the
+       falling edge. The BIST is not built yet.
+     - signoff/pending (bist_flow).
+   * - D6
+     - The shortest write pulse is at the fast corner when cold (1.98 V, -40 C), not at
+       ff_hot, and the write bench only checks flip or no flip.
+     - minor
+     - Still open. The write pulse is to be measured at that crossing and the flip time printed
+       against half the pulse.
+     - signoff/pending (write_pulse_crossing).
+   * - D7
+     - The average current of 49.0 uA at tt leaves 1 uA of margin, which extraction of the
+       slice can take away.
+     - serious
+     - The write timer is now gated by WE, so it no longer toggles on reads. The larger saving,
+       a smaller read swing, stays open with D3.
+     - power bench; signoff/pending (bitline_swing).
