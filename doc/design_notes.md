@@ -34,6 +34,16 @@ The first whole-macro read at tt never raised a wordline. The edge pulse that se
 came from three unloaded inverters and reached only 0.72 V for about 50 ps. It is now five stages
 with gate loads, about 0.3 ns wide, and the cycle latch sets at every edge.
 
+## The first read after a wake was lost at the slow and skew corners
+
+The first whole-macro run read every word right at tt and ff_hot, but at fs_hot the first read
+after each wake left Q unchanged (bits_ok 507, unique_ok 253). SLPL, which holds ctrl in reset
+and isolates the output latches, fell 21 to 23 ns after SLEEP at ss_cold, sf_cold and fs_hot,
+after the first clock edge at 20 ns. The gate loads of the always-on delay chain were cut from
+2/2 to 0.5/2, which gives 6.4 ns at ff_hot and 11.8 ns at ss_cold (sleep_release bench). The
+wake and bitline restore take about 3 ns, so the lower edge still holds. The sleep_release row
+now keeps the delay under 15 ns at every corner.
+
 ## Read current above the planned window
 
 The plan asked for 10 to 20 uA of read current at sf_cold, to slow the bitline. With the pass gate
