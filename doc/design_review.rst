@@ -1,15 +1,15 @@
 Design review
 =============
 
-Bidrow's plan was reviewed before design work by reviewers who had only the specification and
-the plan. They worked concrete cases through it and reported the faults that they could show.
-A second reading of the plan and the specification added three cases (S1 to S3), each tried
-here with the shortest simulation that shows it. The changes made to the plan while the first
-circuit was built (well-tie ports, the cycle latch in ctrl, the clocked flop input, the bench
-start in sleep, the larger read current, the pin setup and hold limits) were reviewed the same
-way, by a reviewer who had only the specification, the plan and the list of changes (D1 to D7). The table gives each failing case, how serious
-it is, what was done, and the test or run that covers it. A row that names a bench means that
-bench in ``signoff run signoff/bidrow.toml``, at the corners its rows give.
+Bidrow's plan was reviewed before design work by reviewers who had only the specification and the
+plan. They worked concrete cases through it and reported the faults that they could show. A second
+reading of the plan and the specification added three cases (S1 to S3), each tried here with the
+shortest simulation that shows it. The changes made to the plan while the first circuit was built
+(well-tie ports, the cycle latch in ctrl, the clocked flop input, the bench start in sleep, the
+larger read current, the pin setup and hold limits) were reviewed the same way, by a reviewer who
+had only the specification, the plan and the list of changes (D1 to D7). The table gives each
+failing case, how serious it is, what was done, and the test or run that covers it. A row that names
+a bench means that bench in ``signoff run signoff/bidrow.toml``, at the corners its rows give.
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +117,8 @@ bench in ``signoff run signoff/bidrow.toml``, at the corners its rows give.
        wins, a bit can never be written, and every row still passes.
      - serious
      - A block bench writes one sram6t through colmux and wdrv with a 1 ns write pulse, both
-       values, from the opposite state. Every one of 30 samples flips at sf_cold and at fs_hot.
+       values, from the opposite state. Every one of 30 samples flips at every corner
+       (write_margin bench in the CI run).
        In this kit fs is the slow NMOS and fast PMOS corner, so fs_hot is the harder write
        corner.
      - write_margin row, 30 samples at every corner.
@@ -146,8 +147,9 @@ bench in ``signoff run signoff/bidrow.toml``, at the corners its rows give.
      - The standby bitlines start at 0 V and charge through the off precharge PMOS, which could
        make the two windows differ, or agree while still moving.
      - minor
-     - Already handled: at ff_hot the bitlines reach 1.97 V by 30 us, and the windows (20 to 30
-       and 30 to 40 us) agree within 0.02 %.
+     - Already handled: at ff_hot the bitlines reach 1.97 V by 30 us (a 50 us sleep of the
+       standby deck), and the windows (20 to 30 and 30 to 40 us) agree within 0.013 % (standby
+       bench in the CI run).
      - standby_settle row.
    * - D3
      - With SAE 0.4 to 0.7 ns after the wordline, taking SAE from the chain's midpoint still
@@ -178,9 +180,9 @@ bench in ``signoff run signoff/bidrow.toml``, at the corners its rows give.
        against half the pulse.
      - signoff/pending (write_pulse_crossing).
    * - D7
-     - The average current of 49.0 uA at tt leaves 1 uA of margin, which extraction of the
+     - The average current of 49.0 uA at tt left 1 uA of margin, which extraction of the
        slice can take away.
      - serious
-     - The write timer is now gated by WE, so it no longer toggles on reads. The larger saving,
-       a smaller read swing, stays open with D3.
+     - The write timer is now gated by WE, so it no longer toggles on reads (48.2 uA, power
+       bench in the CI run). The larger saving, a smaller read swing, stays open with D3.
      - power bench; signoff/pending (bitline_swing).

@@ -48,11 +48,45 @@ only after an always-on delay. The first CLK edge may come 20 ns after SLEEP fal
 
 ## Results
 
-Each figure comes from a schematic simulation with the kit's models, wire loads estimated from
-the kit's per-um figures, and junction areas on every device. The run is `signoff run
-signoff/bidrow.toml` of the final CI run; a figure at several corners gives the worst one.
+Every figure below comes from a schematic simulation with the kit's models, wire loads estimated
+from the kit's per-um figures, and junction areas on every device: the `signoff run
+signoff/bidrow.toml` of `.ci/run` on commit 226db92, in a fresh clone. Each gives the worst value
+over the corners and mismatch samples of its row. The column slice is not drawn yet, so the rows
+that the specification binds on the extracted slice are met on the schematic only, and the
+run ends SIGNOFF OPEN with the model and the BIST pending.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Status |
+|---|---|---|---|
+| Checkerboard and inverse read back right, whole macro, typical | at least 512 bits | 512 bits at every corner | met |
+| Checkerboard and inverse read back right, whole macro, every corner | at least 512 bits | 512 bits at every corner | met |
+| Read access time, clock to valid data, extracted slice | at most 5 ns | 2.7429 ns at ss_cold | met |
+| Sense amplifier input offset sigma, untrimmed, fixed-seed mismatch, extracted slice | at most 12 mV | 6.6494 mV at fs_hot, sigma of 30 samples | met |
+| Bitline differential at sense enable, extracted slice | at least 100 mV | 553.22 mV at fs_hot | met |
+| Cell read static noise margin, lowest of a fixed-seed mismatch run, schematic | at least 140 mV | 306.17 mV at sf_cold sample 18 | met |
+| Standby current of the whole macro | at most 2 uA | 1.1851 uA at ff_hot | met |
+| Average supply current, alternating read and write at 20 MHz | at most 50 uA | 48.201 uA at tt | met |
+| Model's bitline differential at sense enable against transistors | at most 15 % | not built yet | pending |
+| Standby current of the whole macro, stretch | at most 0.8 uA | 1.1851 uA at ff_hot | missed (stretch row, gates nothing) |
+| Hold noise margin, array alone at 1.1 V, stretch | at least 100 mV | 368.73 mV at sf_cold vdd=1.1 | met (stretch row) |
+| BIST self-checking bench around a behavioural memory | at most 0 failures | not built yet | pending |
+| BIST outputs unknown after reset, Icarus | at most 0 outputs | not built yet | pending |
+| BIST clock period in the flow (50 MHz) | at most 20 ns | not built yet | pending |
+| On-chip variation derate in the flow's timing | at least 5 % | not built yet | pending |
+| BIST setup slack, slow corner | at least 0 ns | not built yet | pending |
+| BIST hold slack, slow corner | at least 0 ns | not built yet | pending |
+| BIST setup slack, fast corner | at least 0 ns | not built yet | pending |
+| BIST hold slack, fast corner | at least 0 ns | not built yet | pending |
+| BIST routed: router DRC violations | at most 0 violations | not built yet | pending |
+| Word-unique preset read back after a wake from sleep, whole macro (project row) | at least 256 bits | 256 bits at every corner | met |
+| Words 0x55, 0x33 and 0x0F written through the D pins and read back, whole macro (project row) | at least 24 bits | 24 bits at every corner | met |
+| Preset pattern read back after the standby windows and a wake (project row) | at least 256 bits | 256 bits at ff_hot | met |
+| Two successive standby current windows agree (project row) | at most 2 % | 0.012183 % at ff_hot | met |
+| SLPL falls within 15 ns of SLEEP, well before the first clock edge 20 ns after SLEEP falls (project row) | at most 15 ns | 11.914 ns at ss_cold | met |
+| A cell with mismatch flips on a write of 1 and of 0 through the mux and write driver (project row) | at least 2 writes | 2 writes in each of 30 samples at every corner | met |
+
+The bitlines swing further than planned: 553 mV at fs_hot to 1146 mV at sf_cold at sense enable,
+because the read wordline stays open until SAE has ended the cycle. The average current therefore
+has little margin, and the swing is listed in `signoff/pending`.
 
 ## Getting started
 
@@ -88,7 +122,49 @@ Inputs come from PWL sources through sky130_fd_sc_hd__buf_2 and each Q drives an
 macro's own. The stimulus, the array presets and the read strobes are written by
 `bidrow/stimulus.py`, and the array netlist by `spice/make_array.py`.
 
-CPU_TABLE
+The same run took 30 minutes on 8 cores. Each bench's analysis time per corner, from the
+ngspice logs of that run (`make cputime`), is below. The whole-macro function bench dominates.
+
+| Bench | Corner | Runs | CPU time (min) |
+|---|---|---|---|
+| access | ff_hot | 1 | 2.1 |
+| access | fs_hot | 1 | 2.1 |
+| access | sf_cold | 1 | 3.7 |
+| access | ss_cold | 1 | 3.6 |
+| access | tt | 1 | 4.2 |
+| function | ff_hot | 1 | 27.0 |
+| function | fs_hot | 1 | 25.3 |
+| function | sf_cold | 1 | 30.0 |
+| function | ss_cold | 1 | 29.7 |
+| function | tt | 1 | 27.5 |
+| hold_snm | ff_hot_vdd_1.1 | 1 | 0.0 |
+| hold_snm | fs_hot_vdd_1.1 | 1 | 0.0 |
+| hold_snm | sf_cold_vdd_1.1 | 1 | 0.0 |
+| hold_snm | ss_cold_vdd_1.1 | 1 | 0.0 |
+| hold_snm | tt_vdd_1.1 | 1 | 0.0 |
+| power | tt | 1 | 4.9 |
+| sa_offset | ff_hot | 30 | 2.6 |
+| sa_offset | fs_hot | 30 | 2.5 |
+| sa_offset | sf_cold | 30 | 2.1 |
+| sa_offset | ss_cold | 30 | 2.2 |
+| sa_offset | tt | 30 | 2.2 |
+| sleep_release | ff_hot | 1 | 0.0 |
+| sleep_release | fs_hot | 1 | 0.0 |
+| sleep_release | sf_cold | 1 | 0.0 |
+| sleep_release | ss_cold | 1 | 0.0 |
+| sleep_release | tt | 1 | 0.0 |
+| snm | ff_hot | 30 | 0.1 |
+| snm | fs_hot | 30 | 0.1 |
+| snm | sf_cold | 30 | 0.1 |
+| snm | ss_cold | 30 | 0.1 |
+| snm | tt | 30 | 0.1 |
+| standby | ff_hot | 1 | 6.9 |
+| write_margin | ff_hot | 30 | 0.4 |
+| write_margin | fs_hot | 30 | 0.4 |
+| write_margin | sf_cold | 30 | 0.4 |
+| write_margin | ss_cold | 30 | 0.4 |
+| write_margin | tt | 30 | 0.4 |
+| all | | 472 | 181.2 |
 
 ## Layout of the repository
 
