@@ -46,6 +46,23 @@ loads of the always-on delay chain were cut from 2/2 to 0.5/2, which gives 6.4 n
 ns at ss_cold (sleep_release bench). The wake and bitline restore take about 3 ns, so the lower edge
 still holds. The sleep_release row now keeps the delay under 15 ns at every corner.
 
+## The supply current rang in the power bench
+
+The first power run at tt showed 370 uA drawn for 5 ns after each cycle and then 116 uA flowing back
+into VDD for 40 ns, with the macro idle and VDDP flat. The same deck with Gear integration showed
+neither, and the charge per cycle was the same within 2 % (2.4 pC on a read), so the swing was the
+trapezoidal rule's ringing on the supply's large charge-based capacitance. The power and standby
+benches now integrate with Gear. The function and access benches keep the trapezoidal rule, which
+is faster and reads no current.
+
+## The power bench counted the stimulus's own switching
+
+The function bench drives each input's complement outside its setup and hold window, so that a
+timing miss captures a wrong value. The power bench first used the same stimulus, and its
+complement edges toggled every input flop's master twice a cycle: 51.8 uA at tt. Inputs now change
+once a cycle in the power, access and standby benches, which gives 49.0 uA; gating the write timer
+with WE then gave 48.2 uA (power bench, CI run).
+
 ## Read current above the planned window
 
 The plan asked for 10 to 20 uA of read current at sf_cold, to slow the bitline. With the pass gate
