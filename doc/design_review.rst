@@ -9,7 +9,10 @@ shortest simulation that shows it. The changes made to the plan while the first 
 larger read current, the pin setup and hold limits) were reviewed the same way, by a reviewer who
 had only the specification, the plan and the list of changes (D1 to D7). The table gives each
 failing case, how serious it is, what was done, and the test or run that covers it. A row that names
-a bench means that bench in ``signoff run signoff/bidrow.toml``, at the corners its rows give.
+a bench means that bench in ``signoff run signoff/bidrow.toml``, at the corners its rows give. The figures in
+the failing cases of R1 to R13 and D1 to D7 are the reviewers' hand estimates, not simulations;
+the figures of this design in the other columns come from the schematic benches named beside
+them.
 
 .. list-table::
    :header-rows: 1
@@ -69,7 +72,7 @@ a bench means that bench in ``signoff run signoff/bidrow.toml``, at the corners 
      - Pass gate and pull-down at 0.5 um. SAE starts from the far end of a dummy wordline
        (dummy_wl, se_delay), so the chain times the develop alone. The read current stays at
        35 to 83 uA over the corners, above the plan's 10 to 20 uA, so only the lower edge of the
-       window is held (see the design notes).
+       window is held (snm bench, 30 samples a corner, schematic; see the design notes).
      - access bench: bl_diff and access_time rows at every corner.
    * - R7
      - The model credits charge that the cell never removes on the wordline ramp, and takes the
@@ -153,21 +156,24 @@ a bench means that bench in ``signoff run signoff/bidrow.toml``, at the corners 
      - standby_settle row.
    * - D3
      - With SAE 0.4 to 0.7 ns after the wordline, taking SAE from the chain's midpoint still
-       leaves about 200 mV at sf_cold, so the planned fault would not fail bl_diff.
+       leaves about 200 mV at sf_cold (the reviewer's hand estimate, not simulated), so the
+       planned fault would not fail bl_diff.
      - serious
      - Still open. The read wordline must end close to SED, which brings the bitline swing back
        towards the plan's window, before the fault is built.
      - signoff/pending (fault_sae_tap, bitline_swing).
    * - D4
      - At a bitline swing of 1.5 V the pass gate leaves saturation, so a constant-current model
-       can miss the transistors by more than 15 %.
+       can miss the transistors by more than 15 % (a square-law hand estimate of 8 to 18 %, not
+       simulated).
      - minor
      - Still open, with the model. The same swing fix, or a read current taken against the
        bitline voltage, removes it.
      - model_bl_diff row, pending.
    * - D5
      - A flop of the BIST launching on the same clock edge changes its outputs 0.2 to 0.35 ns
-       after the edge, inside the pins' 0.5 ns hold limit.
+       after the edge (the reviewer's estimate for kit flops, not simulated), inside the pins'
+       0.5 ns hold limit.
      - minor
      - The BIST flow must carry the 0.5 ns hold as a minimum output delay, or launch on the
        falling edge. The BIST is not built yet.
@@ -180,8 +186,8 @@ a bench means that bench in ``signoff run signoff/bidrow.toml``, at the corners 
        against half the pulse.
      - signoff/pending (write_pulse_crossing).
    * - D7
-     - The average current of 49.0 uA at tt left 1 uA of margin, which extraction of the
-       slice can take away.
+     - The average current of 49.0 uA at tt (power bench before the write timer was gated,
+       schematic) left 1 uA of margin, which extraction of the slice can take away.
      - serious
      - The write timer is now gated by WE, so it no longer toggles on reads (48.2 uA, power
        bench in the CI run). The larger saving, a smaller read swing, stays open with D3.
