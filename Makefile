@@ -6,7 +6,7 @@ CONFIG := signoff/bidrow.toml
 CORNER ?= tt
 BENCH ?= function
 
-.PHONY: all setup generate check-generated test function bench signoff cputime clean
+.PHONY: all setup generate check-generated test function bench signoff cputime charge standby-split clean
 
 all: generate test
 
@@ -40,6 +40,14 @@ signoff: setup generate
 # CPU time of every bench at every corner of the last sign-off run
 cputime:
 	$(PYTHON) -m bidrow.cputime build/signoff/bidrow/spec
+
+# supply charge of one read and one write cycle, block by block, at typical
+charge: setup generate
+	$(PYTHON) -m bidrow.split charge
+
+# standby current late in sleep, block by block, at ff_hot
+standby-split: setup generate
+	$(PYTHON) -m bidrow.split standby
 
 clean:
 	rm -rf build .pytest_cache
