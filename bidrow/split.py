@@ -492,6 +492,9 @@ def write_deck(mode_name, stop, netlist=TOP, out=OUT):
     process, vdd, temp = corner_of(mode.corner)
     columns = [supply_column] + [probe.column(macro) for probe in probes]
     data = out / f"{mode_name}.dat"
+
+    # run 1 ps past the last window, which the printed times could otherwise round short of
+    end_ns = stop / _NS + 0.001
     lines = [
         f"* {mode.title}, {mode.bench} bench stimulus at {mode.corner}",
         "",
@@ -514,7 +517,7 @@ def write_deck(mode_name, stop, netlist=TOP, out=OUT):
         ".save " + " ".join(columns),
         "",
         ".control",
-        f"tran {mode.step_ns:g}n {stop / _NS:.3f}n uic",
+        f"tran {mode.step_ns:g}n {end_ns:.3f}n uic",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {data.name} " + " ".join(columns),
