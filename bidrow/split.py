@@ -461,13 +461,16 @@ def write_deck(mode_name, stop, netlist=TOP, out=OUT):
     """Write the probed top level, the bench's kit cells and the deck into a run folder of the
     mode's own, so that both modes can run at once."""
     mode = MODES[mode_name]
+    try:
+        text = netlist.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{netlist}: cannot read the top level: {error}") from None
+    probed, probes, unprobed = rewrite_top(text)
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise MeasureError("PDK_ROOT is not set")
     out = out / mode_name
     out.mkdir(parents=True, exist_ok=True)
-    text = netlist.read_text()
-    probed, probes, unprobed = rewrite_top(text)
     (out / "bidrow.spice").write_text(probed)
 
     # take the bench's own includes, with the probed top level in place of the netlist

@@ -100,6 +100,22 @@ def test_missing_or_garbled_top_level_fails(text, message):
         split.rewrite_top(text)
 
 
+GARBLED = "* garbled\n.subckt bidrow A VDD VSS\nXa VDD\n.ends\n"
+
+
+@pytest.mark.parametrize("content", [None, "", GARBLED])
+def test_tool_stops_before_ngspice_on_a_bad_top_level(tmp_path, capsys, content):
+    netlist = tmp_path / "bidrow.spice"
+    if content is not None:
+        netlist.write_text(content)
+    status = split.main(["--netlist", str(netlist), "--out", str(tmp_path / "split"), "charge"])
+    err = capsys.readouterr().err
+    print(err)
+    assert status == 1
+    assert "charge: error:" in err
+    assert not (tmp_path / "split" / "charge").exists()
+
+
 def test_top_level_without_supplied_blocks_fails():
     text = ".subckt bidrow A VDD VSS\nXa A B buf\n.ends\n"
     with pytest.raises(MeasureError, match="no block instance"):
