@@ -12,13 +12,16 @@
 * far row against a column of opposite data, awake
 .include "$ROOT/benches/access.preset"
 
-.save v(clk) v(q0) v(xdut.sae) v(xdut.bl0) v(xdut.blb0)
+.save v(clk) v(q0) v(xdut.sae) v(xdut.bl0) v(xdut.blb0) v(xdut.wl14) v(xdut.wl15) v(xdut.dwl)
+.save v(xdut.xcol0.xsa.x) v(xdut.xcol0.xsa.xb)
 
+* Start from the preset with uic. The operating point's gmin stepping took three quarters of the
+* run, and the first clock edge comes 10 ns after the rails are up.
 .control
-tran 0.1n 150n
+tran 0.1n 150n uic
 set wr_singlescale
 set wr_vecnames
-wrdata access.dat v(clk) v(q0) v(xdut.sae) v(xdut.bl0) v(xdut.blb0)
+wrdata access.dat v(clk) v(q0) v(xdut.sae) v(xdut.bl0) v(xdut.blb0) v(xdut.wl14) v(xdut.wl15) v(xdut.dwl) v(xdut.xcol0.xsa.x) v(xdut.xcol0.xsa.xb)
 
 * report the analysis time for the CPU table
 rusage time

@@ -230,7 +230,12 @@ def cmd_access(args):
     data_path = os.path.join(folder, "access.dat")
     progress(f"access: reading {data_path}")
     names = {"clk": args.clk, "q": args.q, "sae": args.sae, "bl": args.bl, "blb": args.blb}
-    table = read_table(data_path, list(names.values()))
+    if args.x or args.xb:
+        if not (args.x and args.xb):
+            raise MeasureError("give both latch nodes, --x and --xb, or neither")
+        names.update(x=args.x, xb=args.xb)
+    wordlines = [name for name in (args.wl or "").split(",") if name]
+    table = read_table(data_path, list(names.values()) + wordlines)
     table.update({key: table[name] for key, name in names.items()})
     t = table["time"]
     half = 0.5 * vdd
@@ -246,7 +251,33 @@ def cmd_access(args):
         )
         figures.append(("t_access_ns", (t_q - t_clk) * _NS_PER_S))
         figures.append(("bl_diff_mv", diff * 1e3))
+        if "x" in names:
+            latch = abs(value_at(t, table["x"], t_sae) - value_at(t, table["xb"], t_sae))
+            figures.append(("latch_diff_mv", latch * 1e3))
+        report_wordline(t, table, wordlines, t_clk, t_sae, half)
     return figures
+
+
+def report_wordline(t, table, wordlines, t_clk, t_sae, half):
+    """Prints when the read's wordline (the first of `wordlines` to rise after CLK) rises and
+    falls, relative to CLK, beside SAE."""
+    rises = []
+    for name in wordlines:
+        try:
+            rises.append((crossing(t, table[name], half, "rise", after=t_clk), name))
+        except MeasureError:
+            continue
+    if not rises:
+        if wordlines:
+            raise MeasureError(f"no wordline of {', '.join(wordlines)} rises after CLK")
+        return
+    t_rise, name = min(rises)
+    t_fall = crossing(t, table[name], half, "fall", after=t_rise)
+    progress(
+        f"access: {name} rises {(t_rise - t_clk) * _NS_PER_S:.4f} ns, SAE "
+        f"{(t_sae - t_clk) * _NS_PER_S:.4f} ns, {name} falls {(t_fall - t_clk) * _NS_PER_S:.4f} ns"
+        " after CLK"
+    )
 
 
 def _cmd_margin(args, file_name, figure):
@@ -304,6 +335,9 @@ def build_parser():
     p.add_argument("--reads", required=True, help="CSV edge_ns,expected")
     for probe in ("clk", "q", "sae", "bl", "blb"):
         p.add_argument(f"--{probe}", default=f"v({probe})", help=f"column of {probe} in access.dat")
+    p.add_argument("--x", help="column of the sense amplifier's latch node on the BL side")
+    p.add_argument("--xb", help="column of the sense amplifier's latch node on the BLB side")
+    p.add_argument("--wl", help="columns of the read wordlines, with commas, for the timing report")
     p.set_defaults(run=cmd_access)
 
     p = sub.add_parser("snm", parents=[common, with_vdd], help="read noise margin from snm.dat")

@@ -6,25 +6,25 @@
 Xpg SLEEP SLP SLPL VDDP VDD VSS pgate
 
 * input flops
-Xfwe WE CKI WEQ WEQB VDDP VDD VSS dff
-Xfa0 A0 CKI A0Q A0QB VDDP VDD VSS dff
-Xfa1 A1 CKI A1Q A1QB VDDP VDD VSS dff
-Xfa2 A2 CKI A2Q A2QB VDDP VDD VSS dff
-Xfa3 A3 CKI A3Q A3QB VDDP VDD VSS dff
-Xfa4 A4 CKI A4Q A4QB VDDP VDD VSS dff
-Xfd0 D0 CKI DQ0 DQB0 VDDP VDD VSS dff
-Xfd1 D1 CKI DQ1 DQB1 VDDP VDD VSS dff
-Xfd2 D2 CKI DQ2 DQB2 VDDP VDD VSS dff
-Xfd3 D3 CKI DQ3 DQB3 VDDP VDD VSS dff
-Xfd4 D4 CKI DQ4 DQB4 VDDP VDD VSS dff
-Xfd5 D5 CKI DQ5 DQB5 VDDP VDD VSS dff
-Xfd6 D6 CKI DQ6 DQB6 VDDP VDD VSS dff
-Xfd7 D7 CKI DQ7 DQB7 VDDP VDD VSS dff
+Xfwe WE CKB CKP WEQ WEQB VDDP VDD VSS dff
+Xfa0 A0 CKB CKP A0Q A0QB VDDP VDD VSS dff
+Xfa1 A1 CKB CKP A1Q A1QB VDDP VDD VSS dff
+Xfa2 A2 CKB CKP A2Q A2QB VDDP VDD VSS dff
+Xfa3 A3 CKB CKP A3Q A3QB VDDP VDD VSS dff
+Xfa4 A4 CKB CKP A4Q A4QB VDDP VDD VSS dff
+Xfd0 D0 CKB CKP DQ0 DQB0 VDDP VDD VSS dff
+Xfd1 D1 CKB CKP DQ1 DQB1 VDDP VDD VSS dff
+Xfd2 D2 CKB CKP DQ2 DQB2 VDDP VDD VSS dff
+Xfd3 D3 CKB CKP DQ3 DQB3 VDDP VDD VSS dff
+Xfd4 D4 CKB CKP DQ4 DQB4 VDDP VDD VSS dff
+Xfd5 D5 CKB CKP DQ5 DQB5 VDDP VDD VSS dff
+Xfd6 D6 CKB CKP DQ6 DQB6 VDDP VDD VSS dff
+Xfd7 D7 CKB CKP DQ7 DQB7 VDDP VDD VSS dff
 
-* control, dummy wordline and sense delay
-Xctrl CLK WEQ A0Q DWL SED SLP SLPL CKI WLEN PCB S0 S0B S1 S1B WEI SAE VDDP VDD VSS ctrl
-Xdwl WLEN DWL VDDP VDD VSS dummy_wl
-Xsed DWL SED VDDP VDD VSS se_delay
+* control, replica timing and sense enable
+Xctrl CLK WEQ A0Q DWL RBLB SAE SLP SLPL CKB CKP WLEN PCB S0 S0B S1 S1B WEI VDDP VDD VSS ctrl
+Xdwl WLEN WEQB PCB DWL RBLB VDDP VDD VSS dummy_wl
+Xsed RBLB SAE VDDP VDD VSS se_delay
 
 * row decoder and array
 Xrow A1Q A2Q A3Q A4Q WLEN SLPL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VDD VSS rowdec
@@ -51,8 +51,9 @@ Xout6 SO6 SOB6 SAE SLPL Q6 VDD VSS dout
 Xout7 SO7 SOB7 SAE SLPL Q7 VDD VSS dout
 
 * wire loads, met1 and met2 at about 0.1 fF/um
-* clock to 14 flops, 120 um
-Cwcki CKI VSS 12f
+* clock phases to 14 flops, 120 um each
+Cwckb CKB VSS 12f
+Cwckp CKP VSS 12f
 * flop outputs to the decoder, ctrl and slices
 Cwa0 A0Q VSS 2f
 Cwa1 A1Q VSS 4f
@@ -79,7 +80,8 @@ Cwsae SAE VSS 5.5f
 * timing nets
 Cwwlen WLEN VSS 4f
 Cwdwl DWL VSS 2f
-Cwsed SED VSS 1f
+Cwrblb RBLB VSS 2f
+Cwweqb WEQB VSS 4f
 * sleep nets, SLPL reaches the decoder, ctrl and every latch
 Cwslpl SLPL VSS 15f
 Cwslp SLP VSS 1f

@@ -359,7 +359,7 @@ def test_power_refuses_missing_file(capsys, tmp_path):
 # ---------------------------------------------------------------- access
 
 
-def access_case(tmp_path, rows="edge_ns,expected\n10,1\n30,0\n"):
+def access_case(tmp_path, rows="edge_ns,expected\n10,1\n30,0\n", extra=None):
     """Two reads at 1.8 V. CLK crosses 0.9 V rising at 10.1 and 30.1 ns.
     Read 1: Q rises through 0.9 V at 11.7 ns (access 1.6 ns); SAE crosses 0.9 V at 11.1 ns
     while BLB has fallen 360 mV. Read 2: Q falls through 0.9 V at 32.3 ns (access 2.2 ns);
@@ -373,6 +373,7 @@ def access_case(tmp_path, rows="edge_ns,expected\n10,1\n30,0\n"):
         "v(bl)": ([0, 30.2, 31.5, 36.0, 37.0, 50.0], [VDD, VDD, VDD - 0.26, VDD - 0.26, VDD, VDD]),
         "v(blb)": ([0, 10.2, 11.2, 16.0, 17.0, 50.0], [VDD, VDD, VDD - 0.4, VDD - 0.4, VDD, VDD]),
     }
+    knots.update(extra or {})
     grid = [k[0] for k in knots.values()] + [np.arange(0, 50, 0.7)]
     times = np.unique(np.round(np.concatenate(grid), 6))
     columns = {name: np.interp(times, *knot) for name, knot in knots.items()}
@@ -418,6 +419,52 @@ def test_access_refuses_missing_column(capsys, tmp_path):
     dat.write_text(dat.read_text().replace("v(sae)", "v(saen)", 1))
     status, figures = run(capsys, "access", "--dir", tmp_path, "--reads", reads, "--vdd", VDD)
     assert status != 0 and figures == []
+
+
+def latch_case(tmp_path, rows="edge_ns,expected\n10,1\n30,0\n"):
+    """The two reads of access_case with latch nodes that trail the bitlines: at SAE (11.1 and
+    31.4 ns) X sits 50 mV below XB on read 1 and XB 150 mV below X on read 2. WL rises through
+    0.9 V at 10.6 ns on read 1 only and falls through it at 11.5 ns."""
+    extra = {
+        "v(x)": ([0, 11.1, 12.0, 31.4, 50.0], [VDD, VDD - 0.05, VDD, VDD, VDD]),
+        "v(xb)": ([0, 11.1, 31.4, 32.0, 50.0], [VDD, VDD, VDD - 0.15, VDD, VDD]),
+        "v(wl)": ([0, 10.5, 10.7, 11.4, 11.6, 50.0], [0, 0, VDD, VDD, 0, 0]),
+    }
+    return access_case(tmp_path, rows, extra)
+
+
+def test_access_latch_differential(capsys, tmp_path):
+    reads = latch_case(tmp_path)
+    status, figures = run(
+        capsys, "access", "--dir", tmp_path, "--reads", reads, "--vdd", VDD,
+        "--x", "v(x)", "--xb", "v(xb)",
+    )
+    assert status == 0
+    assert [name for name, _ in figures] == ["t_access_ns", "bl_diff_mv", "latch_diff_mv"] * 2
+    assert [figures[2][1], figures[5][1]] == pytest.approx([50.0, 150.0], rel=1e-3)
+
+
+def test_access_refuses_one_latch_node(capsys, tmp_path):
+    reads = latch_case(tmp_path)
+    status, figures = run(
+        capsys, "access", "--dir", tmp_path, "--reads", reads, "--vdd", VDD, "--x", "v(x)"
+    )
+    assert status != 0 and figures == []
+
+
+def test_access_wordline_report(capsys, tmp_path):
+    reads = latch_case(tmp_path)
+    status, figures = run(
+        capsys, "access", "--dir", tmp_path, "--reads", reads, "--vdd", VDD, "--wl", "v(wl)"
+    )
+    # Read 2 has no wordline edge, which must fail rather than report read 1's.
+    assert status != 0 and figures == []
+    reads = latch_case(tmp_path, "edge_ns,expected\n10,1\n")
+    status, figures = run(
+        capsys, "access", "--dir", tmp_path, "--reads", reads, "--vdd", VDD, "--wl", "v(wl)"
+    )
+    assert status == 0
+    assert "v(wl) rises 0.5000 ns, SAE 1.0000 ns, v(wl) falls 1.4000 ns" in capsys.readouterr().err
 
 
 # ---------------------------------------------------------------- snm and hold
