@@ -6,7 +6,7 @@ CONFIG := signoff/bidrow.toml
 CORNER ?= tt
 BENCH ?= function
 
-.PHONY: all setup generate check-generated test function bench signoff cputime charge standby-split clean
+.PHONY: all setup generate check-generated test function bench signoff cputime charge standby-split crossings clean
 
 all: generate test
 
@@ -48,6 +48,13 @@ charge: setup generate
 # standby current late in sleep, block by block, at ff_hot
 standby-split: setup generate
 	$(PYTHON) -m bidrow.split standby
+
+# each block's shortest bench once at the crossings of the supply and temperature ranges
+# A step that fails lets the others run. The table records it, and then fails the target.
+crossings: setup generate
+	$(PYTHON) -m bidrow.crossings stimulus
+	-SIGNOFF=$(SIGNOFF) $(PYTHON) -m bidrow.crossings run
+	$(PYTHON) -m bidrow.crossings table
 
 clean:
 	rm -rf build .pytest_cache
