@@ -386,7 +386,7 @@ def cmd_run(args):
     if changed:
         progress(f"running with local changes in {', '.join(changed)}")
     for step in steps:
-        manifest["steps"][step.name] = run_step(step)
+        manifest["steps"][step.name] = run_step(step) | {"commit": manifest["commit"]}
         path.parent.mkdir(exist_ok=True)
         path.write_text(json.dumps(manifest, indent=1) + "\n")
     broken = [name for name, record in manifest["steps"].items() if record["state"] in ("failed", "blocked")]
@@ -458,7 +458,8 @@ def netlist_name(netlist, drawn):
 
 
 def collect(config, manifest, drawn):
-    """One result for each step, row and corner that the steps ask for, with or without values."""
+    """Results of each step, row and corner that the steps ask for, one for each set of extra
+    conditions that the run gave, or one without values where it gave none."""
     results = []
     for step in STEPS:
         record = manifest["steps"].get(step.name, {"state": "not run", "reason": "the step was not run"})
@@ -466,22 +467,21 @@ def collect(config, manifest, drawn):
         for bench in step.benches:
             rows = [name for name, spec in config["spec"].items() if spec.get("figure", "").startswith(bench + ".")]
             for name in rows:
+                unit = config["spec"][name].get("unit", "")
                 for corner in step.corners:
-                    result = Result(bench, corner, name, [], config["spec"][name].get("unit", ""), "", step.name)
-                    samples = set()
+                    groups = {}
                     for line in found:
                         place = parse_where(line["where"])
                         if line["row"] != name or place[0] != corner:
                             continue
+                        result = groups.setdefault(place[1], Result(bench, corner, name, [], unit, "", step.name, place[1]))
                         result.values.append(float(line["value"]))
                         result.netlist = netlist_name(line["netlist"], drawn)
-                        result.conditions = place[1]
                         if place[2] is not None:
-                            samples.add(place[2])
+                            result.samples = max(result.samples, place[2])
                         if place[3]:
                             result.statistic, result.samples = place[3]
-                    result.samples = result.samples or len(samples)
-                    results.append(result)
+                    results += list(groups.values()) or [Result(bench, corner, name, [], unit, "", step.name)]
     return results
 
 
@@ -513,7 +513,7 @@ def figure_text(result, spec):
     if result.samples:
         return f"{text}, {'lowest' if 'min' in spec else 'highest'} of {result.samples} samples"
     if len(result.values) > 1:
-        return f"{text}, {'lowest' if 'min' in spec else 'highest'} of {len(result.values)}"
+        return f"{text}, {'lowest' if 'min' in spec else 'highest'} in the run"
     return text
 
 
@@ -550,8 +550,9 @@ def markdown(config, manifest, results, drawn):
     corners = config["corner"]
     specs = config["spec"]
     records = manifest["steps"]
-    commit = manifest.get("commit", "unknown")
-    state = f"commit {commit}" + " with local changes" * bool(manifest.get("local_changes"))
+    commits = sorted({record["commit"] for record in records.values() if "commit" in record})
+    state = f"commit{'s' * (len(commits) > 1)} {' and '.join(commits) or 'unknown'}"
+    state += " with local changes" * bool(manifest.get("local_changes"))
     lines = [
         "# Crossings of the supply and temperature ranges",
         "",
@@ -588,7 +589,8 @@ def markdown(config, manifest, results, drawn):
         "",
         "Each figure is the worst of its run at that crossing. The limit is that of the row the figure "
         "belongs to, and the netlist column says whether the figure comes from the schematic or from "
-        "the extracted slice.",
+        "the extracted slice. The hold noise margin row holds the array at 1.1 V, so hold_snm runs at "
+        "each crossing's process and temperature at that supply.",
         "",
         "| Bench | Crossing | Row | Figure | Limit | Status | Netlist |",
         "|---|---|---|---|---|---|---|",
@@ -611,7 +613,12 @@ def markdown(config, manifest, results, drawn):
         pulses, missing = [], str(error)
     lines += [
         "",
-        "## Write pulse at the fast cold crossing",
+        "## Whole macro at the fast cold crossing",
+        "",
+        f"The pin_timing bench writes six words of the whole macro at {FAST_COLD} and reads them back. "
+        "Every input takes its value for the cycle exactly 1.0 ns before CLK rises (setup) and turns "
+        "to its complement 0.5 ns after it (hold), at the inputs of the bench's pin buffers, so a setup "
+        "or hold miss captures a wrong address, data bit or write enable.",
         "",
         f"The write_pulse bench runs the first three cycles of the power bench's stimulus on the whole "
         f"macro at {FAST_COLD} (write, read, write) and measures WEI (`xdut.wei`) and the written "
@@ -681,9 +688,11 @@ def cmd_table(args):
     open_items = []
     for result in results:
         spec = config["spec"][result.row]
-        status = status_of(result, spec, manifest["steps"].get(result.step, {"state": "not run"}))
+        record = manifest["steps"].get(result.step, {"state": "not run", "reason": "the step was not run"})
+        status = status_of(result, spec, record)
         if not status.startswith("met"):
-            open_items.append(f"{result.bench} {result.row} at {result.corner}: {status}")
+            why = f" ({record['reason']})" if record.get("reason") and not result.values else ""
+            open_items.append(f"{result.bench} {result.row} at {result.corner}: {status}{why}")
     for item in open_items:
         progress(item)
     return 1 if open_items else 0

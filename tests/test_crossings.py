@@ -245,7 +245,7 @@ def test_longest_read_misses_a_max_row_in_either_order(tmp_path, monkeypatch, va
     spec = CONFIG["spec"]["access_time"]
     assert result.worst(spec) == 6.0
     assert crossings.status_of(result, spec, manifest["steps"]["plain"]) == "missed"
-    assert crossings.figure_text(result, spec) == "6 ns, highest of 2"
+    assert crossings.figure_text(result, spec) == "6 ns, highest in the run"
 
 
 def test_missing_value_is_no_value_and_blocked_step_is_not_run(tmp_path, monkeypatch):
@@ -261,6 +261,18 @@ def test_sigma_rows_keep_their_statistic(tmp_path, monkeypatch):
     found, _ = results_for(tmp_path, monkeypatch, snm, [])
     result = found[("read_snm", "ss_cold")]
     assert (result.statistic, result.samples, result.conditions) == ("sigma", 10, "t_write=0.965n")
+
+
+def test_each_pulse_width_gets_a_result_of_its_own(tmp_path, monkeypatch):
+    snm = [f"read_snm,ff_1v98_cold t_write={width} sample {sample},{value},mV,schematic"
+           for width, value in (("0.830n", 150), ("0.965n", 135)) for sample in (1, 2)]
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    monkeypatch.setattr(crossings, "STEPS", (crossings.Step("short", ("snm",), ("ff_1v98_cold",), 10),))
+    plant(tmp_path, "build/cross-short", snm)
+    results = crossings.collect(CONFIG, {"steps": {"short": {"state": "ran"}}}, [])
+    spec = CONFIG["spec"]["read_snm"]
+    found = {result.conditions: (result.worst(spec), result.samples) for result in results}
+    assert found == {"t_write=0.830n": (150.0, 2), "t_write=0.965n": (135.0, 2)}
 
 
 def test_extracted_figures_need_a_drawn_block():
