@@ -11,8 +11,4 @@ Xmux BL0 BLB0 BL1 BLB1 S0 S0B S1 S1B DL DLB VDD VSS colmux
 Xwdrv DL DLB D WEI VDDP VDD VSS wdrv
 Xsa DL DLB SAE SO SOB VDDP VDD VSS senseamp
 
-* data line wire, met1 about 12 um at 0.09 fF/um
-Cdl DL VSS 1.1f
-Cdlb DLB VSS 1.1f
-
 .ends col_slice
