@@ -1,6 +1,7 @@
 * sense amplifier offset
 
 .include "$ROOT/spice/col_slice.spice"
+.include "$ROOT/spice/dout.spice"
 
 * bitline load
 * 15 fF a bitline, about 4 fF of pass-gate drains from 16 cells and the rest met1.

@@ -6,7 +6,6 @@ import pathlib
 import klayout.db as db
 
 WIDTH = 6.8
-HEIGHT = 25.7
 
 # kit layers (libs.tech/klayout/tech/sky130A.lyp)
 LAYER = {
@@ -179,132 +178,182 @@ class Strip:
         return (self.sd[n][2] + self.sd[n][3]) / 2
 
 
-def bridge(lower, upper, gates, y):
-    """Join aligned gates of a lower and an upper strip, with their contacts at y."""
-    for n in gates:
-        net, gx1, gx2, _, top = lower.gates[n]
-        bottom = upper.gates[n][3]
-        box("poly", gx1, top, gx2, bottom)
-        poly_contact((gx1 + gx2) / 2, y)
-
-
 def link(x, y1, y2):
     """An li strap between two contact columns."""
     box("li", x - 0.085, y1, x + 0.085, y2)
 
 
+def riser(x, y1, y2):
+    vwire("met3", x, y1, y2, 0.33)
+
+
 # blocks
 
 def write_driver():
-    """Write driver at the bottom, NMOS under PMOS, gates joined across the gap."""
+    """Write driver and data-line pull-downs at the bottom, NMOS under PMOS, gates joined across the gap."""
     n = Strip(LEFT, WDRV_Y, "n", 0.42, [("DB", 0.39), "D", "VSS", "WEIB", "G0", "D", ("VSS", 0.8), "DB", "G1", "WEIB",
-                                     "VSS", "WEI", ("WEIB", 0.39)])
+                                        "VSS", "WEI", ("WEIB", 0.39)])
     left = Strip(LEFT, WDRV_Y + 1.015, "p", [0.84, 1.26, 1.26], [("DB", 0.39), "D", "VDDP", "WEIB", (None, 0.53), "D", "G0"])
     right = Strip(n.gates[3][1] - 0.265, WDRV_Y + 1.015, "p", [1.26, 1.26, 0.84],
                   ["G1", "DB", (None, 0.53), "WEIB", "VDDP", "WEI", ("WEIB", 0.39)])
+    xnd = Strip(n.x2 + 0.27, n.y2 - 2.1, "n", 2.0, ["DL", "G0", "VSS", "G1", "DLB"])
     pad = n.y2 + 0.275
-    for strip, gates in ((left, (0, 1, 2)), (right, (0, 1, 2))):
-        for k in gates:
-            net, gx1, gx2, y1, _ = strip.gates[k]
-            index = k if strip is left else k + 3
+    for strip, first in ((left, 0), (right, 3)):
+        for k in range(3):
+            gx1, gx2, y1 = strip.gates[k][1], strip.gates[k][2], strip.gates[k][3]
             box("poly", gx1, n.y2, gx2, y1)
-            poly_contact(n.gx(index), pad)
+            poly_contact(n.gx(first + k), pad)
+    for k in range(2):
+        gx1, gx2 = xnd.gates[k][1:3]
+        box("poly", gx1, xnd.y2, gx2, pad)
+        poly_contact(xnd.gx(k), pad)
 
     # outputs DB and WEIB straight across the gap
     link(n.cx(0), n.y2 - 0.1, left.y1 + 0.1)
     link(n.cx(6), n.y2 - 0.1, right.y1 + 0.1)
 
-    # gates and outputs down to the channel
-    tracks = BOTTOM
+    # gates and outputs down to the channel, sources down to the rail
     for index, net in ((0, "D"), (1, "WEIB"), (2, "D"), (3, "DB"), (4, "WEIB"), (5, "WEI")):
         mcon(n.gx(index), pad)
-        drop(n.gx(index), pad, tracks[net])
+        drop(n.gx(index), pad, BOTTOM[net])
     for index, net in ((0, "DB"), (6, "WEIB")):
         mcon(n.cx(index), n.mid(index))
-        drop(n.cx(index), n.mid(index), tracks[net])
-    for index in (1, 3, 5):
-        mcon(n.cx(index), n.mid(index))
-        vwire("met1", n.cx(index), BOTTOM["VSS"], n.mid(index))
-    hwire("met2", n.gx(0), n.gx(2), tracks["D"], TRACK)
-    hwire("met2", 0, WIDTH, tracks["WEI"], TRACK)
-    hwire("met2", n.gx(1), n.cx(6), tracks["WEIB"], TRACK)
-    hwire("met2", n.cx(0), n.gx(3), tracks["DB"], TRACK)
-    label("met2", "D", n.gx(0), tracks["D"])
-    label("met2", "WEI", 0.3, tracks["WEI"])
+        drop(n.cx(index), n.mid(index), BOTTOM[net])
+    for strip, index in ((n, 1), (n, 3), (n, 5), (xnd, 1)):
+        mcon(strip.cx(index), strip.mid(index))
+        vwire("met1", strip.cx(index), BOTTOM["VSS"], strip.mid(index))
+    hwire("met2", n.gx(0), n.gx(2), BOTTOM["D"], TRACK)
+    hwire("met2", 0, WIDTH, BOTTOM["WEI"], TRACK)
+    hwire("met2", n.gx(1), n.cx(6), BOTTOM["WEIB"], TRACK)
+    hwire("met2", n.cx(0), n.gx(3), BOTTOM["DB"], TRACK)
+    label("met2", "D", n.gx(0), BOTTOM["D"])
+    label("met2", "WEI", 0.3, BOTTOM["WEI"])
 
-    # supply, and the gate drives up to the middle channel
+    # supply, and the gate drives up to the middle channel and back down to the pull-downs
     for strip, index in ((left, 1), (right, 2)):
         mcon(strip.cx(index), strip.mid(index))
-        drop(strip.cx(index), strip.mid(index), MIDDLE["VDDP_LOW"])
+        drop(strip.cx(index), strip.mid(index), MIDDLE["VDDP"])
     for strip, index, net in ((n, 2, "G0"), (left, 3, "G0"), (n, 4, "G1"), (right, 0, "G1")):
         mcon(strip.cx(index), strip.mid(index))
         drop(strip.cx(index), strip.mid(index), MIDDLE[net])
-    hwire("met2", n.cx(2), X_G0, MIDDLE["G0"], TRACK)
-    hwire("met2", right.cx(0), X_G1, MIDDLE["G1"], TRACK)
-    hwire("met2", left.cx(1), X_VDDP, MIDDLE["VDDP_LOW"], TRACK)
-    return n
+    for k, net in ((0, "G0"), (1, "G1")):
+        mcon(xnd.gx(k), pad)
+        drop(xnd.gx(k), pad, MIDDLE[net])
+    hwire("met2", n.cx(2), xnd.gx(0), MIDDLE["G0"], TRACK)
+    hwire("met2", right.cx(0), xnd.gx(1), MIDDLE["G1"], TRACK)
+    hwire("met2", left.cx(1), right.cx(2), MIDDLE["VDDP"], TRACK)
+    label("met2", "VDDP", left.cx(1), MIDDLE["VDDP"])
+
+    # data lines from their risers into the pull-downs
+    stack(xnd.cx(0), DL_JOG, "met2")
+    via2(X_DL, DL_JOG)
+    hwire("met2", X_DL, xnd.cx(0), DL_JOG, TRACK)
+    stack(xnd.cx(2), xnd.mid(2))
+    riser(xnd.cx(2), xnd.mid(2), DLB_JOG)
+    via2(X_DLB, DLB_JOG)
+    via2(xnd.cx(2), DLB_JOG)
+    hwire("met2", X_DLB, xnd.cx(2), DLB_JOG, TRACK)
 
 
-def output_stage():
-    """Sense amplifier enable inverter and the two output NOR gates, PMOS under NMOS."""
-    top = SA_TOP
-    p = [Strip(LEFT, top - 0.84, "p", 0.84, [("SAEB", 0.39), "SAE", "VDDP"])]
-    n = Strip(LEFT, top + 0.6, "n", 0.42, [("SAEB", 0.39), "SAE", ("VSS", 0.8), "XB", "SO", "SAEB", "VSS", "SAEB",
-                                           "SOB", "X", ("VSS", 0.39)])
-    p.append(Strip(n.gates[1][1] - 0.265, top - 1.26, "p", 1.26,
-                   ["SO", "XB", (None, 0.53), "SAEB", "VDDP", "SAEB", (None, 0.53), "X", "SOB"]))
-    pad = top + 0.32
-    for index in range(5):
-        net, gx1, gx2, y1, _ = n.gates[index]
-        box("poly", gx1, top, gx2, y1)
-        poly_contact(n.gx(index), pad)
-    link(n.cx(0), p[0].y2 - 0.3, n.y1 + 0.1)
+def sense_core():
+    """Latch pull-ups, output NOR gates, enable inverter and foot switch, mirrored about the pair's axis."""
+    x = AXIS - 1.485
+    latch = Strip(x, LATCH_Y, "p", 1.0, [("DLB", 0.39), "SAE", "XB", "X", "VDDP", "XB", "X", "SAE", ("DL", 0.39)])
+    nor_p = Strip(x, NOR_Y, "p", 1.26, [("SO", 0.39), "XB", (None, 0.53), "SAEB", "VDDP", "SAEB", (None, 0.53), "X",
+                                         ("SOB", 0.39)])
+    gap = nor_p.y2 + 0.32
+    nor_n = Strip(x, gap + 0.295, "n", 0.42, [("VSS", 0.39), "XB", "SO", "SAEB", "VSS", "SAEB", "SOB", "X",
+                                               ("VSS", 0.39)])
+    inv_p = Strip(LEFT, nor_p.y2 - 0.84, "p", 0.84, [("SAEB", 0.39), "SAE", ("VDDP", 0.39)])
+    inv_n = Strip(LEFT, nor_n.y1, "n", 0.42, [("SAEB", 0.39), "SAE", ("VSS", 0.39)])
+    foot = Strip(XNF_X, nor_n.y2 - 3.0, "n", 3.0, [("FOOT", 0.39), "SAE", ("VSS", 0.39)])
 
-    # up to the channel under the ring
-    for index, net in ((0, "SAE"), (1, "XB"), (2, "SAEB"), (3, "SAEB"), (4, "X")):
-        mcon(n.gx(index), pad)
-        drop(n.gx(index), pad, UPPER[net])
-    mcon(n.cx(0), n.mid(0))
-    drop(n.cx(0), n.mid(0), UPPER["SAEB"])
-    for index in (1, 3, 5):
-        mcon(n.cx(index), n.mid(index))
-        drop(n.cx(index), n.mid(index), UPPER["VSS"])
-    hwire("met2", n.cx(0), n.gx(3), UPPER["SAEB"], TRACK)
-    hwire("met2", n.gx(1), X_XB, UPPER["X"], TRACK)
-    hwire("met2", X_X, n.gx(4), UPPER["X"], TRACK)
-    hwire("met2", n.gx(0), XNF_X + 0.465, UPPER["SAE"], TRACK)
-    hwire("met2", n.cx(1), XNF_X + 1.25, UPPER["VSS"], TRACK)
-    label("met2", "SAE", n.gx(0), UPPER["SAE"])
+    # latch gates contacted above it
+    pads = latch.y2 + 0.32
+    for k in range(4):
+        gx1, gx2 = latch.gates[k][1:3]
+        box("poly", gx1, latch.y2, gx2, pads)
+        poly_contact(latch.gx(k), pads)
+        mcon(latch.gx(k), pads)
 
-    # outputs and supply down to the middle channel
-    mcon(n.cx(2), n.mid(2))
-    drop(n.cx(2), n.mid(2), MIDDLE["SO"])
-    mcon(n.cx(4), n.mid(4))
-    drop(n.cx(4), n.mid(4), MIDDLE["SOB"])
-    for strip, index, net in ((p[1], 0, "SO"), (p[1], 4, "SOB"), (p[0], 1, "VDDP_HIGH"), (p[1], 2, "VDDP_HIGH")):
-        mcon(strip.cx(index), strip.mid(index))
-        drop(strip.cx(index), strip.mid(index), MIDDLE[net])
-    hwire("met2", p[1].cx(0), n.cx(2), MIDDLE["SO"], TRACK)
-    hwire("met2", n.cx(4), p[1].cx(4), MIDDLE["SOB"], TRACK)
-    hwire("met2", p[0].cx(1), X_VDDP, MIDDLE["VDDP_HIGH"], TRACK)
-    label("met2", "SO", n.cx(2), MIDDLE["SO"])
-    label("met2", "SOB", n.cx(4), MIDDLE["SOB"])
-    return n
+    # NOR gates contacted in the gap, the two SAEB gates on one bar
+    for k in range(4):
+        gx1, gx2 = nor_n.gates[k][1:3]
+        box("poly", gx1, nor_p.y2, gx2, nor_n.y1)
+    box("poly", nor_n.gates[1][1], gap - 0.165, nor_n.gates[2][2], gap + 0.165)
+    for xg in (nor_n.gx(0), AXIS, nor_n.gx(3)):
+        poly_contact(xg, gap)
+        mcon(xg, gap)
+    gx1, gx2 = inv_n.gates[0][1:3]
+    box("poly", gx1, inv_p.y2, gx2, inv_n.y1)
+    poly_contact(inv_n.gx(0), gap)
+    mcon(inv_n.gx(0), gap)
+    link(inv_n.cx(0), inv_p.mid(0), inv_n.mid(0))
 
+    # X and XB: up from the latch through the open NOR regions, across to the NOR gates, on to the ring
+    for xs, xg, xpad, track in ((latch.cx(1), nor_n.gx(0), latch.gx(2), CORE["XB"]),
+                                (latch.cx(3), nor_n.gx(3), latch.gx(1), CORE["X"])):
+        mcon(xs, latch.mid(1))
+        vwire("met1", xs, latch.mid(1), gap + 0.07)
+        hwire("met1", min(xs, xg) - 0.07, max(xs, xg) + 0.07, gap)
+        vwire("met1", xg, gap, RING_Y + 0.885 - 0.275)
+        drop(xpad, pads, track)
+        via1(xs, track)
+        hwire("met2", min(xs, xpad), max(xs, xpad), track, TRACK)
 
-def foot_switch():
-    """The latch's foot, one 3 um device beside the output stage."""
-    strip = Strip(XNF_X, XNF_Y, "n", 3.0, [("FOOT", 0.39), "SAE", ("VSS", 0.39)])
-    pad = strip.y2 + 0.275
-    box("poly", strip.gates[0][1], strip.y2, strip.gates[0][2], pad)
-    poly_contact(strip.gx(0), pad)
-    mcon(strip.gx(0), pad)
-    drop(strip.gx(0), pad, UPPER["SAE"])
-    mcon(strip.cx(1), strip.y2 - 0.3)
-    hwire("met1", strip.cx(1), XNF_X + 1.25, strip.y2 - 0.3)
-    drop(XNF_X + 1.25, strip.y2 - 0.37, UPPER["VSS"])
-    mcon(strip.cx(0), strip.y2 - 0.3)
-    return strip
+    # The X gate's riser crosses the SAE and XB tracks; give the XB gate's the same crossings.
+    vwire("met1", latch.gx(2), CORE["XB"], CORE["X"] + 0.16)
+
+    # enable to the latch, the inverter and the foot switch
+    drop(latch.gx(0), pads, CORE["SAE"])
+    drop(latch.gx(3), pads, CORE["SAE"])
+    drop(inv_n.gx(0), gap, CORE["SAE"])
+    fpad = foot.y1 - 0.275
+    box("poly", foot.gates[0][1], fpad, foot.gates[0][2], foot.y1)
+    poly_contact(foot.gx(0), fpad)
+    mcon(foot.gx(0), fpad)
+    drop(foot.gx(0), fpad, CORE["SAE"])
+    hwire("met2", inv_n.gx(0), foot.gx(0), CORE["SAE"], TRACK)
+    label("met2", "SAE", inv_n.gx(0), CORE["SAE"])
+
+    # SAEB from the inverter to the NOR bar, with a mirrored stub so that X and XB see it alike
+    stack(inv_p.cx(0), inv_p.mid(0), "met2")
+    vwire("met2", inv_p.cx(0), inv_p.mid(0), gap, TRACK)
+    via1(AXIS, gap)
+    hwire("met2", inv_p.cx(0) - TRACK / 2, 2 * AXIS - inv_p.cx(0), gap, TRACK)
+
+    # VDDP: latch and NOR sources on one met1 line, the inverter down its own column
+    mcon(latch.cx(2), latch.mid(2))
+    via1(latch.cx(2), latch.mid(2))
+    via2(latch.cx(2), latch.mid(2))
+    mcon(nor_p.cx(2), nor_p.mid(2))
+    vwire("met1", AXIS, latch.mid(2), nor_p.mid(2))
+    mcon(inv_p.cx(1), inv_p.mid(1))
+    vwire("met1", inv_p.cx(1), MIDDLE["VDDP"], inv_p.mid(1))
+    via1(inv_p.cx(1), MIDDLE["VDDP"])
+
+    # data lines into the latch ends
+    stack(latch.cx(0), latch.mid(0))
+    stack(latch.cx(4), latch.mid(4))
+
+    # VSS on an li rail over the NMOS, tied to the VSS riser
+    rail = nor_n.y2 + 0.27
+    box("li", inv_n.cx(1) - 0.085, rail - 0.085, foot.cx(1) + 0.085, rail + 0.085)
+    for strip, index in ((nor_n, 0), (nor_n, 2), (nor_n, 4), (inv_n, 1), (foot, 1)):
+        link(strip.cx(index), strip.mid(index), rail)
+    stack(X_VSS, rail)
+
+    # outputs: NMOS drains up, round the ends, down to the PMOS drains
+    for xn, xp, xo, net in ((nor_n.cx(1), nor_p.cx(0), AXIS - SO_OFFSET, "SO"),
+                            (nor_n.cx(3), nor_p.cx(4), AXIS + SO_OFFSET, "SOB")):
+        mcon(xn, nor_n.mid(1))
+        drop(xn, nor_n.mid(1), OUT_TRACK)
+        box("li", min(xp, xo) - 0.085, nor_p.mid(0) - 0.085, max(xp, xo) + 0.085, nor_p.mid(0) + 0.085)
+        mcon(xo, nor_p.mid(0))
+        drop(xo, nor_p.mid(0), OUT_TRACK)
+        hwire("met2", min(xn, xo), max(xn, xo), OUT_TRACK, TRACK)
+        label("met2", net, xo, OUT_TRACK)
+    return foot
 
 
 def ring(y):
@@ -332,7 +381,7 @@ def ring(y):
 
     # pair: X | XB | FOOT | X | XB | X | FOOT | XB | X
     items = ["X", ("XB", 0.5), ("FOOT", 0.28), ("X", 0.5), ("XB", 0.28), ("X", 0.5), ("FOOT", 0.28), ("XB", 0.5), "X"]
-    pair = Strip(1.715, py, "n", 1.0, items)
+    pair = Strip(AXIS - 1.685, py, "n", 1.0, items)
     implants["n"] -= db.Region(db.Box(0, um(py - 1), um(WIDTH), um(py + 2)))
 
     # dummies, source butted against the ring, all terminals on the ring
@@ -362,31 +411,35 @@ def ring(y):
     link(pair.cx(4), py - 0.36, py + 0.5)
     link(pair.cx(2), py + 0.5, py + 1.36)
 
-    # FOOT across the middle on met1
+    # FOOT across the middle on met1 and out past the X contacts
     for index in (1, 3):
         mcon(pair.cx(index), py + 0.5)
-    hwire("met1", pair.cx(1), pair.cx(3), py + 0.5, 0.23)
+    hwire("met1", pair.cx(1), XNF_X + 0.195, py + 0.5, 0.23)
 
-    # X and XB up to met3, and the ring's one tie to VSS
-    stack(X_X, py - 0.275)
-    stack(X_XB, py + 1.275)
+    # X lands on its li line from below; XB climbs on met2 to its line above
+    xb, xx = AXIS - 1.02, AXIS + 1.02
+    mcon(xx, py - 0.275)
+    via1(xb, py - 0.275)
+    vwire("met2", xb, py - 0.275, py + 1.275)
+    via1(xb, py + 1.275)
+    mcon(xb, py + 1.275)
+
+    # the ring's one tie to VSS
     stack(X_VSS, y + 0.145)
     return pair, py
 
 
 def column(ring_top):
-    """Column mux, precharge, data-line pull-downs and latch pull-ups above the ring."""
+    """Column mux and precharge above the ring, bitlines in from the top edge."""
     base = ring_top + 1.0
     n2 = Strip(0.225, base, "n", 0.84, [("BLB0", 1.07), "S0", "DLB", "S1", ("BLB1", 1.07)])
     n1 = Strip(0.905, n2.y2 + 0.27, "n", 0.84, [("BL0", 0.39), "S0", "DL", "S1", ("BL1", 0.39)])
-    p1 = Strip(0.905, NWELL_TOP + 0.2, "p", 0.84, [("BL0", 0.39), "S0B", "DL", "S1B", ("BL1", 0.39)])
+    nwell = n1.y2 + 0.45
+    p1 = Strip(0.905, nwell + 0.2, "p", 0.84, [("BL0", 0.39), "S0B", "DL", "S1B", ("BL1", 0.39)])
     p2 = Strip(0.225, p1.y2 + 0.27, "p", 0.84, [("BLB0", 1.07), "S0B", "DLB", "S1B", ("BLB1", 1.07)])
     chain1 = Strip(0.225, p2.y2 + 1.25, "p", [0.5, 1.0, 1.0, 0.5],
                    [("BLB0", 0.39), "PCB", "BL0", "PCB", "VDD", "PCB", "BL1", "PCB", ("BLB1", 0.39)], top=True)
     chain2 = Strip(0.225, chain1.y2 + 0.3, "p", 1.0, [("BLB0", 0.39), "PCB", ("VDD", 1.89), "PCB", ("BLB1", 0.39)])
-    xnd = Strip(3.6, NWELL_TOP - 2.65, "n", 2.0, [("DL", 0.39), "G0", ("VSS", 1.89), "G1", ("DLB", 0.39)])
-    latch = Strip(3.6, NWELL_TOP + 0.2, "p", 1.0, [("DL", 0.39), "SAE", "X", "XB", "VDDP", "X", "XB", "SAE",
-                                                   ("DLB", 0.39)])
 
     # mux gates: S0 and S1 below, S0B and S1B above, each on a full-width met2 line
     rows = {"S0": n2.y1 - 0.275, "S1": n2.y1 - 0.675, "S0B": p2.y2 + 0.32, "S1B": p2.y2 + 0.72}
@@ -431,84 +484,41 @@ def column(ring_top):
         vwire("met1", x, lowest, HEIGHT)
         label("met1", net, x, HEIGHT - 0.1)
 
-    # DL on li between the inner strips and on to the pull-down and latch; DLB on met1 and met2
-    dl = NWELL_TOP - 0.3
+    # DL on li between the inner strips and out to its riser; DLB on met1 between the outer strips
+    dl = nwell - 0.2
     link(n1.cx(1), n1.mid(1), p1.mid(1))
-    box("li", n1.cx(1) - 0.085, dl - 0.085, xnd.cx(0) + 0.085, dl + 0.085)
-    link(xnd.cx(0), xnd.mid(0), latch.mid(0))
-    link(xnd.cx(2), xnd.mid(2), latch.mid(4))
+    box("li", n1.cx(1) - 0.085, dl - 0.085, X_DL + 0.085, dl + 0.085)
+    stack(X_DL, dl)
     for strip in (p2, n2):
         mcon(p2.cx(1), strip.mid(1))
     vwire("met1", p2.cx(1), n2.mid(1), p2.mid(1))
     dlb = n2.y2 + 0.135
     via1(p2.cx(1), dlb)
-    stack(xnd.cx(2), dlb, "met2")
-    hwire("met2", p2.cx(1), xnd.cx(2), dlb, 0.14)
-
-    # pull-down gates from met3 below, its source to VSS
-    pads = xnd.y1 - 0.275
-    for k, x in ((0, X_G0), (1, X_G1)):
-        gx1, gx2 = xnd.gates[k][1:3]
-        box("poly", gx1, pads, gx2, xnd.y1)
-        poly_contact(xnd.gx(k), pads)
-        stack(xnd.gx(k), pads)
-    vss = xnd.y1 + 1.3
-    stack(xnd.cx(1), vss, "met2")
-    via2(X_VSS, vss)
-    hwire("met2", X_VSS, xnd.cx(1), vss, TRACK)
-
-    # latch gates in the gap under it
-    pads = latch.y1 - 0.32
-    for k in range(4):
-        gx1, gx2 = latch.gates[k][1:3]
-        box("poly", gx1, pads, gx2, latch.y1)
-        poly_contact(latch.gx(k), pads)
-        mcon(latch.gx(k), pads)
-    for k in (0, 3):
-        via1(latch.gx(k), pads)
-    via2(X_SAE, pads)
-    hwire("met2", X_SAE, latch.gx(3), pads, TRACK)
-
-    # latch X, XB and VDDP up to met2 and met3
-    tracks = {"X": latch.y2 + 0.2, "XB": latch.y2 + 0.7}
-    mcon(latch.cx(1), latch.mid(1))
-    drop(latch.cx(1), latch.mid(1), tracks["X"])
-    drop(latch.gx(2), pads, tracks["X"])
-    mcon(latch.cx(3), latch.mid(3))
-    drop(latch.cx(3), latch.mid(3), tracks["XB"])
-    drop(latch.gx(1), pads, tracks["XB"])
-    hwire("met2", X_X, latch.gx(2), tracks["X"], TRACK)
-    hwire("met2", X_XB, latch.cx(3), tracks["XB"], TRACK)
-    via2(X_X, tracks["X"])
-    via2(X_XB, tracks["XB"])
-    stack(latch.cx(2), latch.mid(2))
-    return {"VSS": vss, "SAE": pads, "X": tracks["X"], "XB": tracks["XB"], "G": xnd.y1 - 0.275, "VDDP": latch.mid(2)}
+    via2(X_DLB, dlb)
+    hwire("met2", p2.cx(1), X_DLB, dlb, TRACK)
+    return nwell, dl, dlb
 
 
 def main():
     out = pathlib.Path("build/gds/col_slice.gds")
-    wdrv = write_driver()
-    sa = output_stage()
-    foot = foot_switch()
+    write_driver()
+    foot = sense_core()
     pair, py = ring(RING_Y)
-    ends = column(RING_Y + RING_HEIGHT)
+    nwell, dl, dlb = column(RING_Y + RING_HEIGHT)
 
-    # FOOT from the pair's middle down to the foot switch
-    vwire("met1", pair.cx(3), FOOT_JOG - 0.07, py + 0.5)
-    hwire("met1", pair.cx(3), foot.cx(0), FOOT_JOG)
-    vwire("met1", foot.cx(0), foot.y2 - 0.3, FOOT_JOG + 0.07)
+    # FOOT from the pair down to the foot switch
+    vwire("met1", foot.cx(0), foot.y2 - 0.3, py + 0.5)
+    mcon(foot.cx(0), foot.y2 - 0.3)
 
     # met3 risers
-    for x, y1, y2 in ((X_VDD, MIDDLE["VDD"], TOP_TAP), (X_SAE, UPPER["SAE"], ends["SAE"]), (X_XB, UPPER["X"], ends["XB"]),
-                      (X_X, UPPER["X"], ends["X"]), (X_VSS, BOTTOM["VSS"], ends["VSS"]), (X_G0, MIDDLE["G0"], ends["G"]),
-                      (X_G1, MIDDLE["G1"], ends["G"]), (X_VDDP, MIDDLE["VDDP_LOW"], ends["VDDP"])):
-        vwire("met3", x, y1, y2, 0.33)
-    for x, y in ((X_VDD, MIDDLE["VDD"]), (X_SAE, UPPER["SAE"]), (X_XB, UPPER["X"]), (X_X, UPPER["X"]),
-                 (X_VSS, UPPER["VSS"]), (X_G0, MIDDLE["G0"]), (X_G1, MIDDLE["G1"]), (X_VDDP, MIDDLE["VDDP_LOW"]),
-                 (X_VDDP, MIDDLE["VDDP_HIGH"]), (X_VDD, TOP_TAP)):
+    riser(X_VDD, MIDDLE["VDD"], TOP_TAP)
+    riser(X_VSS, BOTTOM["VSS"], RING_Y + 0.145)
+    riser(X_VDDP, MIDDLE["VDDP"], LATCH_Y + 0.5)
+    riser(X_DL, DL_JOG, dl)
+    riser(X_DLB, DLB_JOG, dlb)
+    for x, y in ((X_VDD, MIDDLE["VDD"]), (X_VDD, TOP_TAP), (X_VDDP, MIDDLE["VDDP"]), (X_VSS, BOTTOM["VSS"])):
         via2(x, y)
     via1(X_VSS, BOTTOM["VSS"])
-    via2(X_VSS, BOTTOM["VSS"])
 
     # VSS rail at the bottom
     hwire("met1", 0.15, WIDTH - 0.15, BOTTOM["VSS"], 0.4)
@@ -523,34 +533,37 @@ def main():
         for x in (1.71, 4.4, 5.6):
             stack(x, y, "met2")
     label("met2", "VDD", 0.3, TOP_TAP)
-    label("met2", "VDDP", X_VDDP, MIDDLE["VDDP_LOW"])
 
     # wells, and the implants that fill each region
+    core = AXIS + 1.665
     box("nwell", 0, WDRV_Y + 0.8, WIDTH, MIDDLE["VDD"] + 0.35)
-    box("nwell", 0, MIDDLE["VDD"] + 0.35, 4.2, SA_TOP + 0.2)
-    box("nwell", 0, NWELL_TOP, WIDTH, HEIGHT)
+    box("nwell", 0, MIDDLE["VDD"] + 0.35, core, NOR_Y + 1.46)
+    box("nwell", 0, nwell, WIDTH, HEIGHT)
     implant("p", 0.125, WDRV_Y + 0.925, WIDTH - 0.125, MIDDLE["VDD"] - 0.4)
-    implant("p", 0.125, MIDDLE["VDD"] + 0.4, 4.075, SA_TOP - 0.125)
-    implant("p", 0.125, NWELL_TOP + 0.125, WIDTH - 0.125, TOP_TAP - 0.4)
-    implant("n", 0.125, RING_Y + RING_HEIGHT + 0.875, WIDTH - 0.125, NWELL_TOP - 0.525)
+    implant("p", 0.125, MIDDLE["VDD"] + 0.4, core - 0.125, NOR_Y + 1.26)
+    implant("p", 0.125, nwell + 0.125, WIDTH - 0.125, TOP_TAP - 0.4)
     box("boundary", 0, 0, WIDTH, HEIGHT)
     write(out)
 
 
-# floorplan: met3 riser columns, block origins and channel tracks (um)
-X_VDD, X_SAE, X_XB, X_X, X_VSS, X_G0, X_VDDP, X_G1 = 0.4, 1.05, 2.15, 2.8, 3.43, 4.065, 5.085, 6.105
+# floorplan (um): met3 riser columns, the sense amplifier's axis, block origins and channel tracks
+AXIS = 3.4
+X_VDD, X_VSS, X_DLB, X_VDDP, X_DL = 0.35, 0.98, AXIS - 1.36, AXIS, AXIS + 1.36
 LEFT = 0.2
 TRACK = 0.28
 BOTTOM = {"VSS": 0.3, "D": 0.9, "WEI": 1.35, "WEIB": 1.8, "DB": 2.25}
 WDRV_Y = 2.6
-MIDDLE = {"VDDP_LOW": 5.2, "G0": 5.65, "G1": 6.1, "VDD": 6.55, "SOB": 7.0, "SO": 7.45, "VDDP_HIGH": 7.9}
-SA_TOP = 9.25
-XNF_X, XNF_Y = 4.55, 7.3
-UPPER = {"VSS": 10.65, "XB": 11.1, "X": 11.1, "SAE": 11.55, "SAEB": 12.0}
-FOOT_JOG = 11.3
-RING_Y, RING_HEIGHT = 12.3, 2.77
-NWELL_TOP = 19.1
-TOP_TAP = 25.25
+DL_JOG, DLB_JOG = 2.35, 4.45
+MIDDLE = {"VDDP": 5.2, "G0": 5.65, "G1": 6.1, "VDD": 6.55}
+LATCH_Y = 6.965
+CORE = {"XB": LATCH_Y + 1.77, "SAE": LATCH_Y + 2.22, "X": LATCH_Y + 2.67}
+NOR_Y = LATCH_Y + 2.95
+XNF_X = AXIS + 2.005
+SO_OFFSET = 1.75
+OUT_TRACK = NOR_Y + 2.8
+RING_Y, RING_HEIGHT = NOR_Y + 3.0, 2.77
+TOP_TAP = RING_Y + 12.35
+HEIGHT = round(TOP_TAP + 0.45, 3)
 
 
 def finish():
