@@ -6,7 +6,7 @@ CONFIG := signoff/bidrow.toml
 CORNER ?= tt
 BENCH ?= function
 
-.PHONY: all setup generate check-generated test function bench signoff cputime clean
+.PHONY: all setup generate check-generated layout picture test function bench signoff cputime clean
 
 all: generate test
 
@@ -23,18 +23,26 @@ generate:
 check-generated: generate
 	git diff --exit-code -- spice/array16x16.spice 'benches/*.stim' 'benches/*.preset' 'benches/*.csv'
 
+# draw the column slice, which the configurations read from build/gds
+layout:
+	$(PYTHON) layout/col_slice.py
+
+# picture of the column slice for the docs
+picture: layout
+	$(PYTHON) layout/plot.py build/gds/col_slice.gds --out doc/col_slice.png
+
 test: setup
 	$(PYTHON) -m pytest -q tests
 
 # main job: the whole macro writes and reads at typical
-function: setup generate
+function: setup generate layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
 # one bench at one corner, e.g. make bench BENCH=access CORNER=ss_cold
-bench: setup generate
+bench: setup generate layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-signoff: setup generate
+signoff: setup generate layout
 	$(SIGNOFF) run $(CONFIG)
 
 # CPU time of every bench at every corner of the last sign-off run
