@@ -143,14 +143,14 @@ class Strip:
             bottom = y + (max(widths) - w if top else 0)
             return bottom, bottom + w
 
-        # each gate at its own width
+        # draw each gate at its own width
         for n, (net, gx1, gx2) in enumerate(self.gates):
             y1, y2 = span(widths[n])
             box("diff", gx1, y1, gx2, y2)
             box("poly", gx1, y1 - 0.13, gx2, y2 + 0.13)
             self.gates[n] += [y1, y2]
 
-        # regions step out 0.1 from a narrower gate, clear of its end cap
+        # step a region out 0.1 from a narrower gate, clear of its end cap
         for n, (rx1, rx2, net, end) in enumerate(edges):
             sides = [widths[k] if 0 <= k < count else 0 for k in (n - 1, n)]
             wide, narrow = max(sides), min(w for w in sides if w) if any(sides) else 0
@@ -208,11 +208,11 @@ def write_driver():
         box("poly", gx1, xnd.y2, gx2, pad)
         poly_contact(xnd.gx(k), pad)
 
-    # outputs DB and WEIB straight across the gap
+    # take DB and WEIB straight across the gap
     link(n.cx(0), n.y2 - 0.1, left.y1 + 0.1)
     link(n.cx(6), n.y2 - 0.1, right.y1 + 0.1)
 
-    # gates and outputs down to the channel, sources down to the rail
+    # drop gates and outputs to the channel, sources to the rail
     for index, net in ((0, "D"), (1, "WEIB"), (2, "D"), (3, "DB"), (4, "WEIB"), (5, "WEI")):
         mcon(n.gx(index), pad)
         drop(n.gx(index), pad, BOTTOM[net])
@@ -229,7 +229,7 @@ def write_driver():
     label("met2", "D", n.gx(0), BOTTOM["D"])
     label("met2", "WEI", 0.3, BOTTOM["WEI"])
 
-    # supply, and the gate drives up to the middle channel and back down to the pull-downs
+    # raise VDDP and the gate drives to the middle channel, then back down to the pull-downs
     for strip, index in ((left, 1), (right, 2)):
         mcon(strip.cx(index), strip.mid(index))
         drop(strip.cx(index), strip.mid(index), MIDDLE["VDDP"])
@@ -244,7 +244,7 @@ def write_driver():
     hwire("met2", left.cx(1), right.cx(2), MIDDLE["VDDP"], TRACK)
     label("met2", "VDDP", left.cx(1), MIDDLE["VDDP"])
 
-    # data lines from their risers into the pull-downs
+    # bring the data lines from their risers into the pull-downs
     stack(xnd.cx(0), DL_JOG, "met2")
     via2(X_DL, DL_JOG)
     hwire("met2", X_DL, xnd.cx(0), DL_JOG, TRACK)
@@ -268,7 +268,7 @@ def sense_core():
     inv_n = Strip(LEFT, nor_n.y1, "n", 0.42, [("SAEB", 0.39), "SAE", ("VSS", 0.39)])
     foot = Strip(XNF_X, nor_n.y2 - 3.0, "n", 3.0, [("FOOT", 0.39), "SAE", ("VSS", 0.39)])
 
-    # latch gates contacted above it
+    # contact the latch gates above it
     pads = latch.y2 + 0.32
     for k in range(4):
         gx1, gx2 = latch.gates[k][1:3]
@@ -276,7 +276,7 @@ def sense_core():
         poly_contact(latch.gx(k), pads)
         mcon(latch.gx(k), pads)
 
-    # NOR gates contacted in the gap, the two SAEB gates on one bar
+    # contact the NOR gates in the gap, the two SAEB gates on one bar
     for k in range(4):
         gx1, gx2 = nor_n.gates[k][1:3]
         box("poly", gx1, nor_p.y2, gx2, nor_n.y1)
@@ -290,7 +290,7 @@ def sense_core():
     mcon(inv_n.gx(0), gap)
     link(inv_n.cx(0), inv_p.mid(0), inv_n.mid(0))
 
-    # X and XB: up from the latch through the open NOR regions, across to the NOR gates, on to the ring
+    # run X and XB up from the latch through the open NOR regions, across to the NOR gates and on to the ring
     for xs, xg, xpad, track in ((latch.cx(1), nor_n.gx(0), latch.gx(2), CORE["XB"]),
                                 (latch.cx(3), nor_n.gx(3), latch.gx(1), CORE["X"])):
         mcon(xs, latch.mid(1))
@@ -301,10 +301,11 @@ def sense_core():
         via1(xs, track)
         hwire("met2", min(xs, xpad), max(xs, xpad), track, TRACK)
 
-    # The X gate's riser crosses the SAE and XB tracks; give the XB gate's the same crossings.
+    # Extend the XB gate's riser across the SAE and X tracks. The X gate's riser crosses SAE and XB,
+    # and any difference in coupling to SAE shows up as offset.
     vwire("met1", latch.gx(2), CORE["XB"], CORE["X"] + 0.16)
 
-    # enable to the latch, the inverter and the foot switch
+    # route the enable to the latch, the inverter and the foot switch
     drop(latch.gx(0), pads, CORE["SAE"])
     drop(latch.gx(3), pads, CORE["SAE"])
     drop(inv_n.gx(0), gap, CORE["SAE"])
@@ -316,13 +317,13 @@ def sense_core():
     hwire("met2", inv_n.gx(0), foot.gx(0), CORE["SAE"], TRACK)
     label("met2", "SAE", inv_n.gx(0), CORE["SAE"])
 
-    # SAEB from the inverter to the NOR bar, with a mirrored stub so that X and XB see it alike
+    # Run SAEB from the inverter to the NOR bar with a mirrored stub, so that X and XB see it alike.
     stack(inv_p.cx(0), inv_p.mid(0), "met2")
     vwire("met2", inv_p.cx(0), inv_p.mid(0), gap, TRACK)
     via1(AXIS, gap)
     hwire("met2", inv_p.cx(0) - TRACK / 2, 2 * AXIS - inv_p.cx(0), gap, TRACK)
 
-    # VDDP: latch and NOR sources on one met1 line, the inverter down its own column
+    # join the latch and NOR sources on VDDP, the inverter down its own column
     mcon(latch.cx(2), latch.mid(2))
     via1(latch.cx(2), latch.mid(2))
     via2(latch.cx(2), latch.mid(2))
@@ -332,18 +333,18 @@ def sense_core():
     vwire("met1", inv_p.cx(1), MIDDLE["VDDP"], inv_p.mid(1))
     via1(inv_p.cx(1), MIDDLE["VDDP"])
 
-    # data lines into the latch ends
+    # stack the data lines onto the latch ends
     stack(latch.cx(0), latch.mid(0))
     stack(latch.cx(4), latch.mid(4))
 
-    # VSS on an li rail over the NMOS, tied to the VSS riser
+    # gather VSS on an li rail over the NMOS, tied to the VSS riser
     rail = nor_n.y2 + 0.27
     box("li", inv_n.cx(1) - 0.085, rail - 0.085, foot.cx(1) + 0.085, rail + 0.085)
     for strip, index in ((nor_n, 0), (nor_n, 2), (nor_n, 4), (inv_n, 1), (foot, 1)):
         link(strip.cx(index), strip.mid(index), rail)
     stack(X_VSS, rail)
 
-    # outputs: NMOS drains up, round the ends, down to the PMOS drains
+    # take the outputs up from the NMOS drains, round the ends and down to the PMOS drains
     for xn, xp, xo, net in ((nor_n.cx(1), nor_p.cx(0), AXIS - SO_OFFSET, "SO"),
                             (nor_n.cx(3), nor_p.cx(4), AXIS + SO_OFFSET, "SOB")):
         mcon(xn, nor_n.mid(1))
@@ -361,7 +362,8 @@ def ring(y):
     height, py = RING_HEIGHT, y + 0.885
     top = y + height
 
-    # p+ ring, contacted all round
+    # Draw the p+ ring, contacted all round. Its sides are notched beside the butted dummy sources,
+    # because a p+ corner within 0.125 of the n+ fails Magic's butted-junction rule.
     box("tap", 0, y, WIDTH, y + 0.29)
     box("tap", 0, top - 0.29, WIDTH, top)
     box("tap", 0, y, 0.255, top)
@@ -379,12 +381,12 @@ def ring(y):
     box("psdm", WIDTH - 0.38, py - 0.125, WIDTH, py + 1.125)
     box("nsdm", 0.38, py - 0.125, WIDTH - 0.38, py + 1.125)
 
-    # pair: X | XB | FOOT | X | XB | X | FOOT | XB | X
+    # pair, in ABBA order: X | XB | FOOT | X | XB | X | FOOT | XB | X
     items = ["X", ("XB", 0.5), ("FOOT", 0.28), ("X", 0.5), ("XB", 0.28), ("X", 0.5), ("FOOT", 0.28), ("XB", 0.5), "X"]
     pair = Strip(AXIS - 1.685, py, "n", 1.0, items)
     implants["n"] -= db.Region(db.Box(0, um(py - 1), um(WIDTH), um(py + 2)))
 
-    # dummies, source butted against the ring, all terminals on the ring
+    # add the dummies, sources butted against the ring, every terminal on the ring
     for side in (1, -1):
         edge = 0.38 if side == 1 else WIDTH - 0.38
         inner = edge + side * 1.065
@@ -399,7 +401,7 @@ def ring(y):
         centred("npc", sum(gate) / 2, py + 1.275, 0.37, 0.37)
         link(sum(gate) / 2, py + 1.11, top - 0.06)
 
-    # X gates contacted below, XB gates above
+    # contact the X gates below and the XB gates above
     for index, level in ((0, 1.275), (1, -0.275), (2, -0.275), (3, 1.275)):
         net, gx1, gx2, _, _ = pair.gates[index]
         box("poly", gx1, py - 0.41 if level < 0 else py + 1.0, gx2, py if level < 0 else py + 1.41)
@@ -411,12 +413,12 @@ def ring(y):
     link(pair.cx(4), py - 0.36, py + 0.5)
     link(pair.cx(2), py + 0.5, py + 1.36)
 
-    # FOOT across the middle on met1 and out past the X contacts
+    # carry FOOT across the middle on met1 and out past the X contacts
     for index in (1, 3):
         mcon(pair.cx(index), py + 0.5)
     hwire("met1", pair.cx(1), XNF_X + 0.195, py + 0.5, 0.23)
 
-    # X lands on its li line from below; XB climbs on met2 to its line above
+    # land X on its li line from below, lift XB on met2 to its line above
     xb, xx = AXIS - 1.02, AXIS + 1.02
     mcon(xx, py - 0.275)
     via1(xb, py - 0.275)
@@ -424,7 +426,7 @@ def ring(y):
     via1(xb, py + 1.275)
     mcon(xb, py + 1.275)
 
-    # the ring's one tie to VSS
+    # Tie the ring to VSS here only. It is the slice's one substrate tap, so LVS sees this tie.
     stack(X_VSS, y + 0.145)
     return pair, py
 
@@ -441,7 +443,7 @@ def column(ring_top):
                    [("BLB0", 0.39), "PCB", "BL0", "PCB", "VDD", "PCB", "BL1", "PCB", ("BLB1", 0.39)], top=True)
     chain2 = Strip(0.225, chain1.y2 + 0.3, "p", 1.0, [("BLB0", 0.39), "PCB", ("VDD", 1.89), "PCB", ("BLB1", 0.39)])
 
-    # mux gates: S0 and S1 below, S0B and S1B above, each on a full-width met2 line
+    # contact S0 and S1 below, S0B and S1B above, each on a full-width met2 line
     rows = {"S0": n2.y1 - 0.275, "S1": n2.y1 - 0.675, "S0B": p2.y2 + 0.32, "S1B": p2.y2 + 0.72}
     for k, (low, high) in enumerate((("S0", "S0B"), ("S1", "S1B"))):
         gx1, gx2 = n1.gates[k][1:3]
@@ -455,7 +457,7 @@ def column(ring_top):
             hwire("met2", 0, WIDTH, rows[net], 0.14)
             label("met2", net, 0.2, rows[net])
 
-    # precharge gates on one poly bar, PCB taken off its right end
+    # join the precharge gates on one poly bar and take PCB off its right end
     bar = chain1.y2 + 0.15
     box("poly", chain1.gates[0][1], bar - 0.075, 3.52, bar + 0.075)
     for k in range(4):
@@ -469,11 +471,11 @@ def column(ring_top):
     hwire("met2", 0, WIDTH, bar, 0.14)
     label("met2", "PCB", 0.2, bar)
 
-    # VDD from the chains up to the tap
+    # strap VDD from the chains up to the tap
     link(chain1.cx(2), chain1.mid(2), chain2.mid(1))
     link(chain2.cx(1), chain2.mid(1), TOP_TAP)
 
-    # bitlines on met1, ports at the top edge
+    # run the bitlines on met1, ports at the top edge
     for net, x, contacts in (("BLB0", 0.35, [(chain2, 0), (chain1, 0), (p2, 0), (n2, 0)]),
                              ("BL0", 1.03, [(chain1, 1), (p1, 0), (n1, 0)]),
                              ("BL1", 2.39, [(chain1, 3), (p1, 2), (n1, 2)]),
@@ -484,7 +486,7 @@ def column(ring_top):
         vwire("met1", x, lowest, HEIGHT)
         label("met1", net, x, HEIGHT - 0.1)
 
-    # DL on li between the inner strips and out to its riser; DLB on met1 between the outer strips
+    # carry DL on li between the inner strips and out to its riser, DLB on met1 between the outer strips
     dl = nwell - 0.2
     link(n1.cx(1), n1.mid(1), p1.mid(1))
     box("li", n1.cx(1) - 0.085, dl - 0.085, X_DL + 0.085, dl + 0.085)
@@ -501,12 +503,15 @@ def column(ring_top):
 
 def main():
     out = pathlib.Path("build/gds/col_slice.gds")
+    print("col_slice: write driver")
     write_driver()
+    print("col_slice: sense amplifier")
     foot = sense_core()
     pair, py = ring(RING_Y)
+    print("col_slice: column mux and precharge")
     nwell, dl, dlb = column(RING_Y + RING_HEIGHT)
 
-    # FOOT from the pair down to the foot switch
+    # drop FOOT from the pair to the foot switch
     vwire("met1", foot.cx(0), foot.y2 - 0.3, py + 0.5)
     mcon(foot.cx(0), foot.y2 - 0.3)
 
