@@ -241,7 +241,7 @@ def write_driver():
         drop(xnd.gx(k), pad, MIDDLE[net])
     hwire("met2", n.cx(2), xnd.gx(0), MIDDLE["G0"], TRACK)
     hwire("met2", right.cx(0), xnd.gx(1), MIDDLE["G1"], TRACK)
-    hwire("met2", left.cx(1), right.cx(2), MIDDLE["VDDP"], TRACK)
+    hwire("met2", 0, WIDTH, MIDDLE["VDDP"], TRACK)
     label("met2", "VDDP", left.cx(1), MIDDLE["VDDP"])
 
     # bring the data lines from their risers into the pull-downs
@@ -314,7 +314,7 @@ def sense_core():
     poly_contact(foot.gx(0), fpad)
     mcon(foot.gx(0), fpad)
     drop(foot.gx(0), fpad, CORE["SAE"])
-    hwire("met2", inv_n.gx(0), foot.gx(0), CORE["SAE"], TRACK)
+    hwire("met2", 0, WIDTH, CORE["SAE"], TRACK)
     label("met2", "SAE", inv_n.gx(0), CORE["SAE"])
 
     # Run SAEB from the inverter to the NOR bar with a mirrored stub, so that X and XB see it alike.
@@ -525,8 +525,8 @@ def main():
         via2(x, y)
     via1(X_VSS, BOTTOM["VSS"])
 
-    # VSS rail at the bottom
-    hwire("met1", 0.15, WIDTH - 0.15, BOTTOM["VSS"], 0.4)
+    # VSS rail along the bottom edge
+    hwire("met1", 0, WIDTH, BOTTOM["VSS"], 0.4)
     label("met1", "VSS", 0.3, BOTTOM["VSS"])
 
     # n-well taps: one in the lower well, one along the top edge
