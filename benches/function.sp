@@ -15,7 +15,8 @@
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 
 .control
-tran 0.5n 3465n uic
+* let the idle part of each cycle take steps of up to 2 ns
+tran 0.5n 3465n 0 2n uic
 linearize v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 set wr_singlescale
 set wr_vecnames

@@ -18,7 +18,8 @@
 .save i(vvdd)
 
 .control
-tran 0.5n 660n
+* start from the preset, as the access bench does, with steps of up to 2 ns between cycles
+tran 0.5n 660n 0 2n uic
 let i_vdd = -i(vvdd)
 set wr_singlescale
 set wr_vecnames

@@ -3,9 +3,9 @@ Bidrow write margin
 .option scale=1e-6
 
 * write pulse
-* The macro's write enable is 0.99 ns wide at ff_hot and 1.3 to 1.9 ns at the other corners
-* (schematic, whole macro), so the shortest one is used at every corner.
-.param t_write=1.0n
+* The macro's wordline and write enable are both high for 0.83 ns at fast, 1.98 V and -40 C,
+* the shortest of the crossings (schematic, whole macro), so that pulse is used at every corner.
+.param t_write=0.83n
 .param t_edge=0.1n
 .param t_one=3n
 .param t_zero={t_one+t_write+3n}
@@ -27,14 +27,8 @@ cblb0 blb0 0 10.5f
 cbl1 bl1 0 10.5f
 cblb1 blb1 0 10.5f
 
-* column periphery
-xpre0 bl0 blb0 pcb vdd precharge
-xpre1 bl1 blb1 pcb vdd precharge
-xmux bl0 blb0 bl1 blb1 s0 s0b s1 s1b dl dlb vdd 0 colmux
-xwdrv dl dlb d wei vddp vdd 0 wdrv
-xsa dl dlb sae so sob vddp vdd 0 senseamp
-cdl dl 0 1.1f
-cdlb dlb 0 1.1f
+* column slice
+xslice bl0 blb0 bl1 blb1 pcb s0 s0b s1 s1b d wei sae so sob vdd vddp 0 col_slice
 
 * column select and idle sense amplifier
 vs0 s0 0 {vdd}

@@ -26,21 +26,21 @@ XPR3 RSTN SLPLB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 
 * set-reset latch
 * whichever bit is stored, two of the PMOS are off with VDD across them, so all four are
-* high-threshold
+* high-threshold, and the set and reset PMOS are doubled to keep the access time
 XNQ1 QI SETN NQ1 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XNQ2 NQ1 QIB VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-XPQ1 QI SETN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPQ1 QI SETN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XPQ2 QI QIB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNB1 QIB RSTN NB1 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XNB2 NB1 QI VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-XPB1 QIB RSTN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPB1 QIB RSTN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XPB2 QIB QI VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Q driver
 * drives an inv_2 input, 10 fF and the pin wire in about 0.15 ns
-* the PMOS is off while Q is low, so it is high-threshold and 2.5 um wide for the strength of
-* a 2 um pfet_01v8
-XNQD Q QIB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPQD Q QIB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
+* the PMOS is off while Q is low, so it is high-threshold and 4.5 um wide to keep the access
+* time of a 2 um pfet_01v8
+XNQD Q QIB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.43 as=0.43 pd=3.58 ps=3.58
+XPQD Q QIB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4.5 l=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58
 
 .ends dout
