@@ -9,8 +9,10 @@
 .param cbl=15f
 .param rsrc=10k
 
-* read common mode, half of a 100 mV swing below the rail
-.param vcm_drop=0.05
+* read common mode
+* The latch nodes sit 0.08 to 0.38 V under the supply when SAE fires (access bench, extracted
+* slice, five corners), so the inputs step down 0.2 V.
+.param vcm_drop=0.2
 
 * supplies
 Vvdd VDD 0 {vdd}
