@@ -50,16 +50,18 @@ cputime:
 	$(PYTHON) -m bidrow.cputime build/signoff/bidrow/spec
 
 # supply charge of one read and one write cycle, block by block, at typical
-charge: setup generate
+charge: setup generate layout
+	$(SIGNOFF) extract $(CONFIG) col_slice
 	$(PYTHON) -m bidrow.split charge
 
 # standby current late in sleep, block by block, at ff_hot
-standby-split: setup generate
+standby-split: setup generate layout
+	$(SIGNOFF) extract $(CONFIG) col_slice
 	$(PYTHON) -m bidrow.split standby
 
 # each block's shortest bench once at the crossings of the supply and temperature ranges
 # A step that fails lets the others run. The table records it, and then fails the target.
-crossings: setup generate
+crossings: setup generate layout
 	$(PYTHON) -m bidrow.crossings stimulus
 	-SIGNOFF=$(SIGNOFF) $(PYTHON) -m bidrow.crossings run
 	$(PYTHON) -m bidrow.crossings table

@@ -424,12 +424,35 @@ def corner_of(name, config=CONFIG):
     raise MeasureError(f"corner {name} is not in {config.name} or the files it includes")
 
 
-def leaf_cells(config=CONFIG):
-    library = _toml(config).get("library", {})
+def leaf_cells(config=CONFIG, extracted=ROOT / "build" / "extracted"):
+    """The netlists of the configuration's cells: a drawn cell's extraction, which must exist,
+    else the schematic of its [[cell]] entry or of the [library] pattern."""
+    data = _toml(config)
+    library = data.get("library", {})
     cells, pattern = library.get("cells"), library.get("schematic")
     if not cells or not pattern:
         raise MeasureError(f"{config.name} lists no [library] cells with a schematic")
-    return [ROOT / pattern.format(cell=cell) for cell in cells]
+    entries = {entry.get("name"): entry for entry in data.get("cell", [])}
+    paths = []
+    for cell in cells:
+        entry = entries.get(cell, {})
+        if entry.get("layout"):
+            netlist = extracted / f"{cell}.spice"
+            if not netlist.is_file():
+                raise MeasureError(
+                    f"{cell} is drawn but {netlist} does not exist: run signoff extract first"
+                )
+            paths.append(netlist)
+            continue
+        schematic = entry.get("schematic", pattern)
+        for item in [schematic] if isinstance(schematic, str) else schematic:
+            paths.append(ROOT / item.format(cell=cell))
+    return paths
+
+
+def drawn_cells(config=CONFIG):
+    """Names of the cells that the configuration simulates from their layout."""
+    return [entry["name"] for entry in _toml(config).get("cell", []) if entry.get("layout")]
 
 
 def bench_includes(deck):
@@ -636,8 +659,10 @@ def provenance(setup, cpu, analysis, netlist):
     if changed:
         state += " with uncommitted changes in spice/ or benches/"
     name = netlist.relative_to(ROOT) if netlist.is_relative_to(ROOT) else netlist
+    drawn = drawn_cells()
+    kind = f"Simulation with the extracted {', '.join(drawn)}" if drawn else "Schematic simulation"
     return (
-        f"Schematic simulation of {name} at {state}, {corner} ({process}, {vdd:g} V, {temp:g} C), "
+        f"{kind} of {name} at {state}, {corner} ({process}, {vdd:g} V, {temp:g} C), "
         f"ngspice on one thread, {cpu:.0f} s of CPU time ({analysis:.0f} s of analysis)."
     )
 

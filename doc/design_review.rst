@@ -155,13 +155,15 @@ them.
        bench in the CI run).
      - standby_settle row.
    * - D3
-     - With SAE 0.4 to 0.7 ns after the wordline, taking SAE from the chain's midpoint still
-       leaves about 200 mV at sf_cold (the reviewer's hand estimate, not simulated), so the
-       planned fault would not fail bl_diff.
+     - With SAE 0.4 to 0.7 ns after the wordline, taking SAE from the chain's midpoint still leaves
+       about 200 mV at sf_cold (the reviewer's hand estimate, not simulated), so the planned fault
+       would not fail bl_diff.
      - serious
-     - Still open. The read wordline must end close to SED, which brings the bitline swing back
-       towards the plan's window, before the fault is built.
-     - signoff/pending (fault_sae_tap, bitline_swing).
+     - SAE now comes from a replica bitline and the read wordline ends from it (V1). The planted
+       slip starts se_delay from the dummy wordline instead of the replica: the bitline keeps 162 to
+       324 mV, so bl_diff still passes, but the latch nodes fall to 32 to 77 mV (probe runs at tt,
+       ss_cold and fs_hot, schematic), which fails the latch_diff row.
+     - sae_from_dummy_wordline fault in signoff run signoff/bidrow.toml.
    * - D4
      - At a bitline swing of 1.5 V the pass gate leaves saturation, so a constant-current model
        can miss the transistors by more than 15 % (a square-law hand estimate of 8 to 18 %, not
@@ -179,16 +181,151 @@ them.
        falling edge. The BIST is not built yet.
      - signoff/pending (bist_flow).
    * - D6
-     - The shortest write pulse is at the fast corner when cold (1.98 V, -40 C), not at
-       ff_hot, and the write bench only checks flip or no flip.
+     - The shortest write pulse is at the fast corner when cold (1.98 V, -40 C), not at ff_hot, and
+       the write bench only checks flip or no flip.
      - minor
-     - Still open. The write pulse is to be measured at that crossing and the flip time printed
-       against half the pulse.
-     - signoff/pending (write_pulse_crossing).
+     - Measured there (make crossings, schematic): WEI is 0.97 ns wide and high together with the
+       wordline for 0.83 ns, and the cell flips 0.34 ns after WEI rises, 34.5 % of the pulse. The
+       write margin bench now writes in a 0.83 ns pulse at every corner.
+     - make crossings (doc/crossings.md); write_margin row at every corner.
    * - D7
      - The average current of 49.0 uA at tt (power bench before the write timer was gated,
        schematic) left 1 uA of margin, which extraction of the slice can take away.
      - serious
-     - The write timer is now gated by WE, so it no longer toggles on reads (48.2 uA, power
-       bench in the CI run). The larger saving, a smaller read swing, stays open with D3.
-     - power bench; signoff/pending (bitline_swing).
+     - The write timer is gated by WE, the read swing was cut by the replica timing, the flops share
+       their clock phases and the dummy path is half size (design notes, charge a cycle). The 40 uA
+       target on the extracted macro is not met yet.
+     - power bench (avg_current row); make charge; signoff/pending (power_margin).
+
+The landed first cut was then read block by block, with three short simulations of its own (the
+access bench at tt with more nodes saved, single devices at ff_hot for leakage, and a fresh-clone
+CI run). Its findings V1 to V5 and one more reviewer's cases on those changes, W1 to W4, are
+below. The figures in their failing cases are from those reviews. The columns on the right give
+what was done here and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - V1
+     - The read timing does not track the cell: at tt SAE fires 0.36 ns after the wordline with 0.82
+       V on the bitline, the wordline falls 0.75 ns later, every bitline of the row reaches 0 V, and
+       the swing at SAE is 553 to 1146 mV over the corners.
+     - serious
+     - SAE from a replica bitline of 8 cells, wordline ended from the replica. The swing at SAE is
+       now 368 to 956 mV and the low bitline stops at 0.28 to 1.03 V (access bench, extracted slice,
+       table in the design notes). The plan's 150 to 400 mV window is not reached, because three
+       gates follow the replica and the latch nodes need the swing (W2).
+     - access bench at every corner (bl_diff, latch_diff); signoff/pending (bitline_swing).
+   * - V2
+     - The average current of 48.2 uA at tt leaves no room for the extracted slice's wiring.
+     - serious
+     - Charge split by block (make charge) and cut in three attempts (design notes). The target of
+       40 uA on the extracted macro is not met.
+     - power bench; make charge; signoff/pending (power_margin).
+   * - V3
+     - The 60 um header and the always-on PMOS at l=0.15 carry the 1.19 uA of standby, not the
+       array.
+     - serious
+     - The output latches carried most of it (851 of 1185 nA, standby split). Header and every
+       always-on PMOS that is off in sleep are now pfet_01v8_hvt: 29.4 nA at ff_hot.
+     - standby bench (standby_current and its stretch row); make standby-split.
+   * - V4
+     - The function bench takes 27 to 40 CPU-minutes a corner and leaves no CI room for the rest.
+     - serious
+     - Steps of up to 2 ns between cycles in the function, access and power benches, and the access
+       and power benches start from their presets with uic. The function bench is still the longest
+       run (README CPU table).
+     - README CPU table.
+   * - V5
+     - The offset bench's common mode sits 50 mV under VDD while the latch nodes sit far lower at
+       SAE.
+     - minor
+     - The latch nodes sit 0.08 to 0.38 V under the supply at SAE (access bench, extracted slice);
+       the offset bench now steps its inputs down 0.2 V.
+     - sa_offset row in both configurations.
+   * - W1
+     - A fixed tail after the replica spends the window, and a tap one stage early cannot fail
+       bl_diff.
+     - serious
+     - The tail was measured at every corner (0.16 to 0.26 ns from the replica's crossing to SAE in
+       the first try) and is the reason the window is missed. The planted slip starts SAE from the
+       dummy wordline and is caught by the latch_diff row.
+     - access bench; sae_from_dummy_wordline fault.
+   * - W2
+     - The latch nodes trail the bitline, so bl_diff can pass while the latch sees a few tens of mV.
+     - serious
+     - Project row latch_diff, at least 72 mV at every corner: 140 to 302 mV now (access bench,
+       extracted slice). The model's two-node bitline is not built yet.
+     - latch_diff row; model_bl_diff row, pending.
+   * - W3
+     - Moving the project's patterns to a bench of their own does not cut the CPU time.
+     - serious
+     - Not done, for that reason. The function bench keeps every pattern, and the idle steps were
+       cut instead (V4).
+     - README CPU table.
+   * - W4
+     - The far cells go on pulling for one driver delay after SAE ends the wordline.
+     - minor
+     - Counted in the window: the wordline falls 0.16 to 0.29 ns after SAE, and the low bitline
+       stops well above 0 V.
+     - access bench (timing in the post log).
+
+The changes of this round (the replica timing, the wordline ended from it, the write timer from
+the dummy wordline, shared clock phases, the latch-node row, high-threshold always-on devices, the
+drawn slice in the macro benches) were given to one more reviewer, with only the specification,
+the plan and the list of changes. It worked cases by hand and ran nothing. The figures in the
+failing cases are its estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - X1
+     - With uic every node outside the preset starts at 0 V, so the access bench's cycle latch,
+       flops and output latches power up unknown, and a spurious write could change the preset
+       before the first read.
+     - serious
+     - Not changed. The access bench reads the far row six times and its post-processing fails
+       unless Q takes the preset's value on every read, so a start-up write into the read bits would
+       fail the run, and the first clock edge comes 10 ns after the rails are up. The function and
+       standby benches start in sleep with the always-on nodes preset, as before.
+     - access bench at every corner (every read checked against the preset).
+   * - X2
+     - The pins' 0.5 ns hold is longer than the clock-to-Q of a kit flop in the BIST launching on
+       the same edge (0.17 to 0.22 ns at the fast corner), so the BIST would break the macro's hold.
+     - serious
+     - Open with the BIST: it must launch on the falling edge of CLK, or its flow must carry the 0.5
+       ns hold as a minimum output delay.
+     - bist_flow, pending.
+   * - X3
+     - The three gates after the replica set most of the swing, so the spread over the corners stays
+       wide (2.4 to 1).
+     - minor
+     - Agreed, measured (design notes). A single stage from the replica to SAE would leave no place
+       for the inverter-chain sense-enable delay and for the planted slip; not done.
+     - access bench; signoff/pending (bitline_swing).
+   * - X4
+     - The average current of 45 uA leaves 1 to 3 uA once the slice is extracted; half of each
+       read's swing comes after SAE.
+     - minor
+     - Partly: the extracted macro reads 45.6 uA at tt (power bench). Ending the wordline from RBLB
+       at the wordline driver was not tried.
+     - power bench; signoff/pending (power_margin).
+   * - X5
+     - The write margin bench scores flip or no flip over the whole 0.83 ns overlap, not a flip
+       within half of it.
+     - minor
+     - The crossing run prints the flip time: 0.34 ns after WEI rises at fast, 1.98 V, -40 C, 34.5 %
+       of the pulse (make crossings, schematic, nominal device).
+     - make crossings (doc/crossings.md).

@@ -439,9 +439,9 @@ def column(ring_top):
     nwell = n1.y2 + 0.45
     p1 = Strip(0.905, nwell + 0.2, "p", 0.84, [("BL0", 0.39), "S0B", "DL", "S1B", ("BL1", 0.39)])
     p2 = Strip(0.225, p1.y2 + 0.27, "p", 0.84, [("BLB0", 1.07), "S0B", "DLB", "S1B", ("BLB1", 1.07)])
-    chain1 = Strip(0.225, p2.y2 + 1.25, "p", [0.5, 1.0, 1.0, 0.5],
+    chain1 = Strip(0.225, p2.y2 + 1.25, "p", [0.42, 0.5, 0.5, 0.42],
                    [("BLB0", 0.39), "PCB", "BL0", "PCB", "VDD", "PCB", "BL1", "PCB", ("BLB1", 0.39)], top=True)
-    chain2 = Strip(0.225, chain1.y2 + 0.3, "p", 1.0, [("BLB0", 0.39), "PCB", ("VDD", 1.89), "PCB", ("BLB1", 0.39)])
+    chain2 = Strip(0.225, chain1.y2 + 0.3, "p", 0.5, [("BLB0", 0.39), "PCB", ("VDD", 1.89), "PCB", ("BLB1", 0.39)])
 
     # contact S0 and S1 below, S0B and S1B above, each on a full-width met2 line
     rows = {"S0": n2.y1 - 0.275, "S1": n2.y1 - 0.675, "S0B": p2.y2 + 0.32, "S1B": p2.y2 + 0.72}

@@ -38,9 +38,9 @@ XPB2 QIB QI VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd
 
 * Q driver
 * drives an inv_2 input, 10 fF and the pin wire in about 0.15 ns
-* the PMOS is off while Q is low, so it is high-threshold and 4.5 um wide to keep the access
+* the PMOS is off while Q is low, so it is high-threshold and 3.5 um wide to keep the access
 * time of a 2 um pfet_01v8
-XNQD Q QIB VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.43 as=0.43 pd=3.58 ps=3.58
-XPQD Q QIB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=4.5 l=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XNQD Q QIB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPQD Q QIB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58
 
 .ends dout

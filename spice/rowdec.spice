@@ -3,8 +3,10 @@
 .subckt rowdec A1 A2 A3 A4 WLEN SLPL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VDD VSS
 
 * predecoders, A2:A1 and A4:A3
+* Only A2:A1 is gated by WLEN. A4:A3 decodes statically, so its lines move only when the
+* address does, and a wordline still needs the gated line to rise.
 Xpla A1 A2 WLEN PA0 PA1 PA2 PA3 VDDP VDD VSS predec2to4
-Xplb A3 A4 WLEN PB0 PB1 PB2 PB3 VDDP VDD VSS predec2to4
+Xplb A3 A4 VDDP PB0 PB1 PB2 PB3 VDDP VDD VSS predec2to4
 
 * predecode lines run the column height, met1 42 um at 0.09 fF/um
 Cpa0 PA0 VSS 3.7f

@@ -4,16 +4,19 @@ Bidrow is a 32-word by 8-bit synchronous SRAM macro on SKY130 at 1.8 V (1.62 to 
 85 C). It holds the lane and equaliser settings of an optical-link transceiver and sleeps almost
 all the time, so it is built for standby current first: a PMOS header gates the periphery rail
 VDDP, every n-well stays on VDD, a small always-on domain holds the wordlines low, the bitlines
-floating and Q steady, and the cell's pass gate and pull-down are 0.5 um long. The circuits are
-hand-written SPICE on the kit's nfet_01v8 and pfet_01v8, one block a file in `spice/`.
+floating and Q steady, and the cell's pass gate and pull-down are 0.5 um long. The header and every
+always-on PMOS that is off in sleep are the kit's high-threshold pfet_01v8_hvt. The circuits are
+hand-written SPICE on the kit's nfet_01v8, pfet_01v8 and pfet_01v8_hvt, one block a file in
+`spice/`. The column slice is also drawn (`layout/col_slice.py`), and every whole-macro bench
+simulates its extracted netlist.
 
 ```
  CLK,A,D,WE --> dff x14 (VDDP) --> ctrl --+-- WLEN --> rowdec: predec2to4 x2 --> wldrv x16 --> WL[15:0]
-                                          |                 +--> dummy_wl --> se_delay --> SED
+                   CKB, CKP <-------------+         +--> dummy_wl: replica bitline --> RBLB --> se_delay --> SAE
  SLEEP --> pgate: header, SLP, SLPL ------+-- PCB (VDD) ---------> precharge +        array16x16
                                           +-- S0/S1 (VDD, held) -> colmux    | col_slice x8 <- BL/BLB
                                           +-- WEI ---------------> wdrv      |
-                                          +-- SAE ---------------> senseamp -+--> dout (VDD) --> Q[7:0]
+                                   SAE ---------------------------> senseamp -+--> dout (VDD) --> Q[7:0]
 ```
 
 The array has 16 rows of 16 cells with two words a row. Bit i of word {A[4:1], A0} sits in
@@ -36,10 +39,13 @@ amplifier) serves one bit, and A0 drives its mux.
 
 A, D and WE are captured by edge-triggered flops on the rising edge of CLK. They must be stable
 from 1.0 ns before that edge (setup) to 0.5 ns after it (hold), measured at the pins. The cycle is
-self-timed from the edge: precharge turns off, the wordline rises once the decode has settled,
-and on a read the sense amplifier fires from the far end of a dummy wordline and ends the
-wordline pulse. On a write a timer ends it. Precharge returns once the dummy wordline is low
-again. The macro runs at 50 MHz at every corner, and CLK's low phase sets nothing.
+self-timed from the edge: precharge turns off, and the wordline rises once the decode has
+settled. The dummy wordline rises with it and opens 8 replica cells onto a replica bitline, which
+falls eight times as fast as a real one. On a read the replica's fall fires the sense amplifier
+two gates later and ends the wordline, so the bitlines stop a few hundred mV under VDD. The replica
+is held off on writes, and a timer started by the dummy wordline ends the write. Precharge returns
+once the dummy wordline is low again. The macro runs at 50 MHz at every corner, and CLK's low
+phase sets nothing.
 
 SLEEP may rise once a cycle has ended. It turns the header off and holds precharge off and both
 mux gates off, so the bitlines float, while SLPL clamps every wordline and isolates the output
@@ -102,19 +108,30 @@ On a fresh machine, these two commands do all the set-up:
 
 `make bench BENCH=access CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the
 whole sign-off. `.ci/run` is the CI job: it installs what it uses, runs the tests, checks that the
-generated files equal their generators' output, runs `signoff run` on every configuration in
-`signoff/` and prints `signoff/pending`.
+generated files equal their generators' output, draws the column slice (`make layout`), runs
+`signoff run` on every configuration in `signoff/` and prints `signoff/pending`. The drawn slice
+has a configuration of its own, `signoff/col_slice.toml`, with its DRC, LVS, extraction, offset
+row and planted layout fault.
+
+These targets are design tools outside CI:
+
+| Target | What it does |
+|---|---|
+| `make charge` | Charge of one read and one write cycle at tt, split by block with a 0 V source in each block's supply (schematic slice), into build/split/charge.md |
+| `make standby-split` | The standby current at ff_hot split the same way, into build/split/standby.md |
+| `make crossings` | Each block's shortest bench at the crossings of the supply and temperature ranges, with the write pulse and pin timing at fast and cold, into doc/crossings.md |
+| `make picture` | The slice's picture, doc/col_slice.png |
 
 ## Benches
 
 | Bench | What it does | Corners |
 |---|---|---|
 | function | From a preset sleep (word-unique pattern D = {~A[2:0], A}), wakes and reads every word; writes the checkerboard, sleeps, wakes and reads it; writes and reads the inverse; writes and reads 0x55, 0x33 and 0x0F. Inputs change exactly at the setup and hold limits. | all |
-| access | Array preset, six reads alternating the far row (against a column of opposite data) and its neighbour, each toggling Q | all |
+| access | Array preset, six reads alternating the far row (against a column of opposite data) and its neighbour, each toggling Q; access time, bitline and latch-node differential at SAE | all |
 | standby | From a preset sleep, the supply current over two successive 10 us windows after 20 us of sleep, then a wake and a read of every word | ff_hot |
 | power | 20 MHz, alternating writes and reads of changing data and rows | tt |
 | snm, hold_snm | One cell, butterfly by the rotated-axis method | all, 30 samples for snm |
-| write_margin | One cell written to each value through colmux and wdrv in a 1 ns pulse | all, 30 samples |
+| write_margin | One cell written to each value through the column slice in a 0.83 ns pulse, the shortest wordline and write-enable overlap of the crossings | all, 30 samples |
 | sa_offset | Column slice with a bitline source and the output latch load, offset found by bisection in one run | all, 30 samples |
 
 Inputs come from PWL sources through sky130_fd_sc_hd__buf_2 and each Q drives an inv_2 and
@@ -171,8 +188,10 @@ ngspice logs of that run (`make cputime`), is below. The whole-macro function be
 | Folder | Contents |
 |---|---|
 | spice/ | One block a file, and the levels array16x16, rowdec, col_slice and bidrow |
+| layout/ | The column slice's klayout.db script and its picture script |
 | benches/ | ngspice decks and their generated stimulus |
-| bidrow/ | Measurement code (waveforms, bit counting, butterfly SNM, bench post-processing) and the stimulus generator |
-| tests/ | pytest cases of the measurement code |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
-| doc/ | Design review and design notes |
+| bidrow/ | Measurement code (waveforms, bit counting, butterfly SNM, bench post-processing), the stimulus generator, the charge split and the crossings runner |
+| tests/ | pytest cases of the measurement code, and the planted faults in tests/faults/ |
+| crossings/ | The configuration of the crossing corners |
+| signoff/ | The sign-off configurations (whole macro and drawn slice), the locked limits and the pending list |
+| doc/ | Design review, design notes, the crossings table and the slice's picture |

@@ -42,8 +42,8 @@ The first full sign-off run read every word right at tt and ff_hot, but at ss_co
 fs_hot the first read after each wake left Q unchanged (bits_ok 507, unique_ok 253). SLPL, which
 holds ctrl in reset and isolates the output latches, fell 21 to 23 ns after SLEEP at ss_cold,
 sf_cold and fs_hot, after the first clock edge at 20 ns (pgate alone with 3 pF on VDDP). The gate
-loads of the always-on delay chain were cut from 2/2 to 0.5/2, which gives 6.4 ns at ff_hot and 11.8
-ns at ss_cold (sleep_release bench). The wake and bitline restore take about 3 ns, so the lower edge
+loads of the always-on delay chain were cut from 2/2 to 0.5/2, which gave 6.4 ns at ff_hot and 11.8
+ns at ss_cold (sleep_release bench), and 6.5 and 12.0 ns with the high-threshold header. The wake and bitline restore take about 3 ns, so the lower edge
 still holds. The sleep_release row now keeps the delay under 15 ns at every corner.
 
 ## The supply current rang in the power bench
@@ -67,14 +67,133 @@ with WE then gave 48.2 uA (power bench, CI run).
 
 The plan asked for 10 to 20 uA of read current at sf_cold, to slow the bitline. With the pass gate
 at 0.42/0.5 and the pull-down at 0.84/0.5 the cell gives 35 to 83 uA across the corners (snm bench,
-30 samples a corner, lowest at fs_hot, highest at ff_hot). A longer pass gate would cost write
-margin and area for little gain: 0.42/1.0 still gives about 45 uA at sf_cold. The lower edge of the
-bitline window is what the bl_diff row binds, and it is held by SAE timing from the dummy wordline.
-The swing is large at every corner, though: 553 mV at fs_hot to 1146 mV at sf_cold (access bench, CI
-run of the landed design), because the read wordline stays open until SAE has reset the cycle and
-the decode has turned off. It costs average current (48.2 uA at tt against the 50 uA limit, power
-bench in the same run) and it must come down before the SAE-tap fault can fail bl_diff, so it stays
-open in signoff/pending.
+30 samples a corner, lowest at fs_hot, highest at ff_hot). A longer pass gate buys little: one pass
+gate and pull-down at their operating point give 65 uA at tt with l=0.5 and still 45 uA with l=1.0
+(single-cell operating points at the five corners, schematic), at a cost in write margin and area.
+The cell was kept, and the sense timing was made to follow it instead (next entry).
+
+## The sense enable did not follow the cell
+
+In the first cut SAE came from the far end of a dummy wordline through two loaded inverters, and
+the read wordline stayed open until SAE had reset the cycle and the decode had turned off. Every
+bitline of the row fell to 0 V on every read, and the differential at SAE spread over a factor of
+two across the corners (table below).
+
+SAE now comes from a replica bitline. The dummy wordline's far end opens 8 replica cells onto a
+column loaded like a real bitline. A skewed inverter senses it (RBLB), se_delay drives SAE two
+gates later, and RBLB also ends the wordline enable, so the bitlines stop near the sensed swing.
+The replica's pull-downs sit on WEQB, so it fires on reads only, and the write timer starts from
+the dummy wordline instead. The first try had 6 replica cells and the old SAE driver. It still
+gave 830 to 896 mV at tt (access bench, schematic), because the replica crossed its threshold
+with 150 to 230 mV on the bitline and the three gates after it took 0.16 to 0.26 ns, about
+2.4 mV/ps of bitline each. Wider se_delay stages gained little, since each stage waits for the
+slow ramp of the one before. With 8 cells, a half-size dummy path and the widened decoder fall
+path, the table below holds.
+
+| Corner | WL rise (ns) | SAE (ns) | WL fall (ns) | Bitline at SAE (mV) | Latch nodes at SAE (mV) | Low bitline stops at (V) |
+|---|---|---|---|---|---|---|
+| tt, before | 1.06 | 1.41 | 2.17 | 821 to 836 | 428 to 466 | 0 |
+| tt, after | 1.07 | 1.37 | 1.58 | 545 to 587 | 175 to 203 | 0.78 |
+| ss_cold, before | 1.58 | 2.10 | 3.22 | 1022 to 1056 | 288 to 290 | 0 |
+| ss_cold, after | 1.61 | 2.07 | 2.36 | 682 to 801 | 178 to 232 | 0.48 |
+| ff_hot, before | 0.78 | 1.05 | 1.62 | 759 to 807 | 576 to 669 | 0 |
+| ff_hot, after | 0.82 | 1.05 | 1.21 | 513 to 575 | 272 to 302 | 1.03 |
+| sf_cold, before | 1.36 | 1.81 | 2.70 | 1133 to 1141 | 275 to 315 | 0 |
+| sf_cold, after | 1.38 | 1.79 | 2.04 | 900 to 956 | 161 to 193 | 0.28 |
+| fs_hot, before | 1.29 | 1.72 | 2.66 | 519 to 557 | 264 to 389 | 0 |
+| fs_hot, after | 1.35 | 1.73 | 1.98 | 368 to 419 | 140 to 244 | 0.98 |
+
+Times are from the first read's CLK edge to the 50 % points, over the access bench's six reads.
+"Before" is the design of commit 3a1f302 with its schematic slice, "after" that of commit 19ed3aa
+with the extracted slice, both in the access bench started from its preset.
+
+The plan's window of 150 to 400 mV at SAE is met only at fs_hot. The three gates after the replica
+still set most of the swing, and the latch nodes bind from below: they trail the bitline through
+the mux and the isolation PMOS, and keep only 30 to 50 % of its differential at SAE. A bitline
+swing near 150 mV would leave the latch nodes under the 72 mV row at fs_hot and sf_cold. The item
+stays open in signoff/pending.
+
+## The latch nodes trail the bitline
+
+With the planted SAE fault (se_delay fed from the dummy wordline, so the replica is skipped), the
+bitline still carries 162 to 324 mV at SAE, above the 100 mV of the bl_diff row, but the latch
+nodes carry only 32 to 77 mV (probe runs at tt, ss_cold and fs_hot, schematic). The sense
+amplifier resolves what its latch nodes hold, so the latch-node differential at SAE is now a
+project row (latch_diff, at least 72 mV, six times the 12 mV offset sigma limit), and it is the row
+that the fault fails. The offset bench's input common mode now sits 0.2 V under the supply, where
+the latch nodes are when SAE fires.
+
+## A pull-down equal to the pass gate keeps a wide read margin
+
+The planned read_snm fault sizes the cell's pull-down equal to its pass gate (0.42/0.5). The
+lowest of 30 samples still reads 199 mV at sf_cold, 252 mV at ff_hot and 311 mV at fs_hot, above
+the 140 mV row (snm bench with the patch applied, schematic), because the long pass gate is weak
+against the pull-up's feedback. The fault stays in the configuration as a listed miss. A second
+fault, the pass gates drawn at the minimum length of 0.15 um, gives 86 mV at ff_hot and 131 mV at
+sf_cold and fails the row.
+
+## The output latches set the standby current
+
+Split by block at ff_hot (supply probes in every block, split runs before and after), the first
+cut drew 1185 nA, of which the eight output latches took 851 nA, the header 157 nA, pgate's own
+gates 74 nA and ctrl's always-on drivers 78 nA. The off 2 um pfet_01v8 of each Q driver leaked
+about 100 nA. The header is now 30 fingers of pfet_01v8_hvt at 3/0.15, and every always-on PMOS
+that is off in sleep with VDD across it is pfet_01v8_hvt, widened where its strength matters. The
+total fell to 29.4 nA, of which the bitlines take 21 nA (standby bench, 0.029397 uA, two windows
+0.3 % apart, 256 bits read back). The header's fingers stay at 3 um because the kit's ff model of
+pfet_01v8_hvt at l=0.15 loses about half its drive per um between 3 and 5 um, which a 5 um finger
+would only show at ff_hot. Note that a one-device deck run without the sign-off start-up file
+(ngbehavior=hsa) gives leakage figures off by orders of magnitude.
+
+The high-threshold Q driver and latch added 75 ps to the access time at ss_cold. Their set and
+reset PMOS were doubled and the Q driver widened to 4.5 um.
+
+## The access time grew with the new decoder sizes
+
+Widening the decoder's fall path (to end the wordline sooner) loaded its rise path, and the first
+extracted run read in 2.99 ns at ss_cold against 2.74 ns before. One gate load of the decode wait
+was removed, since the shared clock phases put the flop outputs out two gates earlier, the
+wordline enable's series PMOS went to 6 um, and the predecoder's enable PMOS back to 1 um. The
+access time is now 2.79 ns at ss_cold (access bench, extracted slice, commit 19ed3aa), 50 ps over
+the first cut. Its wordline and SAE come no later than before. The remainder is the high-threshold
+output latch and the slice's drawn wiring.
+
+## Charge a cycle
+
+Split by block at tt (make charge, schematic slice), the first cut drew 2.49 pC on a read and
+2.32 pC on a write: the bitline restore 0.70 and 0.60 pC, ctrl 0.65 and 0.67 pC, the 14 flops'
+local clock phases 0.30 and 0.41 pC, dout 0.26 pC on reads (the Q outputs), the row decoder 0.18
+pC, the dummy wordline 0.14 pC. Three attempts were made to reach 40 uA:
+
+| Attempt | Change | Read (pC) | Write (pC) | Power bench at tt |
+|---|---|---|---|---|
+| 1 | replica timing, wordline ended from the replica | 2.52 | 2.35 | not run |
+| 2 | shared clock phases for the flops, half-size dummy path | 2.35 | 2.15 | 45.2 uA (schematic) |
+| 3 | smaller SAE driver | 2.31 | 2.16 | see the README |
+
+The replica cut the read bitline restore from 0.70 to 0.54 pC, but its SAE driver (0.25 pC) and
+replica column took most of it back. A write discharges every half-selected bitline fully within
+0.75 ns of its 1.2 ns pulse, so writes cost as much as before. The 40 uA target stays open in
+signoff/pending with its figure.
+
+## The function bench grew past the CI budget
+
+The whole-macro function bench took 41 to 47 CPU-minutes a corner on a loaded machine (function at
+tt and ss_cold, runs of the replica design), against 27 to 30 in the first cut's CI run. Its time
+points were counted: about 124 a 20 ns cycle, of which 42 are idle steps held at the 0.5 ns step.
+The function, access and power benches now let the simulator take steps of up to 2 ns between
+cycles, which halved the access bench (154 to 87 s at tt) and moved its figures by under 3 %.
+
+## Drawing the column slice
+
+The first extraction shorted the write driver's pull-down gates to SAE, because their end caps met
+the latch's SAE poly pads. The pull-downs moved to the bottom of the slice. The first clean slice
+then showed a 28 mV systematic offset against -0.08 mV on the schematic (sa_offset bench without
+mismatch). SAE coupled 0.89 fF into XB but 0.44 fF into X, and VSS 2.08 fF into X against 1.1 fF,
+because the latch sat far from its output stage with long risers of unequal neighbours. The sense
+core was redrawn symmetric about the pair, with short mirrored X and XB routes (3.88 and 3.92 fF).
+The nominal offset is now within 3.5 mV at every corner. The ABBA row still gives X two end drains
+and XB one shared drain, worth about -22 mV alone, which the remaining wiring happens to cancel.
 
 ## Skew corners of this kit
 
