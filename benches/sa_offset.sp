@@ -10,7 +10,7 @@
 .param rsrc=10k
 
 * read common mode
-* The latch nodes sit 0.08 to 0.38 V under the supply when SAE fires (access bench, extracted
+* The latch nodes sit 0.05 to 0.27 V under the supply when SAE fires (access bench, extracted
 * slice, five corners), so the inputs step down 0.2 V.
 .param vcm_drop=0.2
 

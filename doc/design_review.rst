@@ -160,9 +160,9 @@ them.
        would not fail bl_diff.
      - serious
      - SAE now comes from a replica bitline and the read wordline ends from it (V1). The planted
-       slip starts se_delay from the dummy wordline instead of the replica: the bitline keeps 162 to
-       324 mV, so bl_diff still passes, but the latch nodes fall to 32 to 77 mV (probe runs at tt,
-       ss_cold and fs_hot, schematic), which fails the latch_diff row.
+       slip starts se_delay from the dummy wordline instead of the replica: the bitline keeps 126 to
+       522 mV, so bl_diff still passes, but the latch nodes fall to 30 to 68 mV at fs_hot, ss_cold,
+       tt and ff_hot (access bench with the patch, extracted slice), which fails the latch_diff row.
      - sae_from_dummy_wordline fault in signoff run signoff/bidrow.toml.
    * - D4
      - At a bitline swing of 1.5 V the pass gate leaves saturation, so a constant-current model
@@ -218,7 +218,7 @@ what was done here and the run that covers it.
        the swing at SAE is 553 to 1146 mV over the corners.
      - serious
      - SAE from a replica bitline of 8 cells, wordline ended from the replica. The swing at SAE is
-       now 368 to 956 mV and the low bitline stops at 0.28 to 1.03 V (access bench, extracted slice,
+       now 350 to 891 mV and the low bitline stops at 0.28 to 0.95 V (access bench, extracted slice,
        table in the design notes). The plan's 150 to 400 mV window is not reached, because three
        gates follow the replica and the latch nodes need the swing (W2).
      - access bench at every corner (bl_diff, latch_diff); signoff/pending (bitline_swing).
@@ -260,7 +260,7 @@ what was done here and the run that covers it.
    * - W2
      - The latch nodes trail the bitline, so bl_diff can pass while the latch sees a few tens of mV.
      - serious
-     - Project row latch_diff, at least 72 mV at every corner: 140 to 302 mV now (access bench,
+     - Project row latch_diff, at least 72 mV at every corner: 148 to 257 mV now (access bench,
        extracted slice). The model's two-node bitline is not built yet.
      - latch_diff row; model_bl_diff row, pending.
    * - W3

@@ -123,8 +123,14 @@ def test_log_without_pulse_figures_fails(tmp_path, monkeypatch):
         crossings.shortest_pulses_ns()
 
 
-def test_bench_pulse_is_read_from_the_write_margin_deck():
-    assert crossings.bench_pulse_ns() == 1.0
+def test_bench_pulse_is_read_from_the_write_margin_deck(tmp_path):
+    deck = tmp_path / "write_margin.sp"
+    deck.write_text("Bidrow write margin\n.param t_write=0.83n\n.param t_edge=0.1n\n")
+    assert crossings.bench_pulse_ns(deck) == pytest.approx(0.83)
+    deck.write_text("Bidrow write margin\n.param t_edge=0.1n\n")
+    with pytest.raises(MeasureError):
+        crossings.bench_pulse_ns(deck)
+    assert crossings.bench_pulse_ns() > 0
 
 
 # ---------------------------------------------------------------- pin timing

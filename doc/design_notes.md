@@ -86,42 +86,45 @@ The replica's pull-downs sit on WEQB, so it fires on reads only, and the write t
 the dummy wordline instead. The first try had 6 replica cells and the old SAE driver. It still
 gave 830 to 896 mV at tt (access bench, schematic), because the replica crossed its threshold
 with 150 to 230 mV on the bitline and the three gates after it took 0.16 to 0.26 ns, about
-2.4 mV/ps of bitline each. Wider se_delay stages gained little, since each stage waits for the
-slow ramp of the one before. With 8 cells, a half-size dummy path and the widened decoder fall
-path, the table below holds.
+2.4 mV/ps of bitline each. Wider balanced se_delay stages gained little, since each stage waits
+for the slow ramp of the one before. What helped was skewing se_delay for its one critical edge
+(a 3 um NMOS pulls its first node down, a 14 um PMOS pulls SAE up, and the reset edges are left
+weak), with 8 replica cells, a half-size dummy path and the widened decoder fall path.
 
 | Corner | WL rise (ns) | SAE (ns) | WL fall (ns) | Bitline at SAE (mV) | Latch nodes at SAE (mV) | Low bitline stops at (V) |
 |---|---|---|---|---|---|---|
 | tt, before | 1.06 | 1.41 | 2.17 | 821 to 836 | 428 to 466 | 0 |
-| tt, after | 1.07 | 1.37 | 1.58 | 545 to 587 | 175 to 203 | 0.78 |
+| tt, after | 1.03 | 1.31 | 1.55 | 509 to 588 | 163 to 239 | 0.72 |
 | ss_cold, before | 1.58 | 2.10 | 3.22 | 1022 to 1056 | 288 to 290 | 0 |
-| ss_cold, after | 1.61 | 2.07 | 2.36 | 682 to 801 | 178 to 232 | 0.48 |
+| ss_cold, after | 1.55 | 1.99 | 2.34 | 639 to 745 | 223 to 257 | 0.43 |
 | ff_hot, before | 0.78 | 1.05 | 1.62 | 759 to 807 | 576 to 669 | 0 |
-| ff_hot, after | 0.82 | 1.05 | 1.21 | 513 to 575 | 272 to 302 | 1.03 |
+| ff_hot, after | 0.78 | 1.00 | 1.21 | 503 to 531 | 203 to 235 | 0.95 |
 | sf_cold, before | 1.36 | 1.81 | 2.70 | 1133 to 1141 | 275 to 315 | 0 |
-| sf_cold, after | 1.38 | 1.79 | 2.04 | 900 to 956 | 161 to 193 | 0.28 |
+| sf_cold, after | 1.31 | 1.67 | 1.97 | 792 to 891 | 149 to 225 | 0.28 |
 | fs_hot, before | 1.29 | 1.72 | 2.66 | 519 to 557 | 264 to 389 | 0 |
-| fs_hot, after | 1.35 | 1.73 | 1.98 | 368 to 419 | 140 to 244 | 0.98 |
+| fs_hot, after | 1.29 | 1.67 | 1.95 | 350 to 387 | 148 to 193 | 0.89 |
 
 Times are from the first read's CLK edge to the 50 % points, over the access bench's six reads.
-"Before" is the design of commit 3a1f302 with its schematic slice, "after" that of commit 19ed3aa
+"Before" is the design of commit 3a1f302 with its schematic slice, "after" that of commit e62b8c2
 with the extracted slice, both in the access bench started from its preset.
 
 The plan's window of 150 to 400 mV at SAE is met only at fs_hot. The three gates after the replica
 still set most of the swing, and the latch nodes bind from below: they trail the bitline through
-the mux and the isolation PMOS, and keep only 30 to 50 % of its differential at SAE. A bitline
+the mux and the isolation PMOS, and keep only 25 to 45 % of its differential at SAE. A bitline
 swing near 150 mV would leave the latch nodes under the 72 mV row at fs_hot and sf_cold. The item
-stays open in signoff/pending.
+stays open in signoff/pending. The access time is 2.71 ns at ss_cold, against 2.74 ns before.
 
 ## The latch nodes trail the bitline
 
 With the planted SAE fault (se_delay fed from the dummy wordline, so the replica is skipped), the
-bitline still carries 162 to 324 mV at SAE, above the 100 mV of the bl_diff row, but the latch
-nodes carry only 32 to 77 mV (probe runs at tt, ss_cold and fs_hot, schematic). The sense
+bitline still carries 126 to 522 mV at SAE, above the 100 mV of the bl_diff row, but the latch
+nodes fall to 30 mV at fs_hot, 47 mV at ss_cold, 48 mV at tt and 68 mV at ff_hot (access bench
+with the patch, extracted slice; sf_cold keeps 89 mV). The sense
 amplifier resolves what its latch nodes hold, so the latch-node differential at SAE is now a
 project row (latch_diff, at least 72 mV, six times the 12 mV offset sigma limit), and it is the row
-that the fault fails. The offset bench's input common mode now sits 0.2 V under the supply, where
-the latch nodes are when SAE fires.
+that the fault fails. The offset bench's input common mode now sits 0.2 V under the supply, in the
+middle of where the latch nodes are when SAE fires (0.05 to 0.27 V under it, access bench,
+extracted slice).
 
 ## A pull-down equal to the pass gate keeps a wide read margin
 
@@ -150,31 +153,34 @@ reset PMOS were doubled and the Q driver widened to 4.5 um.
 
 ## The access time grew with the new decoder sizes
 
-Widening the decoder's fall path (to end the wordline sooner) loaded its rise path, and the first
-extracted run read in 2.99 ns at ss_cold against 2.74 ns before. One gate load of the decode wait
-was removed, since the shared clock phases put the flop outputs out two gates earlier, the
-wordline enable's series PMOS went to 6 um, and the predecoder's enable PMOS back to 1 um. The
-access time is now 2.79 ns at ss_cold (access bench, extracted slice, commit 19ed3aa), 50 ps over
-the first cut. Its wordline and SAE come no later than before. The remainder is the high-threshold
-output latch and the slice's drawn wiring.
+Widening the decoder's fall path (to end the wordline sooner) loaded its rise path, and the high-
+threshold output latch slowed the path after SAE, so the first extracted run read in 2.99 ns at
+ss_cold against 2.74 ns before. One gate load of the decode wait was removed, since the shared
+clock phases put the flop outputs out two gates earlier, the wordline enable's series PMOS went to
+6 um, the predecoder's enable PMOS back to 1 um, the output latch's set and reset PMOS were doubled
+and the Q driver widened, and se_delay was skewed. The access time is 2.71 ns at ss_cold (access
+bench, extracted slice, commit e62b8c2).
 
 ## Charge a cycle
 
-Split by block at tt (make charge, schematic slice), the first cut drew 2.49 pC on a read and
-2.32 pC on a write: the bitline restore 0.70 and 0.60 pC, ctrl 0.65 and 0.67 pC, the 14 flops'
-local clock phases 0.30 and 0.41 pC, dout 0.26 pC on reads (the Q outputs), the row decoder 0.18
-pC, the dummy wordline 0.14 pC. Three attempts were made to reach 40 uA:
+Split by block at tt (make charge), the first cut drew 2.49 pC on a read and 2.32 pC on a write
+(schematic): the bitline restore 0.70 and 0.60 pC, ctrl 0.65 and 0.67 pC, the 14 flops' local
+clock phases 0.30 and 0.41 pC, dout 0.26 pC on reads (the Q outputs), the row decoder 0.18 pC and
+the dummy wordline 0.14 pC. The drawn slice then added 0.27 pC to a read and 0.35 pC to a write
+(the slice's own wiring on SAE, PCB, the selects and the data lines), and the power bench read
+51.1 uA at tt on the extracted macro, over the 50 uA limit. Four attempts were made:
 
-| Attempt | Change | Read (pC) | Write (pC) | Power bench at tt |
+| Attempt | Change | Read (pC) | Write (pC) | Average |
 |---|---|---|---|---|
-| 1 | replica timing, wordline ended from the replica | 2.52 | 2.35 | not run |
-| 2 | shared clock phases for the flops, half-size dummy path | 2.35 | 2.15 | 45.2 uA (schematic) |
-| 3 | smaller SAE driver | 2.31 | 2.16 | see the README |
+| 1 | replica timing, wordline ended from the replica | 2.52 | 2.35 | 48.7 uA (schematic) |
+| 2 | shared clock phases for the flops, half-size dummy path | 2.35 | 2.15 | 45.0 uA (schematic) |
+| 3 | smaller SAE driver | 2.31 | 2.16 | 44.7 uA (schematic), 50.9 uA (extracted slice) |
+| 4 | A4:A3 decoded statically, precharge devices halved, write timer and start pulse set by long-channel stages, SAE driver skewed | 2.45 | 2.38 | 48.3 uA (extracted slice) |
 
-The replica cut the read bitline restore from 0.70 to 0.54 pC, but its SAE driver (0.25 pC) and
-replica column took most of it back. A write discharges every half-selected bitline fully within
-0.75 ns of its 1.2 ns pulse, so writes cost as much as before. The 40 uA target stays open in
-signoff/pending with its figure.
+Averages are the read and write charge at 20 MHz (make charge, extracted slice where named). The
+replica cut the read bitline restore, but its SAE driver (0.27 pC on a read with the drawn slice)
+took much of it back. A write discharges every half-selected bitline fully within 0.75 ns of its
+pulse, so writes cost about as much as before. The 40 uA target stays open in signoff/pending.
 
 ## The function bench grew past the CI budget
 
