@@ -109,7 +109,9 @@ On a fresh machine, these two commands do all the set-up:
 `make bench BENCH=access CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the
 whole sign-off. `.ci/run` is the CI job: it installs what it uses, runs the tests, checks that the
 generated files equal their generators' output, draws the column slice (`make layout`), runs
-`signoff run` on every configuration in `signoff/` and prints `signoff/pending`. The drawn slice
+`signoff run` on every configuration in `signoff/` (the slice's beside the macro's, on two of the
+cores) and prints `signoff/pending`. Every ngspice run of the whole macro holds about 2.3 GB, so a
+machine needs that much memory for each core that CI uses. The drawn slice
 has a configuration of its own, `signoff/col_slice.toml`, with its DRC, LVS, extraction, offset
 row and planted layout fault.
 
