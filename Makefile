@@ -6,7 +6,7 @@ CONFIG := signoff/bidrow.toml
 CORNER ?= tt
 BENCH ?= function
 
-.PHONY: all setup generate check-generated layout picture test function bench signoff cputime charge standby-split crossings clean
+.PHONY: all setup generate check-generated layout picture test function bench signoff cputime charge standby-split crossings area clean
 
 all: generate test
 
@@ -65,6 +65,10 @@ crossings: setup generate layout
 	$(PYTHON) -m bidrow.crossings stimulus
 	-SIGNOFF=$(SIGNOFF) $(PYTHON) -m bidrow.crossings run
 	$(PYTHON) -m bidrow.crossings table
+
+# area of the macro: the drawn slices, and the other blocks scaled by the slice's density
+area: setup layout
+	$(PYTHON) -m bidrow.area
 
 clean:
 	rm -rf build .pytest_cache

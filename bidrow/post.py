@@ -18,6 +18,11 @@ Q_NAMES = [f"v(q{b})" for b in range(BITS)]
 
 FUNCTION_PATTERNS = ("unique", "checker", "inverse", "data")
 STANDBY_PATTERNS = ("retained",)
+FUNCTION_FIGURES = (
+    ("bits_ok", ("checker", "inverse")),
+    ("unique_ok", ("unique",)),
+    ("data_ok", ("data",)),
+)
 STROBE_HEADER = ["time_ns", "pattern", "word", "expected"]
 READS_HEADER = ["edge_ns", "expected"]
 
@@ -163,16 +168,21 @@ def cmd_function(args):
     strobes_path = input_path(args.strobes, folder)
     progress(f"function: strobes {strobes_path}")
     strobes = read_strobes(strobes_path, FUNCTION_PATTERNS)
-    data_path = os.path.join(folder, "function.dat")
+    data_path = os.path.join(folder, args.data)
     progress(f"function: reading {data_path}")
     table = read_table(data_path, Q_NAMES)
     progress(f"function: sampling {len(strobes)} reads at vdd {vdd:g} V")
     reads = sample_reads(table, strobes, vdd)
-    return [
-        ("bits_ok", count_places(reads, ("checker", "inverse"))),
-        ("unique_ok", count_places(reads, "unique")),
-        ("data_ok", count_places(reads, "data")),
-    ]
+
+    # print a figure only for the patterns that the bench reads
+    present = {pattern for _, pattern, _, _ in strobes}
+    figures = []
+    for name, patterns in FUNCTION_FIGURES:
+        if present & set(patterns):
+            figures.append((name, count_places(reads, patterns)))
+    if not figures:
+        raise MeasureError(f"{strobes_path}: no read to judge")
+    return figures
 
 
 def cmd_standby(args):
@@ -320,6 +330,7 @@ def build_parser():
 
     p = sub.add_parser("function", parents=[common, with_vdd], help="bits read back right")
     p.add_argument("--strobes", required=True, help="CSV time_ns,pattern,word,expected")
+    p.add_argument("--data", default="function.dat", help="Q waveforms in the run folder")
     p.set_defaults(run=cmd_function)
 
     p = sub.add_parser("standby", parents=[common, with_vdd], help="standby current, retention")

@@ -175,12 +175,8 @@ def write_strobes(schedule, path):
 def function_schedule():
     schedule = Schedule(start_ns=5.0, complement=True)
 
-    # read back the preset pattern after a wake from settled sleep
+    # wake from settled sleep and write the checkerboard, the two words of a row back to back
     schedule.wake()
-    for word in range(WORDS):
-        schedule.cycle(word, write=False, pattern="unique", expected=unique_word(word))
-
-    # write the checkerboard, the two words of a row back to back
     for word in range(WORDS):
         schedule.cycle(word, write=True, data=checker_word(word))
 
@@ -195,6 +191,16 @@ def function_schedule():
         schedule.cycle(word, write=True, data=inverse_word(word))
     for word in range(WORDS):
         schedule.cycle(word, write=False, pattern="inverse", expected=inverse_word(word))
+    return schedule
+
+
+def patterns_schedule():
+    schedule = Schedule(start_ns=5.0, complement=True)
+
+    # read back the preset pattern after a wake from settled sleep
+    schedule.wake()
+    for word in range(WORDS):
+        schedule.cycle(word, write=False, pattern="unique", expected=unique_word(word))
 
     # tell the eight data lanes apart
     data_words = {5: 0x55, 18: 0x33, 27: 0x0F}
@@ -258,6 +264,13 @@ def main():
     write_preset(unique_word, benches / "function.preset", "Function bench array preset", sleeping=True)
     write_strobes(schedule, benches / "function.strobes.csv")
     print(f"function: {len(schedule.cycles)} cycles, {len(schedule.strobes)} strobes, ends at {schedule.end():.0f} ns")
+
+    print("patterns: sources, preset and strobes")
+    schedule = patterns_schedule()
+    write_sources(schedule, benches / "patterns.stim", "Patterns bench pin sources")
+    write_preset(unique_word, benches / "patterns.preset", "Patterns bench array preset", sleeping=True)
+    write_strobes(schedule, benches / "patterns.strobes.csv")
+    print(f"patterns: {len(schedule.cycles)} cycles, {len(schedule.strobes)} strobes, ends at {schedule.end():.0f} ns")
 
     print("standby: sources, preset and strobes")
     schedule = standby_schedule()

@@ -174,6 +174,41 @@ def test_function_strobes_found_in_run_folder(capsys, tmp_path, monkeypatch):
     assert status == 0 and as_dict(figures)["bits_ok"] == 512
 
 
+def test_patterns_bench_prints_only_its_own_figures(capsys, tmp_path):
+    # The patterns bench reads the unique preset and the data words into patterns.dat.
+    reads = [r for r in function_reads() if r[0] in ("unique", "data")]
+    wrong = VDD * (1 - ((UNIQUE[3] >> 7) & 1))
+    strobes, times, volts = q_knots(reads, 10.0, 10.0, VDD, {3: {7: wrong}})
+    table_file(tmp_path / "patterns.dat", "time", times, {f"v(q{b})": volts[:, b] for b in range(8)})
+    write_strobes(tmp_path / "strobes.csv", strobes)
+    status, figures = run(capsys, "function", "--dir", tmp_path, "--strobes", tmp_path / "strobes.csv",
+                          "--data", "patterns.dat", "--vdd", VDD)
+    assert status == 0
+    assert figures == [("unique_ok", 255), ("data_ok", 24)]
+
+
+def test_function_checkerboard_alone_prints_bits_ok_only(capsys, tmp_path):
+    reads = [r for r in function_reads() if r[0] in ("checker", "inverse")]
+    strobes = function_case(tmp_path, reads=reads)
+    status, figures = run(capsys, "function", "--dir", tmp_path, "--strobes", strobes, "--vdd", VDD)
+    assert status == 0 and figures == [("bits_ok", 512)]
+
+
+def test_function_missing_data_file_fails(capsys, tmp_path):
+    strobes = function_case(tmp_path)
+    status, figures = run(capsys, "function", "--dir", tmp_path, "--strobes", strobes,
+                          "--data", "patterns.dat", "--vdd", VDD)
+    assert status != 0 and figures == []
+
+
+def test_function_strobes_with_header_only_fail(capsys, tmp_path):
+    function_case(tmp_path)
+    (tmp_path / "empty.csv").write_text("time_ns,pattern,word,expected\n")
+    status, figures = run(capsys, "function", "--dir", tmp_path, "--strobes", tmp_path / "empty.csv",
+                          "--vdd", VDD)
+    assert status != 0 and figures == []
+
+
 def garble_line(path, index, text):
     lines = Path(path).read_text().splitlines()
     lines[index] = text
