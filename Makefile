@@ -6,7 +6,7 @@ CONFIG := signoff/bidrow.toml
 CORNER ?= tt
 BENCH ?= function
 
-.PHONY: all setup generate check-generated layout picture test function bench signoff cputime charge standby-split crossings clean
+.PHONY: all setup generate check-generated layout picture test function bench bist flow signoff cputime charge standby-split crossings clean
 
 all: generate test
 
@@ -41,6 +41,14 @@ function: setup generate layout
 # one bench at one corner, e.g. make bench BENCH=access CORNER=ss_cold
 bench: setup generate layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# March C- BIST testbench in Icarus, log in build/bist
+bist:
+	tb/run.sh
+
+# BIST through the OpenROAD flow at 50 MHz, into build/flow
+flow: setup
+	flow/run.sh
 
 signoff: setup generate layout
 	$(SIGNOFF) run $(CONFIG)

@@ -212,14 +212,14 @@ module bidrow #(
         end
     end
 
-    // hold check
+    // check hold
     always @(WE or A or D) begin
         if (SLEEP !== 1'b1 && $realtime - edge_time < HOLD)
             violation("hold");
         input_change = $realtime;
     end
 
-    // sleep entry and wake
+    // track sleep entry and wake
     // SLEEP may rise only once the cycle has ended, taken as the longest access time.
     always @(SLEEP) begin
         if (SLEEP === 1'b1 && $realtime - edge_time < ACCESS_MAX)
@@ -230,7 +230,8 @@ module bidrow #(
     end
 
     // drive Q
-    // Q is unknown from the fastest access time to the longest, then holds until the next read.
+    // Q is unknown from ACCESS_MIN, the fastest access time measured (ff_hot), to ACCESS_MAX, the
+    // specification's access time limit, and then holds until the next read.
     always @(read_started) begin
         #(ACCESS_MIN) Q = 8'hxx;
         #(ACCESS_MAX - ACCESS_MIN) Q = q_next;

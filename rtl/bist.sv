@@ -37,8 +37,9 @@ module bist (
     logic [7:0] compare_data;
 
     // address order of each element
-    // Elements 1 and 6 may run either way. Element 4 must run downward to catch an idempotent
-    // coupling fault whose aggressor lies above its victim.
+    // Elements 1 and 6 may run either way. Element 4 must run downward, or an idempotent coupling
+    // fault that sets its victim to 1 as an aggressor above it rises goes unseen in bit 7, which is
+    // 0 in every background.
     function automatic logic descending(input logic [2:0] number);
         case (number)
             3'd4, 3'd5: descending = 1'b1;
@@ -66,7 +67,7 @@ module bist (
         two_operations = number >= 3'd2 && number <= 3'd5;
     endfunction
 
-    // current operation
+    // decode the current operation
     logic       operation_write;
     logic       operation_inverse;
     logic [7:0] operation_data;
@@ -162,7 +163,7 @@ module bist (
         end
     end
 
-    // status
+    // hold the verdict and the first failing address
     always_ff @(posedge CLK or negedge reset_n) begin
         if (!reset_n) begin
             busy <= 1'b0;

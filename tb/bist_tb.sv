@@ -52,7 +52,7 @@ module bist_tb;
         if (busy === 1'b1 && WE === 1'b1)
             writes++;
 
-    // a stuck test must not hang the run
+    // stop a hung run
     initial begin
         #(PERIOD * TIMEOUT_CYCLES * 40);
         $fatal(1, "bist_tb: watchdog expired");
@@ -63,7 +63,7 @@ module bist_tb;
         $display("bist_tb: FAIL %s", message);
     endtask
 
-    // unknown outputs
+    // record unknown outputs
     task automatic check_known(input string when);
         logic [7:0] seen;
         seen = {^busy === 1'bx, ^done === 1'bx, ^fail === 1'bx, ^fail_address === 1'bx,
@@ -145,7 +145,7 @@ module bist_tb;
             miss($sformatf("model %s: %0d violations, expected %0d", name, probe.violations, expected));
     endtask
 
-    // behavioural memory on its own
+    // check the behavioural memory on its own
     task automatic test_model();
         probe.fill(8'h00);
 

@@ -1,0 +1,98 @@
+#!/usr/bin/env bash
+# BIST flow run
+set -euo pipefail
+cd "$(dirname "$0")/.."
+root=$PWD
+
+work="$root/build/flow"
+flow_home="${FLOW_HOME:-/opt/orfs/flow}"
+results="$work/results/sky130hd/bist/base"
+liberty="${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/lib"
+
+fail() {
+    echo "flow: $*" >&2
+    exit 1
+}
+
+# tools and kit
+for tool in make yosys openroad sta python3; do
+    command -v "$tool" >/dev/null || fail "$tool is missing"
+done
+[ -f "$flow_home/Makefile" ] || fail "no OpenROAD flow at $flow_home"
+for corner in ss_n40C_1v60 ff_n40C_1v95; do
+    [ -f "$liberty/sky130_fd_sc_hd__$corner.lib" ] || fail "no Liberty $corner under $liberty"
+done
+
+# run the stock flow from a clean folder
+# TMPDIR is short because Yosys's abc hangs on a long one when TERM is unset.
+rm -rf "$work"
+mkdir -p "$work"
+echo "flow: running the OpenROAD flow on rtl/bist.sv in build/flow, log in build/flow/flow.log" >&2
+started=$(date +%s)
+if ! (cd "$work" && TMPDIR=/tmp make -f "$flow_home/Makefile" FLOW_HOME="$flow_home" \
+        DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" > flow.log 2>&1); then
+    tail -n 30 "$work/flow.log" >&2
+    fail "the flow failed"
+fi
+echo "flow: the flow took $(( $(date +%s) - started )) s" >&2
+
+# time the routed design at one corner at a time
+# Drivers that are left unannotated count only where their net has a load.
+cat > "$work/sta.tcl" <<'TCL'
+read_liberty $::env(STA_LIBERTY)
+read_verilog $::env(STA_RESULTS)/6_final.v
+link_design bist
+read_sdc $::env(STA_SDC)
+set_propagated_clock [all_clocks]
+read_spef $::env(STA_RESULTS)/6_final.spef
+
+puts "== parasitics"
+sta::redirect_string_begin
+report_parasitic_annotation -report_unannotated
+set annotation [sta::redirect_string_end]
+set loaded {}
+foreach line [split $annotation "\n"] {
+    set name [string trim $line]
+    if {$name == "" || [string match "Found *" $name]} { continue }
+    if {[string first "/" $name] < 0} {
+        lappend loaded $name
+        continue
+    }
+    set net [get_nets -quiet -of_objects [get_pins $name]]
+    if {$net == "" || $net == "NULL"} { continue }
+    if {[llength [get_pins -quiet -of_objects $net]] > 1 || [get_ports -quiet [get_full_name $net]] != ""} {
+        lappend loaded $name
+    }
+}
+puts "unannotated loaded drivers [llength $loaded] $loaded"
+
+puts "== constraints"
+write_sdc -no_timestamp $::env(STA_WRITTEN_SDC)
+set written [open $::env(STA_WRITTEN_SDC)]
+puts [read $written]
+close $written
+
+puts "== setup"
+report_checks -path_delay max -format full_clock_expanded -digits 3
+report_worst_slack -max -digits 3
+
+puts "== hold"
+report_checks -path_delay min -format full_clock_expanded -digits 3
+report_worst_slack -min -digits 3
+puts "== end"
+TCL
+
+for corner in slow fast; do
+    case $corner in
+        slow) lib="$liberty/sky130_fd_sc_hd__ss_n40C_1v60.lib" ;;
+        fast) lib="$liberty/sky130_fd_sc_hd__ff_n40C_1v95.lib" ;;
+    esac
+    echo "flow: OpenSTA at the $corner corner, report in build/flow/sta_$corner.rpt" >&2
+    STA_LIBERTY="$lib" STA_RESULTS="$results" STA_SDC="$root/flow/bist.sdc" \
+        STA_WRITTEN_SDC="$work/sta_$corner.sdc" \
+        sta -no_splash -exit "$work/sta.tcl" > "$work/sta_$corner.rpt" 2>&1 \
+        || fail "OpenSTA failed at the $corner corner"
+done
+
+# figures
+python3 -m bidrow.flow_report "$work"
