@@ -7,7 +7,8 @@ root=$PWD
 work="$root/build/flow"
 flow_home="${FLOW_HOME:-/opt/orfs/flow}"
 results="$work/results/sky130hd/bist/base"
-liberty="${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/lib"
+export PDK_ROOT="${PDK_ROOT:-/opt/pdk}"
+liberty="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib"
 
 fail() {
     echo "flow: $*" >&2
