@@ -7,10 +7,18 @@ import sys
 
 from bidrow.waveform import MeasureError
 
-CORNERS = ("slow", "fast")
-SECTIONS = ("parasitics", "constraints", "setup", "hold", "end")
 NUMBER = r"[-+]?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
+SECTIONS = ("library", "parasitics", "constraints", "setup", "hold", "end")
 
+# Liberty operating conditions of each report: process, supply (V) and temperature (C)
+# A corner's figures are the worst over its temperatures.
+CONDITIONS = {
+    "slow": {"cold": ("ss", 1.60, -40.0), "hot": ("ss", 1.60, 100.0)},
+    "fast": {"cold": ("ff", 1.95, -40.0), "hot": ("ff", 1.95, 100.0)},
+}
+
+LIBRARY = re.compile(rf"^library (\S+) process {NUMBER} voltage ({NUMBER}) temperature ({NUMBER})$")
+LIBRARY_PROCESS = re.compile(r"__([a-z]{2})_n?\d+C_\d+v\d+$")
 SECTION_LINE = re.compile(r"^== (\w+)$")
 TOOL_MESSAGE = re.compile(r"^(Error|Warning)\b")
 UNANNOTATED = re.compile(r"^unannotated loaded drivers (\d+)\b")
@@ -61,6 +69,20 @@ def one_match(lines, pattern, what, source):
     return found[0]
 
 
+def check_library(lines, corner, temperature, source):
+    """The report's Liberty must be the corner's process at its supply and temperature."""
+    match = one_match(lines, LIBRARY, "library", source)
+    name, volts, celsius = match.group(1), float(match.group(2)), float(match.group(3))
+    named = LIBRARY_PROCESS.search(name)
+    if not named:
+        raise MeasureError(f"{source}: library name {name} gives no process corner")
+    process, want_volts, want_celsius = CONDITIONS[corner][temperature]
+    if named.group(1) != process or abs(volts - want_volts) > 0.005 or abs(celsius - want_celsius) > 0.5:
+        raise MeasureError(f"{source}: library {name} at {volts:g} V and {celsius:g} C, but the {corner} corner "
+                           f"{temperature} needs {process} at {want_volts:g} V and {want_celsius:g} C")
+    return name
+
+
 def check_parasitics(lines, source):
     count = int(one_match(lines, UNANNOTATED, "unannotated drivers", source).group(1))
     if count:
@@ -106,11 +128,13 @@ def worst_slack(lines, check, source):
     return float(one_match(lines, WORST[check], f"worst {check} slack", source).group(1))
 
 
-def corner_figures(path):
-    """Period, derate and worst setup and hold slack of one corner's OpenSTA report."""
+def corner_figures(path, corner, temperature):
+    """Period, derate and worst setup and hold slack of one OpenSTA report."""
     sections = split_sections(read(path), path)
+    library = check_library(sections["library"], corner, temperature, path)
     check_parasitics(sections["parasitics"], path)
     return {
+        "library": library,
         "period_ns": clock_period(sections["constraints"], path),
         "derate_pct": derate_pct(sections["constraints"], path),
         "setup_ns": worst_slack(sections["setup"], "setup", path),
@@ -133,12 +157,19 @@ def route_violations(log_path, drc_path):
 def figures(work, design="bist", platform="sky130hd", variant="base"):
     work = pathlib.Path(work)
     result = {}
-    corners = {corner: corner_figures(work / f"sta_{corner}.rpt") for corner in CORNERS}
-    result["period_ns"] = max(values["period_ns"] for values in corners.values())
-    result["derate_pct"] = min(values["derate_pct"] for values in corners.values())
-    for corner, values in corners.items():
-        result[f"setup_slack_{corner}_ns"] = values["setup_ns"]
-        result[f"hold_slack_{corner}_ns"] = values["hold_ns"]
+    reports = {}
+    for corner, temperatures in CONDITIONS.items():
+        for temperature in temperatures:
+            values = corner_figures(work / f"sta_{corner}_{temperature}.rpt", corner, temperature)
+            print(f"flow_report: {corner} {temperature}, {values['library']}: setup slack {values['setup_ns']:g} ns, "
+                  f"hold slack {values['hold_ns']:g} ns", file=sys.stderr)
+            reports[corner, temperature] = values
+    result["period_ns"] = max(values["period_ns"] for values in reports.values())
+    result["derate_pct"] = min(values["derate_pct"] for values in reports.values())
+    for corner, temperatures in CONDITIONS.items():
+        for check in ("setup", "hold"):
+            result[f"{check}_slack_{corner}_ns"] = min(reports[corner, temperature][f"{check}_ns"]
+                                                       for temperature in temperatures)
     stage = pathlib.Path(platform) / design / variant
     result["violations"] = route_violations(work / "logs" / stage / "5_2_route.log",
                                             work / "reports" / stage / "5_route_drc.rpt")

@@ -14,11 +14,13 @@ export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.6
 
 # timing corners
-# The slow corner is cold at the lowest supply, because this library slows down as it cools there.
-# The kit has no Liberty at 1.98 V, so the fast corner is the nearest, at 1.95 V.
-export CORNERS = slow fast
-export SLOW_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
-export FAST_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+# Each process corner is repaired cold and hot. The kit has no Liberty at 1.62 or 1.98 V, so the
+# slow corner is taken at 1.60 V and the fast one at the nearest, 1.95 V.
+export CORNERS = slow_cold slow_hot fast_cold fast_hot
+export SLOW_COLD_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export SLOW_HOT_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_COLD_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export FAST_HOT_LIB_FILES = $(LIBERTY)/sky130_fd_sc_hd__ff_100C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 export SYNTH_ARGS = -noabc

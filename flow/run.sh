@@ -20,8 +20,18 @@ for tool in make yosys openroad sta python3; do
     command -v "$tool" >/dev/null || fail "$tool is missing"
 done
 [ -f "$flow_home/Makefile" ] || fail "no OpenROAD flow at $flow_home"
-for corner in ss_n40C_1v60 ff_n40C_1v95; do
-    [ -f "$liberty/sky130_fd_sc_hd__$corner.lib" ] || fail "no Liberty $corner under $liberty"
+
+# Liberty of each corner and temperature
+# Every process corner is timed cold and hot, and its figures are the worse of the two, because
+# neither temperature is the worst for every check: setup is worst cold at 1.60 V, and hold is
+# worst hot at 1.95 V.
+declare -A conditions=(
+    [slow_cold]=ss_n40C_1v60 [slow_hot]=ss_100C_1v60
+    [fast_cold]=ff_n40C_1v95 [fast_hot]=ff_100C_1v95
+)
+for timing in slow_cold slow_hot fast_cold fast_hot; do
+    [ -f "$liberty/sky130_fd_sc_hd__${conditions[$timing]}.lib" ] \
+        || fail "no Liberty ${conditions[$timing]} under $liberty"
 done
 
 # run the stock flow from a clean folder
@@ -37,7 +47,7 @@ if ! (cd "$work" && TMPDIR=/tmp make -f "$flow_home/Makefile" FLOW_HOME="$flow_h
 fi
 echo "flow: the flow took $(( $(date +%s) - started )) s" >&2
 
-# time the routed design at one corner at a time
+# time the routed design at one Liberty at a time
 # Drivers that are left unannotated count only where their net has a load.
 cat > "$work/sta.tcl" <<'TCL'
 read_liberty $::env(STA_LIBERTY)
@@ -46,6 +56,13 @@ link_design bist
 read_sdc $::env(STA_SDC)
 set_propagated_clock [all_clocks]
 read_spef $::env(STA_RESULTS)/6_final.spef
+
+puts "== library"
+foreach library [get_libs *] {
+    set operating [$library default_operating_conditions]
+    puts [format "library %s process %g voltage %.3f temperature %g" [get_name $library] \
+        [$operating process] [$operating voltage] [$operating temperature]]
+}
 
 puts "== parasitics"
 sta::redirect_string_begin
@@ -83,16 +100,12 @@ report_worst_slack -min -digits 3
 puts "== end"
 TCL
 
-for corner in slow fast; do
-    case $corner in
-        slow) lib="$liberty/sky130_fd_sc_hd__ss_n40C_1v60.lib" ;;
-        fast) lib="$liberty/sky130_fd_sc_hd__ff_n40C_1v95.lib" ;;
-    esac
-    echo "flow: OpenSTA at the $corner corner, report in build/flow/sta_$corner.rpt" >&2
-    STA_LIBERTY="$lib" STA_RESULTS="$results" STA_SDC="$root/flow/bist.sdc" \
-        STA_WRITTEN_SDC="$work/sta_$corner.sdc" \
-        sta -no_splash -exit "$work/sta.tcl" > "$work/sta_$corner.rpt" 2>&1 \
-        || fail "OpenSTA failed at the $corner corner"
+for timing in slow_cold slow_hot fast_cold fast_hot; do
+    echo "flow: OpenSTA at ${conditions[$timing]}, report in build/flow/sta_$timing.rpt" >&2
+    STA_LIBERTY="$liberty/sky130_fd_sc_hd__${conditions[$timing]}.lib" STA_RESULTS="$results" \
+        STA_SDC="$root/flow/bist.sdc" STA_WRITTEN_SDC="$work/sta_$timing.sdc" \
+        sta -no_splash -exit "$work/sta.tcl" > "$work/sta_$timing.rpt" 2>&1 \
+        || fail "OpenSTA failed at ${conditions[$timing]}"
 done
 
 # figures

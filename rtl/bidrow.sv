@@ -26,8 +26,10 @@ module bidrow #(
         TRANSITION,
         INVERSION,
         IDEMPOTENT,
+        STATE,
         ADDRESS_OTHER,
-        ADDRESS_BOTH
+        ADDRESS_BOTH,
+        ADDRESS_NONE
     } fault_kind;
 
     logic [7:0] cells [0:WORDS-1];
@@ -40,7 +42,9 @@ module bidrow #(
     int        aggressor_word;
     int        aggressor_bit;
     logic      aggressor_rising;
+    logic      aggressor_state;
     int        fault_address;
+    logic [7:0] floating_read;
 
     // pin timing
     realtime input_change = LONG_AGO;
@@ -65,7 +69,7 @@ module bidrow #(
     task automatic fill(input logic [7:0] value);
         for (int word = 0; word < WORDS; word++)
             cells[word] = value;
-        apply_stuck_at();
+        apply_forced();
     endtask
 
     task automatic stuck_at(input int word, input int bit_index, input logic value);
@@ -73,7 +77,7 @@ module bidrow #(
         victim_word = word;
         victim_bit = bit_index;
         victim_value = value;
-        apply_stuck_at();
+        apply_forced();
     endtask
 
     // A rising transition fault keeps the cell from going 0 to 1, a falling one from 1 to 0.
@@ -105,6 +109,19 @@ module bidrow #(
         victim_value = value;
     endtask
 
+    // The victim holds the value for as long as the aggressor holds the state.
+    task automatic coupling_state(input int from_word, input int from_bit, input logic state,
+                                  input int to_word, input int to_bit, input logic value);
+        fault = STATE;
+        aggressor_word = from_word;
+        aggressor_bit = from_bit;
+        aggressor_state = state;
+        victim_word = to_word;
+        victim_bit = to_bit;
+        victim_value = value;
+        apply_forced();
+    endtask
+
     // The address reaches the other word instead of its own.
     task automatic address_other(input int address, input int word);
         fault = ADDRESS_OTHER;
@@ -119,9 +136,18 @@ module bidrow #(
         victim_word = word;
     endtask
 
+    // The address reaches no word. Writes are lost, and a read returns what the sense amplifiers
+    // make of two precharged bitlines, given as a word (8'hxx where it is not known).
+    task automatic address_none(input int address, input logic [7:0] value);
+        fault = ADDRESS_NONE;
+        fault_address = address;
+        floating_read = value;
+    endtask
+
     // cell array with its faults
-    task automatic apply_stuck_at();
-        if (fault == STUCK_AT)
+    task automatic apply_forced();
+        if (fault == STUCK_AT
+                || (fault == STATE && cells[aggressor_word][aggressor_bit] === aggressor_state))
             cells[victim_word][victim_bit] = victim_value;
     endtask
 
@@ -150,7 +176,7 @@ module bidrow #(
             cells[victim_word][victim_bit] = fault == INVERSION ? !victim : victim_value;
         end
 
-        apply_stuck_at();
+        apply_forced();
     endtask
 
     task automatic write_address(input int address, input logic [7:0] data);
@@ -159,7 +185,7 @@ module bidrow #(
         end else if (fault == ADDRESS_BOTH && address == fault_address) begin
             store(address, data);
             store(victim_word, data);
-        end else begin
+        end else if (!(fault == ADDRESS_NONE && address == fault_address)) begin
             store(address, data);
         end
     endtask
@@ -169,6 +195,8 @@ module bidrow #(
             return cells[victim_word];
         if (fault == ADDRESS_BOTH && address == fault_address)
             return cells[address] & cells[victim_word];
+        if (fault == ADDRESS_NONE && address == fault_address)
+            return floating_read;
         return cells[address];
     endfunction
 
@@ -203,6 +231,8 @@ module bidrow #(
                 violation("setup");
             else if (^{WE, A} === 1'bx)
                 violation("unknown input");
+            else if (WE && ^D === 1'bx)
+                violation("unknown data");
             else if (WE) begin
                 write_address(A, D);
             end else begin

@@ -21,6 +21,10 @@ module bist (
     localparam logic [4:0] LOW_ADDRESS = 5'd0;
     localparam logic [4:0] HIGH_ADDRESS = 5'd31;
 
+    // start request
+    logic       start_last;
+    logic       launch;
+
     // sequencer state
     logic       running;
     logic [1:0] background;
@@ -37,9 +41,10 @@ module bist (
     logic [7:0] compare_data;
 
     // address order of each element
-    // Elements 1 and 6 may run either way. Element 4 must run downward, or an idempotent coupling
-    // fault that sets its victim to 1 as an aggressor above it rises goes unseen in bit 7, which is
-    // 0 in every background.
+    // Elements 1 and 6 may run either way. Elements 4 and 5 must run downward, or some idempotent
+    // coupling faults go unseen in bit 7, which is 0 in every background: a victim set to 1 as an
+    // aggressor above it rises (element 4), and one set to either value as an aggressor falls
+    // (element 5).
     function automatic logic descending(input logic [2:0] number);
         case (number)
             3'd4, 3'd5: descending = 1'b1;
@@ -84,6 +89,17 @@ module bist (
         operation_data = background_word(background) ^ {8{operation_inverse}};
     end
 
+    // start on a rising edge of start
+    // A start held high therefore runs one test, and done and fail keep the verdict until the next rise.
+    always_ff @(posedge CLK or negedge reset_n) begin
+        if (!reset_n)
+            start_last <= 1'b0;
+        else
+            start_last <= start;
+    end
+
+    assign launch = start && !start_last && !busy;
+
     // step through the elements and backgrounds
     logic last_in_element;
     logic last_phase;
@@ -98,7 +114,7 @@ module bist (
             element <= 3'd1;
             phase <= 1'b0;
             address <= LOW_ADDRESS;
-        end else if (start && !busy) begin
+        end else if (launch) begin
             running <= 1'b1;
             background <= 2'd0;
             element <= 3'd1;
@@ -164,22 +180,28 @@ module bist (
     end
 
     // hold the verdict and the first failing address
+    // The flag is a data expression rather than an if, so an unknown Q leaves fail unknown in RTL as it
+    // does in the gates, where an if would read it as a pass.
+    logic mismatch;
+    logic first_failure;
+
+    assign mismatch = compare_pending & (Q != compare_data);
+    assign first_failure = !fail & mismatch;
+
     always_ff @(posedge CLK or negedge reset_n) begin
         if (!reset_n) begin
             busy <= 1'b0;
             done <= 1'b0;
             fail <= 1'b0;
             fail_address <= LOW_ADDRESS;
-        end else if (start && !busy) begin
+        end else if (launch) begin
             busy <= 1'b1;
             done <= 1'b0;
             fail <= 1'b0;
             fail_address <= LOW_ADDRESS;
         end else begin
-            if (compare_pending && Q != compare_data && !fail) begin
-                fail <= 1'b1;
-                fail_address <= compare_address;
-            end
+            fail <= fail | mismatch;
+            fail_address <= first_failure ? compare_address : fail_address;
             if (busy && !running && !check && !compare_pending) begin
                 busy <= 1'b0;
                 done <= 1'b1;

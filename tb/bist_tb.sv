@@ -6,7 +6,11 @@ module bist_tb;
 
     localparam real PERIOD = 20.0;
     localparam int TIMEOUT_CYCLES = 1400;
+    localparam int HOLD_CYCLES = 50;
+    localparam int OPERATIONS = 1280;
     localparam int WRITES_PER_TEST = 640;
+    localparam int READS_PER_TEST = 640;
+    localparam int CYCLES_PER_TEST = 1283;
 
     // BIST and memory
     logic       CLK = 1'b0;
@@ -30,8 +34,24 @@ module bist_tb;
     logic [7:0] probe_q;
     logic       probe_sleep = 1'b0;
 
-    int failures = 0;
-    int writes = 0;
+    // reference March C- operations
+    logic       reference_write [OPERATIONS];
+    logic [4:0] reference_address [OPERATIONS];
+    logic [7:0] reference_data [OPERATIONS];
+    int         reference_count = 0;
+
+    // what the bench saw of one test
+    int   failures = 0;
+    int   operation = 0;
+    int   order_errors = 0;
+    int   writes = 0;
+    int   reads = 0;
+    int   unknown_compares = 0;
+    logic compare_due = 1'b0;
+
+    // unknown outputs
+    logic       watch_outputs = 1'b0;
+    logic       verdict_may_be_unknown = 1'b0;
     logic [7:0] unknown_seen = 8'h00;
 
     always #(PERIOD / 2) CLK = !CLK;
@@ -47,14 +67,9 @@ module bist_tb;
         .CLK(probe_clk), .WE(probe_we), .A(probe_a), .D(probe_d), .Q(probe_q), .SLEEP(probe_sleep)
     );
 
-    // count the writes of a test
-    always @(posedge CLK)
-        if (busy === 1'b1 && WE === 1'b1)
-            writes++;
-
     // stop a hung run
     initial begin
-        #(PERIOD * TIMEOUT_CYCLES * 40);
+        #(PERIOD * TIMEOUT_CYCLES * 50);
         $fatal(1, "bist_tb: watchdog expired");
     end
 
@@ -63,35 +78,138 @@ module bist_tb;
         $display("bist_tb: FAIL %s", message);
     endtask
 
+    // build the reference operation list
+    // Every element runs upward except 4 and 5. A read carries its expected word on D.
+    task automatic add_operation(input logic write, input int address, input logic [7:0] data);
+        reference_write[reference_count] = write;
+        reference_address[reference_count] = address;
+        reference_data[reference_count] = data;
+        reference_count++;
+    endtask
+
+    task automatic build_reference();
+        logic [7:0] backgrounds [4] = '{8'h00, 8'h55, 8'h33, 8'h0F};
+        logic [7:0] zero;
+        logic [7:0] one;
+
+        foreach (backgrounds[index]) begin
+            zero = backgrounds[index];
+            one = ~zero;
+
+            // element 1: w0
+            for (int address = 0; address < 32; address++)
+                add_operation(1'b1, address, zero);
+
+            // element 2: r0, w1
+            for (int address = 0; address < 32; address++) begin
+                add_operation(1'b0, address, zero);
+                add_operation(1'b1, address, one);
+            end
+
+            // element 3: r1, w0
+            for (int address = 0; address < 32; address++) begin
+                add_operation(1'b0, address, one);
+                add_operation(1'b1, address, zero);
+            end
+
+            // element 4: r0, w1 downward
+            for (int address = 31; address >= 0; address--) begin
+                add_operation(1'b0, address, zero);
+                add_operation(1'b1, address, one);
+            end
+
+            // element 5: r1, w0 downward
+            for (int address = 31; address >= 0; address--) begin
+                add_operation(1'b0, address, one);
+                add_operation(1'b1, address, zero);
+            end
+
+            // element 6: r0
+            for (int address = 0; address < 32; address++)
+                add_operation(1'b0, address, zero);
+        end
+
+        if (reference_count != OPERATIONS)
+            miss($sformatf("reference list holds %0d operations, expected %0d", reference_count,
+                           OPERATIONS));
+    endtask
+
+    // follow the operations the memory captures
+    // A busy edge past the last operation only finishes the compare, so it must not write.
+    always @(posedge CLK) begin
+        if (compare_due && ^Q === 1'bx)
+            unknown_compares++;
+        compare_due = 1'b0;
+
+        if (busy === 1'b1) begin
+            if (operation < OPERATIONS) begin
+                if ({WE, A, D} !== {reference_write[operation], reference_address[operation],
+                                    reference_data[operation]}) begin
+                    if (order_errors == 0)
+                        $display("bist_tb: operation %0d is WE %b A %0d D %h, expected WE %b A %0d D %h",
+                                 operation, WE, A, D, reference_write[operation],
+                                 reference_address[operation], reference_data[operation]);
+                    order_errors++;
+                end
+                if (WE === 1'b0) begin
+                    reads++;
+                    compare_due = 1'b1;
+                end
+            end
+            if (WE === 1'b1)
+                writes++;
+            operation++;
+        end
+    end
+
     // record unknown outputs
+    // Only new unknown outputs are printed, because the check runs on every edge.
     task automatic check_known(input string when);
         logic [7:0] seen;
         seen = {^busy === 1'bx, ^done === 1'bx, ^fail === 1'bx, ^fail_address === 1'bx,
                 ^WE === 1'bx, ^A === 1'bx, ^D === 1'bx, ^SLEEP === 1'bx};
-        if (seen != 8'h00)
-            $display("bist_tb: unknown outputs %b (busy done fail fail_address WE A D SLEEP) %s",
-                     seen, when);
+
+        // leave out fail and fail_address after an unknown read
+        if (verdict_may_be_unknown)
+            seen[5:4] = 2'b00;
+
+        if ((seen & ~unknown_seen) != 8'h00)
+            $display("bist_tb: unknown outputs %b (busy done fail fail_address WE A D SLEEP) %s, %0.1f ns",
+                     seen, when, $realtime);
         unknown_seen |= seen;
     endtask
 
+    always @(CLK)
+        if (watch_outputs)
+            check_known("on a clock edge");
+
+    // Reset is applied and released 2 ns after a rising edge, clear of the falling edge on which
+    // the launch flops capture.
     task automatic reset_controller();
-        @(negedge CLK) reset_n = 1'b0;
-        @(negedge CLK) reset_n = 1'b1;
+        @(posedge CLK) #2 reset_n = 1'b0;
+        @(posedge CLK) #2 reset_n = 1'b1;
     endtask
 
     // run the BIST once and judge its verdict
+    // An expected fail of x means an unknown verdict, which must come with unknown reads. A held
+    // start stays high for HOLD_CYCLES after done, and the verdict must last through them.
     task automatic run_test(input string name, input logic expect_fail, input logic [4:0] expect_address,
-                            input logic restart = 1'b0);
-        int cycles;
-        int violations;
+                            input logic restart = 1'b0, input logic hold_start = 1'b0);
+        int   cycles;
+        int   violations;
+        logic held = 1'b1;
 
         if (!restart)
             reset_controller();
+        operation = 0;
+        order_errors = 0;
         writes = 0;
+        reads = 0;
+        unknown_compares = 0;
         violations = memory.violations;
 
         @(negedge CLK) start = 1'b1;
-        @(negedge CLK) start = 1'b0;
+        @(negedge CLK) start = hold_start;
         if (busy !== 1'b1 || done !== 1'b0)
             miss($sformatf("%s: busy %b and done %b after start", name, busy, done));
 
@@ -102,23 +220,44 @@ module bist_tb;
         end
         #1;
 
-        if (done !== 1'b1)
+        if (hold_start && cycles < TIMEOUT_CYCLES) begin
+            repeat (HOLD_CYCLES) @(posedge CLK);
+            #1;
+            held = done === 1'b1 && busy === 1'b0;
+        end
+        start = 1'b0;
+
+        if (!held)
+            miss($sformatf("%s: done %b and busy %b %0d cycles after done with start held high", name,
+                           done, busy, HOLD_CYCLES));
+        else if (done !== 1'b1)
             miss($sformatf("%s: no done within %0d cycles", name, TIMEOUT_CYCLES));
         else if (busy !== 1'b0)
             miss($sformatf("%s: busy still high with done", name));
         else if (fail !== expect_fail)
             miss($sformatf("%s: fail %b, expected %b", name, fail, expect_fail));
-        else if (expect_fail && fail_address !== expect_address)
+        else if (expect_fail === 1'b1 && fail_address !== expect_address)
             miss($sformatf("%s: first failing address %0d, expected %0d", name, fail_address,
                            expect_address));
+        else if (order_errors != 0)
+            miss($sformatf("%s: %0d operations differ from March C-", name, order_errors));
         else if (writes != WRITES_PER_TEST)
             miss($sformatf("%s: %0d writes, expected %0d", name, writes, WRITES_PER_TEST));
+        else if (reads != READS_PER_TEST)
+            miss($sformatf("%s: %0d reads, expected %0d", name, reads, READS_PER_TEST));
+        else if (cycles != CYCLES_PER_TEST)
+            miss($sformatf("%s: done after %0d cycles, expected %0d", name, cycles, CYCLES_PER_TEST));
+        else if ((expect_fail === 1'bx) != (unknown_compares != 0))
+            miss($sformatf("%s: Q unknown at %0d compares", name, unknown_compares));
         else if (memory.violations != violations)
             miss($sformatf("%s: %0d pin timing violations at the memory", name,
                            memory.violations - violations));
-        else if (expect_fail)
+        else if (expect_fail === 1'b1)
             $display("bist_tb: pass %s, flagged at address %0d after %0d cycles", name,
                      fail_address, cycles);
+        else if (expect_fail === 1'bx)
+            $display("bist_tb: pass %s, fail unknown after %0d unknown compares", name,
+                     unknown_compares);
         else
             $display("bist_tb: pass %s, no fail after %0d cycles", name, cycles);
     endtask
@@ -176,6 +315,30 @@ module bist_tb;
         expect_q("write in sleep ignored", 8'hA5);
         expect_violations("sleep and wake", 0);
 
+        // state coupling
+        probe.coupling_state(2, 5, 1'b1, 9, 1, 1'b0);
+        probe_cycle(1'b1, 5'd9, 8'hFF);
+        probe_cycle(1'b1, 5'd2, 8'h20);
+        probe_cycle(1'b0, 5'd9, 8'h00);
+        expect_q("victim cleared as the aggressor enters its state", 8'hFD);
+        probe_cycle(1'b1, 5'd9, 8'hFF);
+        probe_cycle(1'b0, 5'd9, 8'h00);
+        expect_q("victim held while the aggressor keeps its state", 8'hFD);
+        probe_cycle(1'b1, 5'd2, 8'h00);
+        probe_cycle(1'b1, 5'd9, 8'hFF);
+        probe_cycle(1'b0, 5'd9, 8'h00);
+        expect_q("victim free once the aggressor leaves its state", 8'hFF);
+
+        // address that reaches no word
+        probe.address_none(12, 8'hC3);
+        probe_cycle(1'b1, 5'd12, 8'h18);
+        probe_cycle(1'b0, 5'd12, 8'h00);
+        expect_q("read of an address that reaches no word", 8'hC3);
+        probe.clear_faults();
+        probe_cycle(1'b0, 5'd12, 8'h00);
+        expect_q("word behind that address left as it was", 8'h00);
+        expect_violations("faulty cells", 0);
+
         // setup violation on a write
         #9.5;
         probe_we = 1'b1;
@@ -202,17 +365,28 @@ module bist_tb;
         #10 probe_sleep = 1'b0;
         probe_cycle(1'b0, 5'd8, 8'h00);
         expect_violations("wake", 3);
+
+        // write of unknown data
+        #20;
+        probe_cycle(1'b1, 5'd10, 8'h3x);
+        expect_violations("unknown data", 4);
+        probe_cycle(1'b0, 5'd10, 8'h00);
+        expect_q("word after a write of unknown data", 8'hxx);
     endtask
 
     initial begin
+        build_reference();
+
         // reset test
+        // The outputs are sampled a few ns into reset, once the reset tree of the routed netlist
+        // has settled, and then on every clock edge to the end of the run.
         #1 reset_n = 1'b0;
-        #1 check_known("while reset is applied");
+        #5 check_known("5 ns after reset is applied");
+        watch_outputs = 1'b1;
         repeat (2) @(posedge CLK);
-        #1 check_known("after two edges in reset");
-        @(negedge CLK) reset_n = 1'b1;
+        #2 reset_n = 1'b1;
         repeat (3) @(posedge CLK);
-        #1 check_known("after reset is released");
+        #1;
         if (done !== 1'b0 || busy !== 1'b0 || fail !== 1'b0 || WE !== 1'b0 || SLEEP !== 1'b0)
             miss("idle outputs after reset");
 
@@ -223,7 +397,6 @@ module bist_tb;
         memory.fill(8'h00);
         run_test("clean memory", 1'b0, 5'd0);
         run_test("clean memory restarted", 1'b0, 5'd0, 1'b1);
-        check_known("after a test");
 
         // stuck-at faults
         memory.fill(8'h00);
@@ -233,6 +406,10 @@ module bist_tb;
         run_test("stuck-at 1, word 0 bit 7", 1'b1, 5'd0);
         memory.stuck_at(31, 0, 1'b1);
         run_test("stuck-at 1, word 31 bit 0", 1'b1, 5'd31);
+
+        // verdict held with start
+        memory.stuck_at(13, 6, 1'b0);
+        run_test("stuck-at 0, word 13 bit 6, start held high", 1'b1, 5'd13, 1'b0, 1'b1);
 
         // transition faults
         memory.clear_faults();
@@ -260,6 +437,24 @@ module bist_tb;
         memory.fill(8'h00);
         memory.address_other(31, 0);
         run_test("address 31 reaches word 0", 1'b1, 5'd31);
+
+        // addresses that reach no word
+        // A read of FF fails at the first read 0 of element 2, one of 00 at the read 1 of element 3.
+        memory.fill(8'h00);
+        memory.address_none(9, 8'hFF);
+        run_test("address 9 reaches no word, read as FF", 1'b1, 5'd9);
+        memory.fill(8'h00);
+        memory.address_none(26, 8'h00);
+        run_test("address 26 reaches no word, read as 00", 1'b1, 5'd26);
+
+        // unknown read data
+        // Fail must turn unknown, as it does in the gates, and it stays so until the next reset.
+        memory.fill(8'h00);
+        memory.address_none(4, 8'hxx);
+        verdict_may_be_unknown = 1'b1;
+        run_test("address 4 reaches no word, read unknown", 1'bx, 5'd0);
+        reset_controller();
+        verdict_may_be_unknown = 1'b0;
 
         // inversion coupling faults
         // The victim is the first failing address.
@@ -299,11 +494,39 @@ module bist_tb;
         memory.coupling_idempotent(24, 6, 1'b0, 5, 6, 1'b1);
         run_test("idempotent fall to 1, aggressor 24 above victim 5", 1'b1, 5'd5);
 
-        // Bit 7 is 0 in every background, so this fault is seen only when element 4 reaches the
-        // aggressor before the victim.
+        // idempotent coupling in bit 7
+        // Bit 7 is 0 in every background, so each of these is seen through the order of one
+        // element alone. The first needs element 4 downward, the other two element 5 downward.
+        // The last is read wrong only by element 6.
         memory.fill(8'h00);
         memory.coupling_idempotent(21, 7, 1'b1, 12, 7, 1'b1);
         run_test("idempotent rise to 1, aggressor 21 above victim 12, bit 7", 1'b1, 5'd12);
+        memory.fill(8'h00);
+        memory.coupling_idempotent(28, 7, 1'b0, 19, 7, 1'b0);
+        run_test("idempotent fall to 0, aggressor 28 above victim 19, bit 7", 1'b1, 5'd19);
+        memory.fill(8'h00);
+        memory.coupling_idempotent(3, 7, 1'b0, 23, 7, 1'b1);
+        run_test("idempotent fall to 1, aggressor 3 below victim 23, bit 7", 1'b1, 5'd23);
+
+        // state coupling faults
+        // The first two fail at the victim's read 0 in element 2, the next two at its read 1 in
+        // element 3. Inside a word, a victim that follows its aggressor is seen only in a background
+        // where the two bits differ (55 here).
+        memory.fill(8'h00);
+        memory.coupling_state(11, 3, 1'b0, 24, 3, 1'b1);
+        run_test("state 0 forces 1, aggressor 11 below victim 24", 1'b1, 5'd24);
+        memory.fill(8'h00);
+        memory.coupling_state(2, 0, 1'b1, 17, 0, 1'b1);
+        run_test("state 1 forces 1, aggressor 2 below victim 17", 1'b1, 5'd17);
+        memory.fill(8'h00);
+        memory.coupling_state(20, 5, 1'b1, 6, 5, 1'b0);
+        run_test("state 1 forces 0, aggressor 20 above victim 6", 1'b1, 5'd6);
+        memory.fill(8'h00);
+        memory.coupling_state(29, 6, 1'b0, 13, 6, 1'b0);
+        run_test("state 0 forces 0, aggressor 29 above victim 13", 1'b1, 5'd13);
+        memory.fill(8'h00);
+        memory.coupling_state(22, 6, 1'b1, 22, 3, 1'b1);
+        run_test("state 1 forces 1, bit 6 onto bit 3 of word 22", 1'b1, 5'd22);
 
         // coupling inside a word
         // Each pair of bits differs in one background alone (55, 33 and 0F in turn).
