@@ -307,9 +307,10 @@ failing cases are its estimates.
      - The pins' 0.5 ns hold is longer than the clock-to-Q of a kit flop in the BIST launching on
        the same edge (0.17 to 0.22 ns at the fast corner), so the BIST would break the macro's hold.
      - serious
-     - Open with the BIST: it must launch on the falling edge of CLK, or its flow must carry the 0.5
-       ns hold as a minimum output delay.
-     - bist_flow, pending.
+     - The BIST launches A, D, WE and SLEEP from flops on the falling edge of CLK, so they change
+       10 ns after the rising edge, and its flow carries the 0.5 ns hold as a -0.5 ns minimum output
+       delay.
+     - bist_flow (hold slack rows).
    * - X3
      - The three gates after the replica set most of the swing, so the spread over the corners stays
        wide (2.4 to 1).
@@ -331,3 +332,69 @@ failing cases are its estimates.
      - The crossing run prints the flip time: 0.34 ns after WEI rises at fast, 1.98 V, -40 C, 34.5 %
        of the pulse (make crossings, schematic, nominal device).
      - make crossings (doc/crossings.md).
+
+The March C- BIST, its behavioural memory, its bench and its flow were then given to one more
+reviewer, with only the specification, the plan and the changes. It ran the bench and the flow on
+variants of its own in a scratch copy, and the findings it marks as run were confirmed that way.
+Each fix was then checked with the same variant (bist bench by hand in scratch copies, and
+``signoff sim signoff/bidrow.toml bist_flow``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - Y1
+     - Element 5 run upward passed the bench: its falling coupling faults sat in bits that elements
+       2 to 4 already catch at the same address.
+     - serious
+     - The bench checks every launched WE, A and D against a reference list of the 1,280 March C-
+       operations, and two bit-7 coupling cases depend on element 5's order. The upward variant now
+       gives 38 failures.
+     - bist bench; the planted fault (element 4 upward).
+   * - Y2
+     - Dropping element 6 passed the bench, because only the writes were counted.
+     - serious
+     - The bench checks 1,283 cycles, 640 reads and 640 writes a test, and a bit-7 case that only
+       element 6 finds.
+     - bist bench.
+   * - Y3
+     - An unknown Q never set fail in RTL (an ``if`` on an unknown comparison is not taken), while
+       the routed gates gave fail unknown.
+     - serious
+     - fail is written as a data expression, so an unknown propagates in RTL as in gates. The bench
+       counts an unknown Q at a compare, and the model treats an unknown D on a write as a
+       violation. The unknown-output check runs on every edge after reset.
+     - bist bench (no-word case expects fail unknown), bist_reset.
+   * - Y4
+     - The model could not inject state coupling or an address that reaches no word.
+     - minor
+     - Both added, with their first failing addresses worked out from the March sequence.
+     - bist bench.
+   * - Y5
+     - Each process was timed at one temperature. Hold at ff, 100 C is worse than at -40 C.
+     - minor
+     - The flow times all four Liberty files and reports the worst of each process's two
+       temperatures.
+     - bist_flow.
+   * - Y6
+     - The reset test sampled 1 ns after reset, before the routed reset tree settles, and released
+       reset on the falling edge that clocks the launch flops.
+     - note
+     - Outputs are sampled 5 ns after reset, which is applied and released 2 ns after a rising edge.
+     - bist_reset.
+   * - Y7
+     - A start held high restarted the BIST one cycle after done, so the verdict lasted 20 ns.
+     - note
+     - The BIST starts on a rising edge of start.
+     - bist bench (start held for 50 cycles after done).
+   * - Y8
+     - The report parser could not tell if the slow and fast Liberty files were swapped.
+     - minor
+     - Each report names the loaded library with its voltage and temperature, and the parser checks
+       them against the corner.
+     - tests/test_flow_report.py.
