@@ -15,9 +15,6 @@
 .save v(clk) v(q0) v(xdut.sae) v(xdut.bl0) v(xdut.blb0) v(xdut.wl14) v(xdut.wl15) v(xdut.dwl)
 .save v(xdut.xcol0.xsa_x) v(xdut.xcol0.xsa_xb)
 
-* KLU takes a third off the macro's transient. It breaks .noise, which no macro bench runs.
-.options klu
-
 * Start from the preset with uic. The operating point's gmin stepping took three quarters of the
 * run, and the first clock edge comes 10 ns after the rails are up. Steps of up to 2 ns between
 * cycles halve the run again and move no figure by more than 3 %.

@@ -14,9 +14,6 @@
 
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 
-* KLU takes a third off the macro's transient. It breaks .noise, which no macro bench runs.
-.options klu
-
 .control
 * let the idle part of each cycle take steps of up to 2 ns
 tran 0.5n 805n 0 2n uic

@@ -17,9 +17,6 @@
 
 .save i(vvdd)
 
-* KLU takes a third off the macro's transient. It breaks .noise, which no macro bench runs.
-.options klu
-
 .control
 * start from the preset, as the access bench does, with steps of up to 2 ns between cycles
 tran 0.5n 660n 0 2n uic

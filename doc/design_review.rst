@@ -241,8 +241,8 @@ what was done here and the run that covers it.
      - Steps of up to 2 ns between cycles in the function, access and power benches, and the access
        and power benches start from their presets with uic. The project's own patterns (the
        word-unique preset read after a wake, and the data words) moved to a patterns bench that
-       runs beside the function bench, and the whole-macro benches solve with KLU. The function
-       bench is still the longest run (README CPU table).
+       runs beside the function bench. The function bench is still the longest run (README CPU
+       table).
      - README CPU table.
    * - V5
      - The offset bench's common mode sits 50 mV under VDD while the latch nodes sit far lower at
