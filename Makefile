@@ -6,7 +6,7 @@ CONFIG := signoff/bidrow.toml
 CORNER ?= tt
 BENCH ?= function
 
-.PHONY: all setup generate check-generated layout picture test function bench signoff cputime charge standby-split crossings clean
+.PHONY: all setup generate check-generated layout picture test function bench model signoff cputime charge standby-split crossings clean
 
 all: generate test
 
@@ -41,6 +41,10 @@ function: setup generate layout
 # one bench at one corner, e.g. make bench BENCH=access CORNER=ss_cold
 bench: setup generate layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# error model against the transistor read at one corner, e.g. make model CORNER=fs_hot
+model: setup generate layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
 signoff: setup generate layout
 	$(SIGNOFF) run $(CONFIG)

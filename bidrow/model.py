@@ -1,0 +1,969 @@
+"""Error model of the read path."""
+
+import math
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+from scipy.special import log_ndtr, ndtr
+
+from bidrow import stimulus
+from bidrow.waveform import MeasureError, check_series, crossing, read_table, value_at
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# transient benches
+STEP_PS = 10
+READ_SPAN_NS = 3.0
+COLUMN_STOP_NS = 3.0
+PRECHARGE_OFF_NS = 0.5
+WORDLINE_ON_NS = 1.2
+WORDLINE_OFF_NS = 2.5
+
+# The block bench's capacitance and resistance are fitted over the develop window, never
+# over less than this, so that the data line and latch nodes have moved far enough to fit.
+FIT_FLOOR_NS = 0.15
+
+# A wordline edge starts where it leaves 5 % of the supply.
+EDGE_START = 0.05
+
+# cell sensitivity step
+DELVTO_STEP_V = 0.01
+
+# noise band of the sense amplifier estimate
+NOISE_START_HZ = 1e3
+NOISE_STOP_HZ = 1e12
+
+NFET = "sky130_fd_pr__nfet_01v8"
+CELL_DEVICES = {"pass": "xpg", "pull_down": "xpd"}
+
+
+def progress(message):
+    print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+# ------------------------------------------------------------------ equations
+
+
+def trapezoid(t, y):
+    t, y = check_series(t, y)
+    return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(t)))
+
+
+def cumulative(t, y):
+    """Running trapezoidal integral of y, zero at the first sample."""
+    t, y = check_series(t, y)
+    steps = 0.5 * (y[1:] + y[:-1]) * np.diff(t)
+    return np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def clip(t, y, start, end):
+    """Samples of y from start to end, with both ends interpolated in."""
+    t, y = check_series(t, y)
+    if not end > start:
+        raise MeasureError(f"window end {end:.6g} s is not after its start {start:.6g} s")
+    if start < t[0] or end > t[-1]:
+        raise MeasureError(
+            f"window {start:.6g}..{end:.6g} s lies outside the data [{t[0]:.6g}, {t[-1]:.6g}]"
+        )
+    inner = (t > start) & (t < end)
+    times = np.concatenate(([start], t[inner], [end]))
+    values = np.concatenate(([np.interp(start, t, y)], y[inner], [np.interp(end, t, y)]))
+    return times, values
+
+
+def charge(t, current, start, end):
+    """Charge that a current carries from start to end."""
+    return trapezoid(*clip(t, current, start, end))
+
+
+def edge_start(t, wordline, t_half, vdd):
+    """Last time before the wordline's 50 % point at which it was still under 5 % of vdd."""
+    t, wordline = check_series(t, wordline)
+    level = EDGE_START * vdd
+    before = np.nonzero((t < t_half) & (wordline <= level))[0]
+    if before.size == 0:
+        raise MeasureError(f"the wordline is never under {level:.3g} V before its edge")
+    k = int(before[-1])
+    if wordline[k + 1] <= level:
+        return float(t[k + 1])
+    frac = (level - wordline[k]) / (wordline[k + 1] - wordline[k])
+    return float(t[k] + frac * (t[k + 1] - t[k]))
+
+
+def effective_time(t, current, start, end):
+    """Read current (the peak in the window) and t_eff = integral of I dt / I_read."""
+    times, values = clip(t, current, start, end)
+    i_read = float(np.max(values))
+    if not i_read > 0:
+        raise MeasureError("the cell draws no read current in the window")
+    return trapezoid(times, values) / i_read, i_read
+
+
+def bitline_nodes(t, current, c_bitline, c_latch_side, r_series, tau_latch):
+    """Differentials of the two bitline nodes and the latch nodes, driven by `current`.
+
+    C1 dV1/dt = I - (V1 - V2)/R, C2 dV2/dt = (V1 - V2)/R, and the latch nodes trail V2 with
+    tau_latch. Starts from zero, integrated by the trapezoidal rule on a uniform grid with
+    the current interpolated linearly. Returns the three differentials at the last time.
+    """
+    t, current = check_series(t, current)
+    for name, value in (("C1", c_bitline), ("C2", c_latch_side), ("R", r_series),
+                        ("latch time constant", tau_latch)):
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"{name} {value!r} is not a positive number")
+    fastest = min(r_series * c_bitline * c_latch_side / (c_bitline + c_latch_side), tau_latch)
+    span = t[-1] - t[0]
+    steps = int(min(200000, max(2000, math.ceil(20 * span / fastest))))
+    grid = np.linspace(t[0], t[-1], steps + 1)
+    drive = np.interp(grid, t, current)
+    h = span / steps
+
+    a = np.array([
+        [-1 / (r_series * c_bitline), 1 / (r_series * c_bitline), 0.0],
+        [1 / (r_series * c_latch_side), -1 / (r_series * c_latch_side), 0.0],
+        [0.0, 1 / tau_latch, -1 / tau_latch],
+    ])
+    b = np.array([1 / c_bitline, 0.0, 0.0])
+    left = np.linalg.inv(np.eye(3) - 0.5 * h * a)
+    step = left @ (np.eye(3) + 0.5 * h * a)
+    kick = 0.5 * h * (left @ b)
+    state = np.zeros(3)
+    for n in range(steps):
+        state = step @ state + kick * (drive[n] + drive[n + 1])
+    return tuple(float(v) for v in state)
+
+
+def lumped_bitline(charge_removed, c_bitline, c_latch_side):
+    """The bitline of a single lumped capacitance, for comparison."""
+    return charge_removed / (c_bitline + c_latch_side)
+
+
+def error_probability(latch_diff, sigma_offset, sigma_cell, noise):
+    """Chance that the latch-node differential falls inside the Gaussian spread of the sense
+    amplifier's offset, the cell current and the input noise. Returns (p, log10 p)."""
+    spread = math.sqrt(sigma_offset ** 2 + sigma_cell ** 2 + noise ** 2)
+    if not spread > 0:
+        raise MeasureError("offset, cell and noise spreads are all zero")
+    z = latch_diff / spread
+    return float(ndtr(-z)), float(log_ndtr(-z) / math.log(10))
+
+
+def error_pct(model, tran):
+    if tran == 0:
+        raise MeasureError("the transistor read has no bitline differential at SAE")
+    return abs(model - tran) / abs(tran) * 100.0
+
+
+# ------------------------------------------------------------------ fits to the block bench
+
+
+def fit_bitline(q, d1):
+    """C1 and the offset charge Q0 of Q = C1 dV1 + Q0 (the wordline edge couples Q0 in)."""
+    q = np.asarray(q, dtype=float)
+    d1 = np.asarray(d1, dtype=float)
+    if q.size < 3 or np.ptp(d1) <= 0:
+        raise MeasureError("too few points on the bitline to fit its capacitance")
+    slope, offset = np.linalg.lstsq(np.column_stack([d1, np.ones_like(d1)]), q, rcond=None)[0]
+    if not slope > 0:
+        raise MeasureError(f"bitline capacitance {slope:.4g} F is not positive")
+    return float(slope), float(offset)
+
+
+def fit_latch_side(rest, d_data, d_latch):
+    """Data-line and latch-node capacitance from the charge that left the bitline."""
+    matrix = np.column_stack([d_data, d_latch])
+    if matrix.shape[0] < 3:
+        raise MeasureError("too few points to fit the data-line and latch capacitance")
+    c_data, c_latch = np.linalg.lstsq(matrix, np.asarray(rest, dtype=float), rcond=None)[0]
+    if not (c_data > 0 and c_latch > 0):
+        raise MeasureError(
+            f"data-line {c_data:.4g} F or latch {c_latch:.4g} F capacitance is not positive"
+        )
+    return float(c_data), float(c_latch)
+
+
+def fit_resistance(drop_integral, charge_through):
+    """R of drop_integral = R * charge_through, by least squares through zero."""
+    x = np.asarray(charge_through, dtype=float)
+    y = np.asarray(drop_integral, dtype=float)
+    r = float(np.dot(x, y) / np.dot(x, x)) if np.dot(x, x) > 0 else float("nan")
+    if not (math.isfinite(r) and r > 0):
+        raise MeasureError(f"resistance {r!r} is not positive")
+    return r
+
+
+def reduce_to_two_nodes(r_mux, r_iso, c_data, c_latch):
+    """Second node and its resistance, with the first moment of the mux, data line,
+    isolation and latch chain kept: C2 = C_DL + C_X, R = R_mux + R_iso C_X / C2. The latch
+    nodes then trail with R_iso C_X."""
+    c_side = c_data + c_latch
+    return c_side, r_mux + r_iso * c_latch / c_side, r_iso * c_latch
+
+
+# ------------------------------------------------------------------ mismatch law
+
+
+def read_text(path, what):
+    try:
+        return pathlib.Path(path).read_text(encoding="utf-8", errors="replace")
+    except FileNotFoundError:
+        raise MeasureError(f"{what} {path}: file not found") from None
+    except OSError as exc:
+        raise MeasureError(f"{what} {path}: cannot read: {exc}") from None
+
+
+def kit_model_files(header_text):
+    """The kit's models_global.spice and models_fet.spice among the header's includes."""
+    found = {}
+    for line in header_text.splitlines():
+        match = re.match(r"\s*\.include\s+\"?([^\"\s]+)\"?", line, re.I)
+        if match:
+            name = pathlib.Path(match.group(1)).name
+            if name in ("models_global.spice", "models_fet.spice"):
+                found[name] = match.group(1)
+    for name in ("models_global.spice", "models_fet.spice"):
+        if name not in found:
+            raise MeasureError(f"the simulation header includes no {name}")
+    return found["models_global.spice"], found["models_fet.spice"]
+
+
+_NUMBER = r"([0-9]*\.?[0-9]+(?:[eE][+-]?[0-9]+)?)"
+
+
+def mismatch_law(global_text, fet_text, device=NFET):
+    """The kit's threshold mismatch law of one device.
+
+    Returns (A, a) where sigma(delvto) = A / sqrt(w l) * prod(a_i1 * a_i2 / g_i + a_i3) with
+    g = l, w, w l in um, read from the matching constant in models_global.spice and from the
+    device's delvto line in models_fet.spice.
+    """
+    match = re.search(rf"sw_mm_vth0_{device}\s*=\s*{_NUMBER}", global_text)
+    if not match:
+        raise MeasureError(f"no matching constant sw_mm_vth0_{device} in the kit's global models")
+    constant = float(match.group(1))
+
+    block = re.search(rf"\.subckt\s+{device}\s+d\s+g\s+s\s+b(.*?)\.ends", fet_text, re.S | re.I)
+    if not block:
+        raise MeasureError(f"no subcircuit {device} in the kit's FET models")
+    body = block.group(1).replace(" ", "")
+    term = f"sw_mm_vth0_{device}*mismatch_factor*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)"
+    if term not in body:
+        raise MeasureError(f"the {device} mismatch term is not {term}")
+    factors = re.search(
+        rf"delvto={{swx_vth\*\({_NUMBER}\*{_NUMBER}/l\+{_NUMBER}\)\*\({_NUMBER}\*{_NUMBER}/w\+"
+        rf"{_NUMBER}\)\*\({_NUMBER}\*{_NUMBER}/\(w\*l\)\+{_NUMBER}\)}}",
+        body,
+    )
+    if not factors:
+        raise MeasureError(f"the {device} delvto line is not of the form swx_vth*(..)*(..)*(..)")
+    values = [float(v) for v in factors.groups()]
+    return constant, [tuple(values[i:i + 3]) for i in (0, 3, 6)]
+
+
+def threshold_sigma(law, w, l):
+    """Sigma of one device's threshold, in V, for w and l in um."""
+    constant, ((l1, l2, l3), (w1, w2, w3), (a1, a2, a3)) = law
+    if not (w > 0 and l > 0):
+        raise MeasureError(f"device size w={w} l={l} is not positive")
+    scale = (l1 * l2 / l + l3) * (w1 * w2 / w + w3) * (a1 * a2 / (w * l) + a3)
+    return constant / math.sqrt(w * l) * scale
+
+
+def side_sigma(law, devices):
+    """Threshold sigma of devices in parallel, each weighted by its width."""
+    if not devices:
+        raise MeasureError("a side of the pair has no device")
+    total = sum(w for w, _ in devices)
+    return math.sqrt(sum((w * threshold_sigma(law, w, l)) ** 2 for w, l in devices)) / total
+
+
+def pair_offset_sigma(law, side_x, side_xb):
+    return math.hypot(side_sigma(law, side_x), side_sigma(law, side_xb))
+
+
+# ------------------------------------------------------------------ netlist and preset
+
+
+def subckt_lines(text, name):
+    """Instance lines of one subcircuit, continuation lines joined."""
+    lines, inside, found = [], False, False
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        lowered = line.lower()
+        if lowered.startswith(".subckt"):
+            inside = lowered.split()[1] == name.lower() if len(lowered.split()) > 1 else False
+            found = found or inside
+            continue
+        if lowered.startswith(".ends"):
+            inside = False
+            continue
+        if inside:
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+    if not found:
+        raise MeasureError(f"no subcircuit {name} in the netlist")
+    return lines
+
+
+def device_size(tokens, where):
+    params = dict(t.lower().split("=", 1) for t in tokens if "=" in t)
+    try:
+        return float(params["w"]), float(params["l"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{where}: no numeric w and l") from None
+
+
+def sense_pair(netlist_text):
+    """Widths and lengths of the sense amplifier's cross-coupled NMOS, by side.
+
+    The drawn slice is flat (latch nodes xsa_x and xsa_xb); the schematic keeps them inside
+    senseamp as x and xb.
+    """
+    for cell, x, xb in (("col_slice", "xsa_x", "xsa_xb"), ("senseamp", "x", "xb")):
+        try:
+            lines = subckt_lines(netlist_text, cell)
+        except MeasureError:
+            continue
+        side_x, side_xb = [], []
+        for line in lines:
+            tokens = line.split()
+            if len(tokens) < 6 or tokens[5].lower() != NFET:
+                continue
+            drain, gate, source = (tok.lower() for tok in tokens[1:4])
+            if gate == xb and x in (drain, source):
+                side_x.append(device_size(tokens, line))
+            elif gate == x and xb in (drain, source):
+                side_xb.append(device_size(tokens, line))
+        if side_x or side_xb:
+            if not (side_x and side_xb):
+                raise MeasureError(f"the sense pair in {cell} has devices on one side only")
+            return side_x, side_xb
+    raise MeasureError("no cross-coupled sense pair in col_slice or senseamp")
+
+
+def cell_sizes(netlist_text):
+    """Width and length of the cell's pass gate and pull-down, from sram6t."""
+    sizes = {}
+    for line in subckt_lines(netlist_text, "sram6t"):
+        tokens = line.split()
+        name = tokens[0].lower()
+        for role, prefix in CELL_DEVICES.items():
+            if name.startswith(prefix):
+                sizes.setdefault(role, set()).add(device_size(tokens, line))
+    for role in CELL_DEVICES:
+        if role not in sizes:
+            raise MeasureError(f"sram6t has no {role} device")
+        if len(sizes[role]) != 1:
+            raise MeasureError(f"the two {role} devices of sram6t differ in size")
+    return {role: sizes[role].pop() for role in CELL_DEVICES}
+
+
+_PRESET = re.compile(r"v\(xdut\.xarray\.xr(\d+)c(\d+)\.q\)\s*=\s*\{([01])\*vdd\}")
+
+
+def column_data(preset_text, column, rows=stimulus.ROWS):
+    """Stored value of every cell of one column, from an array preset."""
+    values = {}
+    for line_no, line in enumerate(preset_text.splitlines(), 1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        if not line.lower().startswith(".ic"):
+            raise MeasureError(f"preset line {line_no}: not an .ic line: {line[:60]!r}")
+        for row, col, value in _PRESET.findall(line):
+            if int(col) == column:
+                values[int(row)] = int(value)
+    missing = [r for r in range(rows) if r not in values]
+    if missing:
+        raise MeasureError(f"the preset holds no value for column {column}, rows {missing}")
+    return values
+
+
+# ------------------------------------------------------------------ decks
+
+
+def deck_head(title, env, levels):
+    lines = [f"* {title}", f'.include "{env["header"]}"', f'.include "{env["netlist"]}"']
+    lines += [f'.include "{ROOT / "spice" / name}.spice"' for name in levels]
+    return lines
+
+
+def device(path, side, role):
+    return f"@m.{path}.x{role}{side}.m{NFET}"
+
+
+def slice_nodes(flat):
+    """Data-line and latch-node names inside a column slice."""
+    if flat:
+        return {"dl": "dl", "dlb": "dlb", "x": "xsa_x", "xb": "xsa_xb"}
+    return {"dl": "dl", "dlb": "dlb", "x": "xsa.x", "xb": "xsa.xb"}
+
+
+def read_deck(env, read):
+    nodes = slice_nodes(env["flat"])
+    probes = ["v(clk)", "v(xdut.sae)", "v(xdut.vddp)", f"v(xdut.wl{read['row']})"]
+    probes += [f"v(xdut.bl{read['column']})", f"v(xdut.blb{read['column']})"]
+    probes += [f"v(xdut.xcol0.{nodes[k]})" for k in ("dl", "dlb", "x", "xb")]
+    cell = device(f"xdut.xarray.xr{read['row']}c{read['column']}", read["side"], "pg")
+    stop = read["edge_ns"] + READ_SPAN_NS
+    lines = deck_head("Bidrow model, transistor read", env, ["array16x16", "rowdec", "bidrow"])
+    lines += [
+        f'.include "{ROOT / "benches" / "harness.inc"}"',
+        f'.include "{ROOT / "benches" / "access.stim"}"',
+        f'.include "{ROOT / "benches" / "access.preset"}"',
+        "",
+        f".save {' '.join(probes)} {cell}[id]",
+        "",
+        "* Steps of at most 10 ps. The access bench's 2 ns steps put the wordline and SAE",
+        "* 0.1 ns late at tt, which is a quarter of the develop window.",
+        ".control",
+        "set num_threads=1",
+        f"tran {STEP_PS}p {stop:.3f}n 0 {STEP_PS}p uic",
+        f"let icell = {cell}[id]",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata read.dat {' '.join(probes)} icell",
+        "rusage time",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def column_deck(env, read, data, mux_on):
+    """Row decoder, array and slices of the macro, one read of the same cell from the real
+    wordline driver on VDDP, the column mux on or off."""
+    nodes = slice_nodes(env["flat"])
+    row, column, side = read["row"], read["column"], read["side"]
+    other = "l" if side == "r" else "r"
+    leaker = next((r for r, v in data.items() if v != read["value"]), None)
+    if leaker is None:
+        leaker = next(r for r in data if r != row)
+    cell = device(f"xarray.xr{row}c{column}", side, "pg")
+    leak = device(f"xarray.xr{leaker}c{column}", other, "pg")
+    bits = [f"bl{c} blb{c}" for c in range(stimulus.COLUMNS)]
+    words = [f"wl{r}" for r in range(stimulus.ROWS)]
+    select = "{vdd}" if mux_on else "0"
+    select_b = "0" if mux_on else "{vdd}"
+    probes = [f"v(wl{row})", "v(vddp)", "v(slpl)", f"v(bl{column})", f"v(blb{column})"]
+    probes += [f"v(xcol0.{nodes[k]})" for k in ("dl", "dlb", "x", "xb")]
+
+    lines = deck_head(
+        f"Bidrow model, column read with the mux {'on' if mux_on else 'off'}", env,
+        ["array16x16", "rowdec"],
+    )
+    lines += [
+        ".option klu",
+        "",
+        "* supplies, the periphery rail through the real header",
+        "Vvdd vdd 0 {vdd}",
+        "Vbench vbench 0 {vdd}",
+        "Vlow low_in 0 0",
+        "Vhigh high_in 0 {vdd}",
+        "Xbsleep low_in 0 0 vbench vbench sleep sky130_fd_sc_hd__buf_2",
+        "Xpg sleep slp slpl vddp vdd 0 pgate",
+        "",
+        "* address of the read row, and the wordline enable",
+        "Xba1 high_in 0 0 vbench vbench a1q sky130_fd_sc_hd__buf_2",
+        "Xba2 high_in 0 0 vbench vbench a2q sky130_fd_sc_hd__buf_2",
+        "Xba3 high_in 0 0 vbench vbench a3q sky130_fd_sc_hd__buf_2",
+        "Xba4 high_in 0 0 vbench vbench a4q sky130_fd_sc_hd__buf_2",
+        f"Vwlen wlen_in 0 pwl(0 0 {WORDLINE_ON_NS}n 0 {WORDLINE_ON_NS + 0.05:.2f}n {{vdd}} "
+        f"{WORDLINE_OFF_NS}n {{vdd}} {WORDLINE_OFF_NS + 0.05:.2f}n 0)",
+        "Xbwlen wlen_in 0 0 vbench vbench wlen sky130_fd_sc_hd__buf_2",
+        "Cwlen wlen 0 4f",
+        f"Xrow a1q a2q a3q a4q wlen slpl {' '.join(words)} vddp vdd 0 rowdec",
+        f"Xarray {' '.join(bits)} {' '.join(words)} vdd 0 array16x16",
+        "",
+        "* slice controls: precharge off, column 0 selected or neither, SAE and write off",
+        f"Vpcb pcb_in 0 pwl(0 0 {PRECHARGE_OFF_NS}n 0 {PRECHARGE_OFF_NS + 0.05:.2f}n {{vdd}})",
+        "Xbpcb pcb_in 0 0 vbench vbench pcb sky130_fd_sc_hd__buf_2",
+        f"Vs0 s0_in 0 {select}",
+        "Xbs0 s0_in 0 0 vbench vbench s0 sky130_fd_sc_hd__buf_2",
+        f"Vs0b s0b_in 0 {select_b}",
+        "Xbs0b s0b_in 0 0 vbench vbench s0b sky130_fd_sc_hd__buf_2",
+        "Xbs1 low_in 0 0 vbench vbench s1 sky130_fd_sc_hd__buf_2",
+        "Xbs1b high_in 0 0 vbench vbench s1b sky130_fd_sc_hd__buf_2",
+        "Xbsae low_in 0 0 vbench vbench sae sky130_fd_sc_hd__buf_2",
+        "Xbwei low_in 0 0 vbench vbench wei sky130_fd_sc_hd__buf_2",
+        "Xbd low_in 0 0 vbench vbench d sky130_fd_sc_hd__buf_2",
+        "Cwpcb pcb 0 5.5f",
+        "Cwsae sae 0 5.5f",
+    ]
+    lines.append("")
+    lines.append("* column slices and output latches")
+    for index in range(stimulus.BITS):
+        a, b = 2 * index, 2 * index + 1
+        lines.append(
+            f"Xcol{index} bl{a} blb{a} bl{b} blb{b} pcb s0 s0b s1 s1b d wei sae so{index} "
+            f"sob{index} vdd vddp 0 col_slice"
+        )
+        lines.append(f"Xout{index} so{index} sob{index} sae slpl q{index} vdd 0 dout")
+
+    lines.append("")
+    lines.append("* array preset of the access bench, awake, bitlines and data lines charged")
+    preset = read_text(ROOT / "benches" / "access.preset", "preset")
+    lines += [line.replace("xdut.xarray.", "xarray.") for line in preset.splitlines()
+              if "xdut.xarray." in line]
+    lines.append(".ic v(xpg.slpn)={vdd} v(slp)=0 v(xpg.sd1)={vdd} v(xpg.sd2)=0 v(xpg.sd3)={vdd} "
+                 "v(xpg.slpx)=0 v(xpg.slpy)={vdd} v(slpl)=0")
+    lines.append(".ic v(vddp)={vdd} " + " ".join(
+        f"v(bl{c})={{vdd}} v(blb{c})={{vdd}}" for c in range(stimulus.COLUMNS)))
+    lines.append(".ic " + " ".join(
+        f"v(xcol{i}.{nodes[k]})={{vdd}}" for i in range(stimulus.BITS)
+        for k in ("dl", "dlb", "x", "xb")))
+    lines += [
+        "",
+        f".save {' '.join(probes)} {cell}[id] {leak}[id]",
+        ".control",
+        "set num_threads=1",
+        f"tran {STEP_PS}p {COLUMN_STOP_NS}n 0 {STEP_PS}p uic",
+        f"let icell = {cell}[id]",
+        f"let ileak = {leak}[id]",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {'column_on' if mux_on else 'column_off'}.dat {' '.join(probes)} icell ileak",
+        "rusage time",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def cell_deck(env, read):
+    """One cell at its read bias, and its read current with each device's threshold moved."""
+    side = read["side"]
+    stored = "{vdd}" if read["value"] else "0"
+    stored_b = "0" if read["value"] else "{vdd}"
+    current = f"{device('xcell', side, 'pg')}[id]"
+    lines = deck_head("Bidrow model, cell read current sensitivity", env, [])
+    lines += [
+        "Vvdd vdd 0 {vdd}",
+        "Vbl bl 0 {vdd}",
+        "Vblb blb 0 {vdd}",
+        "Vwl wl 0 {vdd}",
+        "Xcell bl blb wl vdd 0 sram6t",
+        f".nodeset v(xcell.q)={stored} v(xcell.qb)={stored_b}",
+        ".control",
+        "set num_threads=1",
+        "op",
+        f"let base = {current}",
+        'echo "result base $&base"',
+    ]
+    for role in ("pg", "pd"):
+        name = f"{device('xcell', side, role)}[delvto]"
+        # Each op starts a new plot, so the nominal value is kept in a variable.
+        lines += [
+            f"let nominal = {name}",
+            "set nominal = $&nominal",
+            f"let moved = nominal + {DELVTO_STEP_V}",
+            f"alter {name} = $&moved",
+            "op",
+            f"let shifted = {current}",
+            f'echo "result {role} $&shifted"',
+            f"alter {name} = $nominal",
+        ]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def noise_deck(env):
+    """The sense amplifier enabled and held at its metastable point, loaded by its output
+    latch, for .noise. KLU is left out, because it breaks .noise."""
+    nodes = slice_nodes(env["flat"])
+    x, xb = f"xslice.{nodes['x']}", f"xslice.{nodes['xb']}"
+    lines = deck_head("Bidrow model, sense amplifier noise", env, [])
+    lines += [
+        "Vvdd vdd 0 {vdd}",
+        "Vvddp vddp 0 {vdd}",
+        "Vbench vbench 0 {vdd}",
+        "Vsae sae_in 0 dc {vdd} ac 1",
+        "Vlow low_in 0 0",
+        "Vhigh high_in 0 {vdd}",
+        "Xbsae sae_in 0 0 vbench vbench sae sky130_fd_sc_hd__buf_2",
+        "Xbpcb low_in 0 0 vbench vbench pcb sky130_fd_sc_hd__buf_2",
+        "Xbs0 high_in 0 0 vbench vbench s0 sky130_fd_sc_hd__buf_2",
+        "Xbs0b low_in 0 0 vbench vbench s0b sky130_fd_sc_hd__buf_2",
+        "Xbs1 low_in 0 0 vbench vbench s1 sky130_fd_sc_hd__buf_2",
+        "Xbs1b high_in 0 0 vbench vbench s1b sky130_fd_sc_hd__buf_2",
+        "Xbwei low_in 0 0 vbench vbench wei sky130_fd_sc_hd__buf_2",
+        "Xbd low_in 0 0 vbench vbench d sky130_fd_sc_hd__buf_2",
+        "Xbslpl low_in 0 0 vbench vbench slpl sky130_fd_sc_hd__buf_2",
+        "",
+        "* bitline loads of the array",
+        "Cbl0 bl0 0 15f",
+        "Cblb0 blb0 0 15f",
+        "Cbl1 bl1 0 15f",
+        "Cblb1 blb1 0 15f",
+        "",
+        "Xslice bl0 blb0 bl1 blb1 pcb s0 s0b s1 s1b d wei sae so sob vdd vddp 0 col_slice",
+        "Xout so sob sae slpl q vdd 0 dout",
+        "Xq q 0 0 vbench vbench qb sky130_fd_sc_hd__inv_2",
+        "Cq q 0 10f",
+        "",
+        "* Start Newton at the latch's balance point, which is a solution of the operating",
+        "* point though not a stable one.",
+        f".nodeset v({x})={{vdd/2}} v({xb})={{vdd/2}}",
+        ".control",
+        "set num_threads=1",
+        "op",
+        f"let latch_x = v({x})",
+        f"let latch_xb = v({xb})",
+        'echo "result latch_x $&latch_x"',
+        'echo "result latch_xb $&latch_xb"',
+        f"noise v({x},{xb}) vsae dec 20 {NOISE_START_HZ:g} {NOISE_STOP_HZ:g}",
+        "setplot noise1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata noise.dat onoise_spectrum",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------ runs
+
+_FAILURE = re.compile(r"^\s*(error|fatal)\b|aborted|timestep too small|singular matrix", re.I)
+
+
+def run_deck(folder, name, text):
+    """Write and run one deck; fail on a non-zero exit or an error line in its log."""
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    progress(f"running {deck.name}")
+    with log.open("w") as handle:
+        status = subprocess.run(
+            ["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT
+        ).returncode
+    lines = read_text(log, "log").splitlines()
+    bad = [line.strip() for line in lines if _FAILURE.search(line)]
+    if status != 0 or bad:
+        detail = bad[0] if bad else f"exit status {status}"
+        raise MeasureError(f"{deck.name} failed: {detail} (see {log})")
+    return lines
+
+
+def results(lines, names, where):
+    """Values echoed as 'result NAME VALUE' by a deck."""
+    found = {}
+    for line in lines:
+        parts = line.split()
+        if len(parts) == 3 and parts[0] == "result":
+            try:
+                found[parts[1]] = float(parts[2])
+            except ValueError:
+                raise MeasureError(f"{where}: unreadable result line {line!r}") from None
+    missing = [n for n in names if n not in found or not math.isfinite(found[n])]
+    if missing:
+        raise MeasureError(f"{where}: no result for {', '.join(missing)}")
+    return found
+
+
+def noise_rms(path):
+    table = read_table(path, ["onoise_spectrum"], first="frequency")
+    density = table["onoise_spectrum"]
+    if np.any(density < 0):
+        raise MeasureError(f"{path}: negative noise density")
+    return math.sqrt(trapezoid(table["frequency"], density ** 2))
+
+
+def environment():
+    keys = {"dir": "SIGNOFF_DIR", "header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST",
+            "vdd": "SIGNOFF_VDD", "corner": "SIGNOFF_CORNER"}
+    env = {}
+    for key, name in keys.items():
+        value = os.environ.get(name, "")
+        if not value:
+            raise MeasureError(f"{name} is not set; run the bench through signoff")
+        env[key] = value
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        raise MeasureError("SPICE_USERINIT_DIR is not set, so ngspice would miss the sign-off "
+                           "start-up file")
+    try:
+        env["vdd"] = float(env["vdd"])
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_VDD {env['vdd']!r} is not a number") from None
+    env["dir"] = pathlib.Path(env["dir"])
+    if not env["dir"].is_dir():
+        raise MeasureError(f"run folder {env['dir']} does not exist")
+    env["netlist_text"] = read_text(env["netlist"], "netlist")
+    env["header_text"] = read_text(env["header"], "header")
+    env["flat"] = any("xsa_x" in line.split() for line in
+                      subckt_lines(env["netlist_text"], "col_slice"))
+    return env
+
+
+def first_read():
+    """Row, column and stored value of the access stimulus's first read of Q0."""
+    edge, word, write, _ = stimulus.access_schedule().cycles[0]
+    if write:
+        raise MeasureError("the access stimulus does not start with a read")
+    row, column = stimulus.cell_of(word, 0)
+    value = stimulus.access_word(word) & 1
+    # The cell pulls the bitline on the side that holds 0.
+    return {"edge_ns": edge, "row": row, "column": column, "value": value,
+            "side": "r" if value else "l"}
+
+
+def differential(table, a, b, sign):
+    return sign * (table[a] - table[b])
+
+
+# ------------------------------------------------------------------ the bench
+
+
+def transistor_read(env, read):
+    folder, vdd = env["dir"], env["vdd"]
+    nodes = slice_nodes(env["flat"])
+    run_deck(folder, "read", read_deck(env, read))
+    wl, bl, blb = f"v(xdut.wl{read['row']})", f"v(xdut.bl{read['column']})", \
+        f"v(xdut.blb{read['column']})"
+    x, xb = f"v(xdut.xcol0.{nodes['x']})", f"v(xdut.xcol0.{nodes['xb']})"
+    table = read_table(folder / "read.dat", ["v(clk)", "v(xdut.sae)", "v(xdut.vddp)", wl, bl,
+                                             blb, x, xb, "icell"])
+    t = table["time"]
+    half = 0.5 * vdd
+    t_clk = crossing(t, table["v(clk)"], half, "rise", after=(read["edge_ns"] - 1) * 1e-9)
+    t_wl = crossing(t, table[wl], half, "rise", after=t_clk)
+    t_sae = crossing(t, table["v(xdut.sae)"], half, "rise", after=t_clk)
+    sign = 1 if read["value"] else -1
+    start = edge_start(t, table[wl], t_wl, vdd)
+    found = {
+        "window": t_sae - t_wl,
+        "bl_diff": value_at(t, differential(table, bl, blb, sign), t_sae),
+        "latch_diff": value_at(t, differential(table, x, xb, sign), t_sae),
+        "charge": charge(t, table["icell"], start, t_sae) if t_sae > start else 0.0,
+        "vddp": value_at(t, table["v(xdut.vddp)"], t_wl),
+    }
+    progress(f"transistor read: WL {(t_wl - t_clk) * 1e9:.4f} ns and SAE "
+             f"{(t_sae - t_clk) * 1e9:.4f} ns after CLK, develop window "
+             f"{found['window'] * 1e9:.4f} ns, VDDP {found['vddp']:.4f} V at the WL edge")
+    progress(f"transistor read: bitline {found['bl_diff'] * 1e3:.2f} mV, latch nodes "
+             f"{found['latch_diff'] * 1e3:.2f} mV, cell charge {found['charge'] * 1e15:.3f} fC "
+             "at SAE")
+    return found
+
+
+def column_run(env, read, data, mux_on):
+    folder, vdd = env["dir"], env["vdd"]
+    nodes = slice_nodes(env["flat"])
+    name = "column_on" if mux_on else "column_off"
+    run_deck(folder, name, column_deck(env, read, data, mux_on))
+    column = read["column"]
+    names = [f"v(wl{read['row']})", "v(vddp)", "v(slpl)", f"v(bl{column})", f"v(blb{column})"]
+    names += [f"v(xcol0.{nodes[k]})" for k in ("dl", "dlb", "x", "xb")] + ["icell", "ileak"]
+    table = read_table(folder / f"{name}.dat", names)
+    t = table["time"]
+    wl = table[names[0]]
+    t_half = crossing(t, wl, 0.5 * vdd, "rise", after=WORDLINE_ON_NS * 1e-9)
+    try:
+        t_fall = crossing(t, wl, 0.5 * vdd, "fall", after=t_half)
+    except MeasureError:
+        t_fall = t[-1]
+    start = edge_start(t, wl, t_half, vdd)
+    if value_at(t, table["v(slpl)"], start) > 0.1 * vdd:
+        raise MeasureError(f"{name}: SLPL still clamps the wordlines at the edge")
+    sign = 1 if read["value"] else -1
+
+    def drop(a, b):
+        d = differential(table, a, b, sign)
+        return d - np.interp(start, t, d)
+
+    q = cumulative(t, table["icell"])
+    return {
+        "t": t, "wl": wl, "t_half": t_half, "t_fall": t_fall, "start": start,
+        "icell": table["icell"], "ileak": table["ileak"], "q": q - np.interp(start, t, q),
+        "d1": drop(names[3], names[4]),
+        "d_data": drop(names[5], names[6]),
+        "d_latch": drop(names[7], names[8]),
+        "vddp": value_at(t, table["v(vddp)"], t_half),
+    }
+
+
+def extract(on, off, window):
+    """C1 and Q0 with the mux off; the data-line and latch side with it on."""
+    span = max(window, FIT_FLOOR_NS * 1e-9)
+
+    t = off["t"]
+    mask = (t >= off["t_half"]) & (t <= off["t_half"] + span)
+    c1, q0 = fit_bitline(off["q"][mask], off["d1"][mask])
+
+    t = on["t"]
+    mask = (t >= on["t_half"]) & (t <= on["t_half"] + span)
+    rest = on["q"] - q0 - c1 * on["d1"]
+    c_data, c_latch = fit_latch_side(rest[mask], on["d_data"][mask], on["d_latch"][mask])
+
+    # each resistance carries the charge of the nodes behind it
+    def drop_integral(a, b):
+        running = cumulative(t, a - b)
+        return (running - np.interp(on["start"], t, running))[mask]
+
+    through_mux = c_data * on["d_data"] + c_latch * on["d_latch"]
+    r_mux = fit_resistance(drop_integral(on["d1"], on["d_data"]), through_mux[mask])
+    r_iso = fit_resistance(drop_integral(on["d_data"], on["d_latch"]),
+                           (c_latch * on["d_latch"])[mask])
+    return {"c1": c1, "q0": q0, "c_data": c_data, "c_latch": c_latch, "r_mux": r_mux,
+            "r_iso": r_iso}
+
+
+def predict(on, params, window, data, read):
+    """The model's differentials at the block's wordline 50 % point plus the window."""
+    t, start = on["t"], on["start"]
+    end = on["t_half"] + window
+    if end >= on["t_fall"]:
+        raise MeasureError("the block bench's wordline closes before the develop window ends")
+    if end <= start:
+        raise MeasureError("SAE fires before the wordline edge starts")
+
+    n_opposite = sum(1 for r, v in data.items() if r != read["row"] and v != read["value"])
+    n_same = sum(1 for r, v in data.items() if r != read["row"] and v == read["value"])
+    settled = (t > (PRECHARGE_OFF_NS + 0.2) * 1e-9) & (t < start)
+    if not np.any(settled):
+        raise MeasureError("no time between precharge and the wordline edge to take leakage")
+    leak = float(np.mean(on["ileak"][settled]))
+
+    # the wordline edge couples Q0 onto the bitline as it rises
+    wl = on["wl"]
+    coupling = -params["q0"] * np.gradient(wl, t) / (np.max(wl) - np.min(wl))
+    drive = on["icell"] + coupling + (n_same - n_opposite) * leak
+    times, values = clip(t, drive, start, end)
+
+    c2, r, tau = reduce_to_two_nodes(params["r_mux"], params["r_iso"], params["c_data"],
+                                     params["c_latch"])
+    v1, v2, latch = bitline_nodes(times, values, params["c1"], c2, r, tau)
+    t_eff, i_read = effective_time(t, on["icell"], start, end)
+    removed = charge(t, on["icell"], start, end)
+    lumped = lumped_bitline(removed - params["q0"], params["c1"], c2)
+    return {"bl_diff": v1, "data_diff": v2, "latch_diff": latch, "t_eff": t_eff,
+            "i_read": i_read, "charge": removed, "lumped": lumped, "c2": c2, "r": r,
+            "tau": tau, "leak": leak, "n_opposite": n_opposite, "n_same": n_same}
+
+
+def cell_spread(env, read, law):
+    """Relative sigma of the read current from the pass gate's and pull-down's thresholds."""
+    lines = run_deck(env["dir"], "cell", cell_deck(env, read))
+    found = results(lines, ["base", "pg", "pd"], "cell.log")
+    base = found["base"]
+    if not base > 0:
+        raise MeasureError(f"cell.log: read current {base:.4g} A is not positive")
+    sizes = cell_sizes(env["netlist_text"])
+    spread = 0.0
+    for role, key in (("pass", "pg"), ("pull_down", "pd")):
+        slope = (found[key] - base) / DELVTO_STEP_V
+        spread += (slope * threshold_sigma(law, *sizes[role])) ** 2
+    return math.sqrt(spread) / base
+
+
+def sense_noise(env):
+    lines = run_deck(env["dir"], "noise", noise_deck(env))
+    found = results(lines, ["latch_x", "latch_xb"], "noise.log")
+    vdd = env["vdd"]
+    for key in ("latch_x", "latch_xb"):
+        if not 0.2 * vdd < found[key] < 0.8 * vdd:
+            raise MeasureError(f"noise.log: the latch sits at {found[key]:.4g} V, off its "
+                               "balance point")
+    if abs(found["latch_x"] - found["latch_xb"]) > 0.05:
+        raise MeasureError("noise.log: the latch nodes are more than 50 mV apart")
+    return noise_rms(env["dir"] / "noise.dat")
+
+
+def run_bench():
+    env = environment()
+    read = first_read()
+    preset = read_text(ROOT / "benches" / "access.preset", "preset")
+    data = column_data(preset, read["column"])
+    if data[read["row"]] != read["value"]:
+        raise MeasureError(f"the preset stores {data[read['row']]} in the read cell, the access "
+                           f"stimulus expects {read['value']}")
+    progress(f"corner {env['corner']}, row {read['row']}, column {read['column']}, "
+             f"cell holds {read['value']}")
+
+    # kit's mismatch law, pair and cell
+    global_file, fet_file = kit_model_files(env["header_text"])
+    law = mismatch_law(read_text(global_file, "kit model"), read_text(fet_file, "kit model"))
+    side_x, side_xb = sense_pair(env["netlist_text"])
+    sigma_offset = pair_offset_sigma(law, side_x, side_xb)
+    progress(f"mismatch law {law[0]:.4g} V um / sqrt(w l) from {global_file}, geometry "
+             f"factors from the nfet_01v8 delvto line of {fet_file}")
+    progress(f"sense pair {len(side_x)} + {len(side_xb)} devices, offset sigma "
+             f"{sigma_offset * 1e3:.3f} mV")
+
+    # transistor read, then the block benches
+    tran = transistor_read(env, read)
+    on = column_run(env, read, data, mux_on=True)
+    off = column_run(env, read, data, mux_on=False)
+    params = extract(on, off, tran["window"])
+    model = predict(on, params, tran["window"], data, read)
+    progress(f"C1 {params['c1'] * 1e15:.3f} fF, Q0 {params['q0'] * 1e15:.3f} fC, C_DL "
+             f"{params['c_data'] * 1e15:.3f} fF, C_X {params['c_latch'] * 1e15:.3f} fF, R_mux "
+             f"{params['r_mux'] / 1e3:.3f} kohm, R_iso {params['r_iso'] / 1e3:.3f} kohm")
+    progress(f"two nodes: C2 {model['c2'] * 1e15:.3f} fF, R {model['r'] / 1e3:.3f} kohm, "
+             f"latch lag {model['tau'] * 1e12:.2f} ps")
+    progress(f"block wordline edge: VDDP {on['vddp']:.4f} V, cell charge "
+             f"{model['charge'] * 1e15:.3f} fC over the window (macro "
+             f"{tran['charge'] * 1e15:.3f} fC)")
+    progress(f"leakage {model['leak'] * 1e12:.4g} pA a cell, {model['n_opposite']} cells of "
+             f"opposite data, {model['n_same']} of the same")
+    progress(f"single lumped capacitance would give {model['lumped'] * 1e3:.2f} mV")
+
+    spread = cell_spread(env, read, law)
+    noise = sense_noise(env)
+    sigma_cell = spread * model["latch_diff"]
+    p_error, log10_p = error_probability(model["latch_diff"], sigma_offset, sigma_cell, noise)
+    progress(f"cell current sigma {spread * 100:.3f} %, noise estimate {noise * 1e3:.4f} mV rms")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    progress(f"ngspice CPU time {(usage.ru_utime + usage.ru_stime) / 60:.2f} min")
+
+    return [
+        ("model_bl_diff_mv", model["bl_diff"] * 1e3),
+        ("tran_bl_diff_mv", tran["bl_diff"] * 1e3),
+        ("bl_diff_error_pct", error_pct(model["bl_diff"], tran["bl_diff"])),
+        ("p_error", p_error),
+        ("log10_p_error", log10_p),
+        ("model_latch_diff_mv", model["latch_diff"] * 1e3),
+        ("tran_latch_diff_mv", tran["latch_diff"] * 1e3),
+        ("i_read_ua", model["i_read"] * 1e6),
+        ("t_eff_ns", model["t_eff"] * 1e9),
+        ("c_bitline_ff", params["c1"] * 1e15),
+        ("c_data_latch_ff", model["c2"] * 1e15),
+        ("r_mux_iso_kohm", model["r"] / 1e3),
+        ("i_leak_pa", model["leak"] * 1e12),
+        ("sa_offset_sigma_law_mv", sigma_offset * 1e3),
+        ("cell_sigma_mv", sigma_cell * 1e3),
+        ("sa_noise_estimate_mv", noise * 1e3),
+    ]
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv != ["run"]:
+        print("usage: python3 -m bidrow.model run  (inside a signoff command bench)",
+              file=sys.stderr)
+        return 2
+    try:
+        figures = run_bench()
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasureError(f"{name} is not a finite number")
+    except MeasureError as exc:
+        progress(f"error: {exc}")
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    progress("done")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
