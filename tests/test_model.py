@@ -288,7 +288,7 @@ def test_kit_files_from_the_header():
 def test_sense_pair_missing_or_one_sided():
     text = (CASES / "model_netlist.spice").read_text()
     one_sided = "\n".join(line for line in text.splitlines()
-                          if not line.startswith(("X14", "X40")))
+                          if not line.startswith(("Xb1", "Xb2")))
     with pytest.raises(MeasureError, match="one side only"):
         model.sense_pair(one_sided)
     with pytest.raises(MeasureError, match="no cross-coupled sense pair"):

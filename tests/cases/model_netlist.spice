@@ -1,13 +1,13 @@
 * Model test netlist: a flat slice's sense pair and a cell
 .subckt col_slice BL0 BLB0 BL1 BLB1 PCB S0 S0B S1 S1B D WEI SAE SO SOB VDD VDDP VSS
-X3 VSS SAE xsa_foot VSS sky130_fd_pr__nfet_01v8 ad=1.17 pd=6.78 as=1.17 ps=6.78 w=3 l=0.15
-X14 xsa_xb xsa_x xsa_foot VSS sky130_fd_pr__nfet_01v8 ad=0.14 pd=1.28 as=0.14 ps=1.28 w=1 l=0.5
-X15 xsa_x xsa_xb VDDP VDD sky130_fd_pr__pfet_01v8 ad=0.265 pd=1.53 as=0.265 ps=1.53 w=1 l=0.15
-X27 xsa_foot xsa_xb xsa_x VSS sky130_fd_pr__nfet_01v8 ad=0.14 pd=1.28 as=0.265 ps=2.53 w=1 l=0.5
-X40 xsa_foot xsa_x xsa_xb VSS sky130_fd_pr__nfet_01v8 ad=0.14 pd=1.28 as=0.14 ps=1.28 w=1 l=0.5
-X41 xsa_x xsa_xb xsa_foot VSS sky130_fd_pr__nfet_01v8 ad=0.265 pd=2.53 as=0.14 ps=1.28
+Xfoot VSS SAE xsa_foot VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xb1 xsa_xb xsa_x xsa_foot VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xup xsa_x xsa_xb VDDP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xa1 xsa_foot xsa_xb xsa_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xb2 xsa_foot xsa_x xsa_xb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xa2 xsa_x xsa_xb xsa_foot VSS sky130_fd_pr__nfet_01v8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 + w=1 l=0.5
-Cw215 xsa_x xsa_xb 8.525e-16
+Cx xsa_x xsa_xb 0.85f
 .ends col_slice
 
 .subckt sram6t BL BLB WL VDD VSS
