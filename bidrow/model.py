@@ -104,38 +104,50 @@ def effective_time(t, current, start, end):
     return trapezoid(times, values) / i_read, i_read
 
 
-def bitline_nodes(t, current, c_bitline, c_latch_side, r_series, tau_latch):
+def bitline_waveforms(t, current, c_bitline, c_latch_side, g_zero, g_slope, tau_latch):
     """Differentials of the two bitline nodes and the latch nodes, driven by `current`.
 
-    C1 dV1/dt = I - (V1 - V2)/R, C2 dV2/dt = (V1 - V2)/R, and the latch nodes trail V2 with
-    tau_latch. Starts from zero, integrated by the trapezoidal rule on a uniform grid with
-    the current interpolated linearly. Returns the three differentials at the last time.
+    C1 dV1/dt = I - G (V1 - V2), C2 dV2/dt = G (V1 - V2) with G = G0 + G1 V1, and the latch
+    nodes trail V2 with tau_latch. Starts from zero and is integrated by Heun's rule on a
+    uniform grid, with the current interpolated linearly. Returns the grid and the three
+    differentials on it.
     """
     t, current = check_series(t, current)
-    for name, value in (("C1", c_bitline), ("C2", c_latch_side), ("R", r_series),
+    for name, value in (("C1", c_bitline), ("C2", c_latch_side), ("G0", g_zero),
                         ("latch time constant", tau_latch)):
         if not (math.isfinite(value) and value > 0):
             raise MeasureError(f"{name} {value!r} is not a positive number")
-    fastest = min(r_series * c_bitline * c_latch_side / (c_bitline + c_latch_side), tau_latch)
+    if not math.isfinite(g_slope):
+        raise MeasureError(f"G1 {g_slope!r} is not a number")
+    fastest = min(c_bitline * c_latch_side / (c_bitline + c_latch_side) / g_zero, tau_latch)
     span = t[-1] - t[0]
-    steps = int(min(200000, max(2000, math.ceil(20 * span / fastest))))
+    steps = int(min(400000, max(2000, math.ceil(200 * span / fastest))))
     grid = np.linspace(t[0], t[-1], steps + 1)
     drive = np.interp(grid, t, current)
     h = span / steps
 
-    a = np.array([
-        [-1 / (r_series * c_bitline), 1 / (r_series * c_bitline), 0.0],
-        [1 / (r_series * c_latch_side), -1 / (r_series * c_latch_side), 0.0],
-        [0.0, 1 / tau_latch, -1 / tau_latch],
-    ])
-    b = np.array([1 / c_bitline, 0.0, 0.0])
-    left = np.linalg.inv(np.eye(3) - 0.5 * h * a)
-    step = left @ (np.eye(3) + 0.5 * h * a)
-    kick = 0.5 * h * (left @ b)
-    state = np.zeros(3)
+    def slope(state, i):
+        v1, v2, latch = state
+        conductance = g_zero + g_slope * v1
+        if not conductance > 0:
+            raise MeasureError(f"the bitline swings to {v1:.4g} V, past the fitted conductance law")
+        through = conductance * (v1 - v2)
+        return np.array([(i - through) / c_bitline, through / c_latch_side,
+                         (v2 - latch) / tau_latch])
+
+    states = np.zeros((steps + 1, 3))
     for n in range(steps):
-        state = step @ state + kick * (drive[n] + drive[n + 1])
-    return tuple(float(v) for v in state)
+        first = slope(states[n], drive[n])
+        second = slope(states[n] + h * first, drive[n + 1])
+        states[n + 1] = states[n] + 0.5 * h * (first + second)
+    return grid, states[:, 0], states[:, 1], states[:, 2]
+
+
+def bitline_nodes(t, current, c_bitline, c_latch_side, g_zero, g_slope, tau_latch):
+    """The three differentials of bitline_waveforms at the last time."""
+    _, v1, v2, latch = bitline_waveforms(t, current, c_bitline, c_latch_side, g_zero, g_slope,
+                                         tau_latch)
+    return float(v1[-1]), float(v2[-1]), float(latch[-1])
 
 
 def lumped_bitline(charge_removed, c_bitline, c_latch_side):
@@ -197,12 +209,31 @@ def fit_resistance(drop_integral, charge_through):
     return r
 
 
-def reduce_to_two_nodes(r_mux, r_iso, c_data, c_latch):
-    """Second node and its resistance, with the first moment of the mux, data line,
-    isolation and latch chain kept: C2 = C_DL + C_X, R = R_mux + R_iso C_X / C2. The latch
-    nodes then trail with R_iso C_X."""
-    c_side = c_data + c_latch
-    return c_side, r_mux + r_iso * c_latch / c_side, r_iso * c_latch
+def fit_conductance_law(t, d1, v2, c_side, start, mask):
+    """G0 and G1 of G = G0 + G1 V1, from C2 V2(t) = integral from start of G (V1 - V2) dt.
+
+    The mux is a transmission gate whose PMOS conducts in proportion to its overdrive, which
+    falls with the bitline, so its conductance is taken as linear in the bitline's swing.
+    """
+    t, d1 = check_series(t, d1)
+    drop = d1 - np.asarray(v2, dtype=float)
+    if np.count_nonzero(mask) < 3:
+        raise MeasureError("too few points to fit the mux and isolation conductance")
+
+    def integral(y):
+        running = cumulative(t, y)
+        return (running - np.interp(start, t, running))[mask]
+
+    matrix = np.column_stack([integral(drop), integral(drop * d1)])
+    target = c_side * np.asarray(v2, dtype=float)[mask]
+    g_zero, g_slope = np.linalg.lstsq(matrix, target, rcond=None)[0]
+    widest = float(np.max(d1[mask]))
+    if not (g_zero > 0 and g_zero + g_slope * widest > 0):
+        raise MeasureError(
+            f"conductance {g_zero:.4g} S + {g_slope:.4g} S/V is not positive over the fitted "
+            f"swing of {widest:.4g} V"
+        )
+    return float(g_zero), float(g_slope)
 
 
 # ------------------------------------------------------------------ mismatch law
@@ -812,8 +843,14 @@ def extract(on, off, window):
     r_mux = fit_resistance(drop_integral(on["d1"], on["d_data"]), through_mux[mask])
     r_iso = fit_resistance(drop_integral(on["d_data"], on["d_latch"]),
                            (c_latch * on["d_latch"])[mask])
+
+    # the second node's voltage weights the data line and latch nodes by their charge
+    c_side = c_data + c_latch
+    g_zero, g_slope = fit_conductance_law(t, on["d1"], through_mux / c_side, c_side,
+                                          on["start"], mask)
     return {"c1": c1, "q0": q0, "c_data": c_data, "c_latch": c_latch, "r_mux": r_mux,
-            "r_iso": r_iso}
+            "r_iso": r_iso, "c2": c_side, "g_zero": g_zero, "g_slope": g_slope,
+            "tau": r_iso * c_latch}
 
 
 def predict(on, params, window, data, read):
@@ -838,15 +875,15 @@ def predict(on, params, window, data, read):
     drive = on["icell"] + coupling + (n_same - n_opposite) * leak
     times, values = clip(t, drive, start, end)
 
-    c2, r, tau = reduce_to_two_nodes(params["r_mux"], params["r_iso"], params["c_data"],
-                                     params["c_latch"])
-    v1, v2, latch = bitline_nodes(times, values, params["c1"], c2, r, tau)
+    c2 = params["c2"]
+    v1, v2, latch = bitline_nodes(times, values, params["c1"], c2, params["g_zero"],
+                                  params["g_slope"], params["tau"])
     t_eff, i_read = effective_time(t, on["icell"], start, end)
     removed = charge(t, on["icell"], start, end)
     lumped = lumped_bitline(removed - params["q0"], params["c1"], c2)
     return {"bl_diff": v1, "data_diff": v2, "latch_diff": latch, "t_eff": t_eff,
-            "i_read": i_read, "charge": removed, "lumped": lumped, "c2": c2, "r": r,
-            "tau": tau, "leak": leak, "n_opposite": n_opposite, "n_same": n_same}
+            "i_read": i_read, "charge": removed, "lumped": lumped, "leak": leak,
+            "n_opposite": n_opposite, "n_same": n_same}
 
 
 def cell_spread(env, read, law):
@@ -907,8 +944,9 @@ def run_bench():
     progress(f"C1 {params['c1'] * 1e15:.3f} fF, Q0 {params['q0'] * 1e15:.3f} fC, C_DL "
              f"{params['c_data'] * 1e15:.3f} fF, C_X {params['c_latch'] * 1e15:.3f} fF, R_mux "
              f"{params['r_mux'] / 1e3:.3f} kohm, R_iso {params['r_iso'] / 1e3:.3f} kohm")
-    progress(f"two nodes: C2 {model['c2'] * 1e15:.3f} fF, R {model['r'] / 1e3:.3f} kohm, "
-             f"latch lag {model['tau'] * 1e12:.2f} ps")
+    progress(f"two nodes: C2 {params['c2'] * 1e15:.3f} fF, G {params['g_zero'] * 1e6:.3f} uS "
+             f"{params['g_slope'] * 1e6:+.3f} uS/V of swing, latch lag "
+             f"{params['tau'] * 1e12:.2f} ps")
     progress(f"block wordline edge: VDDP {on['vddp']:.4f} V, cell charge "
              f"{model['charge'] * 1e15:.3f} fC over the window (macro "
              f"{tran['charge'] * 1e15:.3f} fC)")
@@ -936,8 +974,9 @@ def run_bench():
         ("i_read_ua", model["i_read"] * 1e6),
         ("t_eff_ns", model["t_eff"] * 1e9),
         ("c_bitline_ff", params["c1"] * 1e15),
-        ("c_data_latch_ff", model["c2"] * 1e15),
-        ("r_mux_iso_kohm", model["r"] / 1e3),
+        ("c_data_latch_ff", params["c2"] * 1e15),
+        ("r_mux_iso_kohm", 1 / params["g_zero"] / 1e3),
+        ("g_swing_us_per_v", params["g_slope"] * 1e6),
         ("i_leak_pa", model["leak"] * 1e12),
         ("sa_offset_sigma_law_mv", sigma_offset * 1e3),
         ("cell_sigma_mv", sigma_cell * 1e3),

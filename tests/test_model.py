@@ -132,7 +132,8 @@ def test_bitline_nodes_match_the_closed_form():
     print("two nodes: 60 uA into 17 fF, 7 kohm, 25 fF, latch lag 58 ps, for 0.3 ns")
     current, c1, c2, r, tau_latch, span = 60e-6, 17e-15, 25e-15, 7e3, 58e-12, 0.3e-9
     t = np.linspace(0, span, 7)
-    v1, v2, latch = model.bitline_nodes(t, np.full_like(t, current), c1, c2, r, tau_latch)
+    v1, v2, latch = model.bitline_nodes(t, np.full_like(t, current), c1, c2, 1 / r, 0.0,
+                                        tau_latch)
     e1, e2, _ = two_node_step(current, c1, c2, r, span)
     assert v1 == pytest.approx(e1, rel=1e-4)
     assert v2 == pytest.approx(e2, rel=1e-4)
@@ -145,32 +146,51 @@ def test_bitline_nodes_match_the_closed_form():
 
 def test_bitline_nodes_follow_the_sign_and_scale_of_the_current():
     t = np.linspace(0, 0.3e-9, 31)
-    args = (17e-15, 25e-15, 7e3, 58e-12)
+    args = (17e-15, 25e-15, 1 / 7e3, 0.0, 58e-12)
     forward = model.bitline_nodes(t, np.full_like(t, 30e-6), *args)
     reverse = model.bitline_nodes(t, np.full_like(t, -60e-6), *args)
     for a, b in zip(forward, reverse):
         assert b == pytest.approx(-2 * a, rel=1e-9)
 
 
-def test_bitline_nodes_with_a_small_resistance_act_as_one_capacitance():
+def test_bitline_nodes_with_a_large_conductance_act_as_one_capacitance():
     t = np.linspace(0, 0.4e-9, 41)
-    v1, v2, latch = model.bitline_nodes(t, np.full_like(t, 50e-6), 15e-15, 5e-15, 1.0, 1e-15)
+    v1, v2, latch = model.bitline_nodes(t, np.full_like(t, 50e-6), 15e-15, 5e-15, 1e-2, 0.0,
+                                        1e-14)
+    # the nodes part by 50 uA / 10 mS shared as C2 / (C1 + C2), about 1 mV
     expected = 50e-6 * 0.4e-9 / 20e-15
     for value in (v1, v2, latch):
-        assert value == pytest.approx(expected, rel=1e-4)
+        assert value == pytest.approx(expected, rel=1e-3)
+    assert v1 - v2 == pytest.approx(50e-6 / 1e-2 * 5 / 20, rel=1e-3)
 
 
-def test_bitline_nodes_reject_a_zero_capacitance():
+def test_falling_conductance_keeps_the_charge_on_the_bitline():
+    print("two nodes: the conductance falls by half over 0.5 V of swing")
+    t = np.linspace(0, 0.4e-9, 41)
+    current = trapezoid_pulse(t, 0.0, 0.05e-9, 1e-9, 0.0, 60e-6)
+    fixed = model.bitline_nodes(t, current, 17e-15, 25e-15, 2e-4, 0.0, 58e-12)
+    falling = model.bitline_nodes(t, current, 17e-15, 25e-15, 2e-4, -2e-4, 58e-12)
+    assert falling[0] > fixed[0]
+    assert falling[1] < fixed[1]
+
+    # the two nodes hold exactly the charge that came in
+    charge = model.charge(t, current, 0, 0.4e-9)
+    assert 17e-15 * falling[0] + 25e-15 * falling[1] == pytest.approx(charge, rel=1e-9)
+
+
+def test_bitline_nodes_fail_past_the_conductance_law():
     t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError, match="past the fitted conductance law"):
+        model.bitline_nodes(t, np.full_like(t, 60e-6), 17e-15, 25e-15, 2e-4, -4e-4, 58e-12)
     with pytest.raises(MeasureError, match="C2"):
-        model.bitline_nodes(t, np.ones_like(t), 1e-15, 0.0, 1e3, 1e-12)
+        model.bitline_nodes(t, np.ones_like(t), 1e-15, 0.0, 1e-3, 0.0, 1e-12)
 
 
 # ---------------------------------------------------------------- fits
 
 
 def test_fits_recover_known_parameters():
-    print("fits: C1 17 fF, Q0 0.3 fC, C_DL 16 fF, C_X 9 fF, R_mux 4.6 kohm, R_iso 6.6 kohm")
+    print("fits: C1 17 fF, Q0 0.3 fC, C_DL 16 fF, C_X 9 fF, R_mux 4.6 kohm")
     d1 = np.linspace(0.05, 0.6, 40)
     assert model.fit_bitline(17e-15 * d1 + 0.3e-15, d1) == pytest.approx((17e-15, 0.3e-15))
 
@@ -180,10 +200,21 @@ def test_fits_recover_known_parameters():
     assert model.fit_latch_side(rest, d_data, d_latch) == pytest.approx((16e-15, 9e-15))
     assert model.fit_resistance(4.6e3 * rest, rest) == pytest.approx(4.6e3)
 
-    c2, r, tau = model.reduce_to_two_nodes(4.6e3, 6.6e3, 16e-15, 9e-15)
-    assert c2 == pytest.approx(25e-15)
-    assert r == pytest.approx(4.6e3 + 6.6e3 * 9 / 25)
-    assert tau == pytest.approx(6.6e3 * 9e-15)
+
+def test_conductance_law_of_a_known_network():
+    print("fits: G = 200 uS - 150 uS/V of swing, from the model's own waveforms")
+    t = np.linspace(0, 0.6e-9, 601)
+    current = trapezoid_pulse(t, 0.1e-9, 0.1e-9, 1e-9, 0.0, 60e-6)
+    grid, v1, v2, _ = model.bitline_waveforms(t, current, 17e-15, 25e-15, 2e-4, -1.5e-4, 58e-12)
+    mask = grid > 0.2e-9
+    g_zero, g_slope = model.fit_conductance_law(grid, v1, v2, 25e-15, 0.0, mask)
+    assert g_zero == pytest.approx(2e-4, rel=1e-3)
+    assert g_slope == pytest.approx(-1.5e-4, rel=1e-2)
+
+    with pytest.raises(MeasureError, match="not positive over the fitted swing"):
+        model.fit_conductance_law(grid, v1, -v2, 25e-15, 0.0, mask)
+    with pytest.raises(MeasureError, match="too few points"):
+        model.fit_conductance_law(grid, v1, v2, 25e-15, 0.0, grid > 0.5999e-9)
 
 
 def test_fits_reject_unphysical_values():
