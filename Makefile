@@ -6,7 +6,7 @@ CONFIG := signoff/bidrow.toml
 CORNER ?= tt
 BENCH ?= function
 
-.PHONY: all setup generate check-generated layout picture test function bench bist flow signoff cputime charge standby-split crossings area clean
+.PHONY: all setup generate check-generated layout picture test function bench bist flow model signoff cputime charge standby-split crossings area clean
 
 all: generate test
 
@@ -49,6 +49,10 @@ bist:
 # BIST through the OpenROAD flow at 50 MHz, into build/flow
 flow: setup
 	flow/run.sh
+
+# error model against the transistor read at one corner, e.g. make model CORNER=fs_hot
+model: setup generate layout
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
 signoff: setup generate layout
 	$(SIGNOFF) run $(CONFIG)
