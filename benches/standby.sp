@@ -12,13 +12,16 @@
 .include "$ROOT/benches/harness.inc"
 .include "$ROOT/benches/standby.stim"
 
-* word-unique pattern in the array, sleep nodes preset, the rest from 0 V
+* word-unique pattern in the array and the sleep nodes, held through the operating point
 .include "$ROOT/benches/standby.preset"
 
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) i(vvdd)
 
+* Start from the operating point with the preset held, not from 0 V with uic. VDDP and the
+* floating bitlines then sit at their leakage balance, which a transient from 0 V reaches only
+* after hundreds of microseconds.
 .control
-tran 20n 40690n uic
+tran 20n 3190n
 let i_vdd = -i(vvdd)
 set wr_singlescale
 set wr_vecnames

@@ -52,11 +52,12 @@ class Mode:
     corner: str
     step_ns: float
     title: str
+    start: str
 
 
 MODES = {
-    "charge": Mode("power", "tt", 0.5, "Supply charge by block, one read and one write cycle"),
-    "standby": Mode("standby", "ff_hot", 20.0, "Standby current by block, late in sleep"),
+    "charge": Mode("power", "tt", 0.5, "Supply charge by block, one read and one write cycle", " uic"),
+    "standby": Mode("standby", "ff_hot", 20.0, "Standby current by block, late in sleep", ""),
 }
 
 
@@ -543,7 +544,7 @@ def write_deck(mode_name, stop, netlist=TOP, out=OUT):
         ".save " + " ".join(columns),
         "",
         ".control",
-        f"tran {mode.step_ns:g}n {end_ns:.3f}n uic",
+        f"tran {mode.step_ns:g}n {end_ns:.3f}n{mode.start}",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {data.name} " + " ".join(columns),
@@ -750,7 +751,7 @@ def run_standby(args):
     table = standby_table(rows, header, blocks, macro, windows)
     note = (
         f"Mean currents over two successive windows of sleep of the standby bench's stimulus, "
-        f"from its preset with uic, {100 * settle:.2f} % apart. "
+        f"from the operating point with its preset held, {100 * settle:.2f} % apart. "
         f"{provenance(setup, cpu, analysis, args.netlist)}"
     )
     return mode, table, note
@@ -771,7 +772,7 @@ def build_parser():
 
     p = sub.add_parser("standby", help="standby current late in sleep at ff_hot")
     p.add_argument("--windows", help="successive windows in ns, the last two measured "
-                   "(default: the standby bench's, 20000:30000,30000:40000)")
+                   "(default: the standby bench's, 500:1500,1500:2500)")
     p.set_defaults(run=run_standby)
     return parser
 

@@ -131,7 +131,7 @@ These targets are design tools outside CI:
 | function | From a preset sleep, wakes and writes the checkerboard, sleeps, wakes and reads it, then writes and reads the inverse. Inputs change exactly at the setup and hold limits. | all |
 | patterns | From a preset sleep (word-unique pattern D = {~A[2:0], A}), wakes and reads every word, then writes and reads 0x55, 0x33 and 0x0F. It runs beside the function bench, which it would otherwise lengthen by a third. | all |
 | access | Array preset, six reads alternating the far row (against a column of opposite data) and its neighbour, each toggling Q; access time, bitline and latch-node differential at SAE | all |
-| standby | From a preset sleep, the supply current over two successive 10 us windows after 20 us of sleep, then a wake and a read of every word | ff_hot |
+| standby | From the operating point in sleep with the word-unique preset held, so that the gated rail and the floating bitlines start at their leakage balance, the supply current over two successive 1 us windows, then a wake and a read of every word | ff_hot |
 | power | 20 MHz, alternating writes and reads of changing data and rows | tt |
 | snm, hold_snm | One cell, butterfly by the rotated-axis method | all, 30 samples for snm |
 | write_margin | One cell written to each value through the column slice in a 0.83 ns pulse, the shortest wordline and write-enable overlap of the crossings | all, 30 samples |

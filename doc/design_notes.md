@@ -26,8 +26,8 @@ every cell, each output latch, and the always-on sleep nodes (SLP, SLPL, PCB, th
 by `.ic`, and the rest of the macro starts at 0 V. This is the collapsed rail of a long sleep. VDDP
 is kicked to about 0.5 V through the header's gate capacitance in the first time step and then
 follows its leakage. The wake that follows is the harder case for the cells, because the bitlines
-start near 0 V. The standby bench stays asleep long enough for two successive current windows to
-agree within 2 %.
+start near 0 V. The standby bench later moved to the operating point with the preset held, which
+converged once the sleep state was fully preset (see "The function bench grew past the CI budget").
 
 ## The start pulse did not set the cycle latch
 
@@ -190,6 +190,25 @@ points were counted: about 124 a 20 ns cycle, of which 42 are idle steps held at
 The function, access and power benches now let the simulator take steps of up to 2 ns between
 cycles, which halved the access bench (154 to 87 s at tt) and moved its figures by under 3 %.
 
+In the fresh-clone CI run of commit 6dc154c the function bench then took 21 to 25 CPU-minutes a
+corner, but the standby bench ran for over 60 minutes at ff_hot and set the run's length. A 1 us
+piece of its sleep showed why: with the harness's KLU solver ngspice needed 3,868 Newton iterations
+for 153 time points, and with the sparse solver 369 for 75 (`rusage all`, ff_hot). The floating
+bitlines and the gated rail leave the matrix nearly singular in sleep. The sparse solver, over the
+whole bench, then gave windows 4 % apart (27.1 and 26.0 nA), against 0.3 % with KLU, so the
+bench's agreement of its two windows had rested on the solver's steps. From 0 V with uic the
+floating bitlines and VDDP charge through leakage for hundreds of microseconds, far beyond the
+40 us bench.
+
+The standby bench now solves the operating point with the preset held (which converges today, see
+"The array preset was lost in the sleep operating point"), so that VDDP and the bitlines start at
+their leakage balance, and measures two 1 us windows before the wake. At ff_hot this gives 26.96 nA
+with the windows 0.00002 % apart and every bit read back, in 7.7 minutes on a loaded machine
+(`signoff sim signoff/bidrow.toml standby --corner ff_hot`, extracted slice, commit after
+3e26ef7). The project's own patterns (the word-unique preset read after a wake, and the three data
+words) moved from the function bench to a patterns bench of their own, which cut the function bench
+from 3,465 to 2,705 ns and runs beside it.
+
 ## Drawing the column slice
 
 The first extraction shorted the write driver's pull-down gates to SAE, because their end caps met
@@ -208,3 +227,40 @@ threshold 37 mV towards zero (read from the corner parameter files), so fs is th
 fast-PMOS corner. The hardest write corner is therefore fs_hot, not sf_cold, and the lowest read SNM
 is at sf_cold (306 mV, snm bench, first full sign-off run). The write_margin row runs at every
 corner, which covers both.
+
+## The model's bitline needs two nodes and a falling mux conductance
+
+A single lumped capacitance for the bitline, data line and latch nodes gave 344 mV at tt against
+487 mV on transistors (model bench, extracted slice), because the latch nodes trail the bitline.
+The model now has two nodes, the array's bitline and then the data line with the latch, joined by
+the mux and isolation devices. With a constant resistance between them it was still 7.9 % low at
+sf_cold: the mux is a transmission gate whose PMOS loses overdrive as the bitline falls, and its
+block bench shows the drop-to-current ratio rising from 5.4 to 12 kohm over 0.1 to 0.5 V of swing.
+A conductance falling linearly with the swing brought the worst error to 3.07 % (sf_cold). The
+model's latch-node differential still reads 2 to 33 % high, because the latch starts to regenerate
+while its isolation devices are partly on and kicks about 1 fC back onto the data line, which the
+block bench never sees. The read error probability is therefore optimistic, and stays under 1e-70
+at every corner even with the transistor read's latch figure.
+
+The model bench runs its transistor read with 10 ps steps. At the access bench's steps (about
+90 ps during a read) the wordline's 50 % point and SAE came 0.1 ns late at tt and the bitline
+differential read 4.6 % high (509 against 487 mV). The access bench keeps its longer steps, which
+cost a sixth of the time, because every row it judges keeps a wide margin. A run with 20 ps steps
+took four minutes and stopped on a time step too small at its last point.
+
+## The SAE slip moves the model
+
+With SAE taken from the dummy wordline (the planted fault, applied to a copy), the model bench at tt
+gives 266 mV from the model and 270 mV from transistors, against 482 and 487 mV in the design. The
+model follows the earlier SAE through t_eff, and the read error probability rises from 2e-108 to
+3e-15.
+
+## The BIST's reset test and Icarus
+
+The first reset test flagged seven unknown outputs. The bench held reset_n low from its declaration,
+which gives Icarus no falling edge, so the asynchronous reset never fired; the bench now drives
+reset low at a time of its own, 2 ns after a rising edge. In Icarus 13, $isunknown of a
+concatenation returned 1 for known values, so the model and the bench test for an unknown with
+`^value === 1'bx`. A design review then showed that the BIST's compare, written as an if on
+Q != expected, is never taken when Q is unknown in RTL while the gates give fail unknown. The flag
+is now a data expression, so an unknown propagates the same way in both.
