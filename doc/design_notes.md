@@ -26,8 +26,8 @@ every cell, each output latch, and the always-on sleep nodes (SLP, SLPL, PCB, th
 by `.ic`, and the rest of the macro starts at 0 V. This is the collapsed rail of a long sleep. VDDP
 is kicked to about 0.5 V through the header's gate capacitance in the first time step and then
 follows its leakage. The wake that follows is the harder case for the cells, because the bitlines
-start near 0 V. The standby bench later moved to the operating point with the preset held, which
-converged once the sleep state was fully preset (see "The function bench grew past the CI budget").
+start near 0 V. On the present design the operating point with the preset held converges in
+sleep, and the standby bench now starts from it (see "The function bench grew past the CI budget").
 
 ## The start pulse did not set the cycle latch
 
@@ -200,8 +200,7 @@ bench's agreement of its two windows had rested on the solver's steps. From 0 V 
 floating bitlines and VDDP charge through leakage for hundreds of microseconds, far beyond the
 40 us bench.
 
-The standby bench now solves the operating point with the preset held (which converges today, see
-"The array preset was lost in the sleep operating point"), so that VDDP and the bitlines start at
+The standby bench now solves the operating point with the preset held, so that VDDP and the bitlines start at
 their leakage balance, and measures two 1 us windows before the wake. At ff_hot this gives 26.96 nA
 with the windows 0.00002 % apart and every bit read back, in 7.7 minutes on a loaded machine
 (`signoff sim signoff/bidrow.toml standby --corner ff_hot`, extracted slice, commit after
