@@ -96,8 +96,10 @@ has little margin, and the swing is listed in `signoff/pending`.
 
 ## Getting started
 
-The project needs GNU make, Python 3 with numpy, scipy and pytest, ngspice 45, the SKY130 PDK
-under `PDK_ROOT` (sky130A), and `signoff`, the sign-off command installed on the design machine.
+The project needs GNU make, Python 3 with numpy, scipy, pytest, klayout and matplotlib, ngspice
+45, Icarus Verilog 13 (iverilog, vvp), Yosys, OpenROAD with OpenSTA (sta) and OpenROAD-flow-scripts
+under `FLOW_HOME` (/opt/orfs/flow), the SKY130 PDK under `PDK_ROOT` (sky130A, with
+sky130_fd_sc_hd), and `signoff`, the sign-off command installed on the design machine.
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every check
 that failed is listed in `signoff/pending`, with its measured figure and reason.
 
@@ -106,8 +108,9 @@ On a fresh machine, these two commands do all the set-up:
     make function    # the whole macro writes and reads at typical (the main job)
     make test        # the measurement code's tests
 
-`make bench BENCH=access CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the
-whole sign-off. `.ci/run` is the CI job: it installs what it uses, runs the tests, checks that the
+`make bench BENCH=access CORNER=ss_cold` runs one bench at one corner, `make model CORNER=fs_hot`
+the error model against the transistor read, `make bist` the BIST's testbench in Icarus, `make
+flow` the BIST through the OpenROAD flow, and `make signoff` the whole sign-off. `.ci/run` is the CI job: it installs what it uses, runs the tests, checks that the
 generated files equal their generators' output, draws the column slice (`make layout`), runs
 `signoff run` on every configuration in `signoff/` (the slice's beside the macro's, on two of the
 cores) and prints `signoff/pending`. Every ngspice run of the whole macro holds about 2.3 GB, so a
@@ -123,6 +126,7 @@ These targets are design tools outside CI:
 | `make standby-split` | The standby current at ff_hot split the same way, into build/split/standby.md |
 | `make crossings` | Each block's shortest bench at the crossings of the supply and temperature ranges, with the write pulse and pin timing at fast and cold, into doc/crossings.md |
 | `make picture` | The slice's picture, doc/col_slice.png |
+| `make area` | The macro's area: the drawn slices, and every other block scaled by the slice's area per um of channel width |
 
 ## Benches
 
@@ -136,6 +140,9 @@ These targets are design tools outside CI:
 | snm, hold_snm | One cell, butterfly by the rotated-axis method | all, 30 samples for snm |
 | write_margin | One cell written to each value through the column slice in a 0.83 ns pulse, the shortest wordline and write-enable overlap of the crossings | all, 30 samples |
 | sa_offset | Column slice with a bitline source and the output latch load, offset found by bisection in one run | all, 30 samples |
+| model | Error model: the cell's read current and t_eff from a real wordline driver, the bitline, data-line and latch capacitance of the extracted slice, the mux and isolation conductance, the offset spread from the kit's mismatch law and the latch noise from .noise (an estimate); then the whole macro's read to the same SAE. Prints the model's and the transistors' bitline differential, their error and the read error probability | all |
+| bist | March C- BIST (rtl/bist.sv) around the behavioural memory (rtl/bidrow.sv) in Icarus: a clean memory, stuck-at, transition, address-decoder, inversion, idempotent and state coupling faults with their first failing addresses, every launched operation against March C-, and unknown outputs from reset on | one run |
+| bist_flow | The BIST through OpenROAD-flow-scripts on sky130hd at 20 ns with a 5 % derate, timed by OpenSTA at the slow and fast Liberty corners, each cold and hot; slacks and routed violations | one run |
 
 Inputs come from PWL sources through sky130_fd_sc_hd__buf_2 and each Q drives an inv_2 and
 10 fF, all on a bench supply of their own at the corner's voltage, so the VDD current is the
