@@ -496,7 +496,9 @@ def limit_text(spec):
 
 def status_of(result, spec, record):
     if not result.values:
-        return "not run" if record["state"] in ("blocked", "not needed", "not run") else "no value"
+        if record["state"] == "not needed":
+            return "not needed"
+        return "not run" if record["state"] in ("blocked", "not run") else "no value"
     worst = result.worst(spec)
     inside = ("min" not in spec or worst >= spec["min"]) and ("max" not in spec or worst <= spec["max"])
     word = "met" if inside else "missed"
@@ -564,7 +566,7 @@ def markdown(config, manifest, results, drawn):
         "the ranges allow, outside CI, and this page holds the figures of the last such run, "
         f"`make crossings` on {state}. The mismatch rows run {SAMPLES} samples here, against 30 in "
         "the sign-off, and the access bench stands for the whole read path, because the function "
-        "bench takes about 30 CPU-minutes a corner.",
+        "bench is the longest run of the sign-off.",
         "",
         "The schematic has no resistor or capacitor of the kit, so its figures do not depend on the "
         "res and cap corner. The two passives crossings are therefore run only on the extracted "
@@ -690,7 +692,7 @@ def cmd_table(args):
         spec = config["spec"][result.row]
         record = manifest["steps"].get(result.step, {"state": "not run", "reason": "the step was not run"})
         status = status_of(result, spec, record)
-        if not status.startswith("met"):
+        if not status.startswith("met") and status != "not needed":
             why = f" ({record['reason']})" if record.get("reason") and not result.values else ""
             open_items.append(f"{result.bench} {result.row} at {result.corner}: {status}{why}")
     for item in open_items:

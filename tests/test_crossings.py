@@ -260,6 +260,8 @@ def test_missing_value_is_no_value_and_blocked_step_is_not_run(tmp_path, monkeyp
     spec = CONFIG["spec"]["read_snm"]
     assert crossings.status_of(found[("read_snm", "ss_cold")], spec, manifest["steps"]["mismatch"]) == "no value"
     assert crossings.status_of(found[("read_snm", "ss_cold")], spec, {"state": "blocked"}) == "not run"
+    assert crossings.status_of(found[("read_snm", "ss_cold")], spec, {"state": "not needed"}) == "not needed"
+    assert crossings.status_of(found[("read_snm", "ss_cold")], spec, {"state": "not run"}) == "not run"
 
 
 def test_sigma_rows_keep_their_statistic(tmp_path, monkeypatch):
