@@ -6,7 +6,7 @@ CONFIG := signoff/bidrow.toml
 CORNER ?= tt
 BENCH ?= function
 
-.PHONY: all setup generate check-generated layout picture test function bench signoff cputime charge standby-split crossings clean
+.PHONY: all setup generate check-generated layout picture test function bench signoff cputime charge standby-split crossings standby-temp standby-check plots plot-model clean
 
 all: generate test
 
@@ -65,6 +65,29 @@ crossings: setup generate layout
 	$(PYTHON) -m bidrow.crossings stimulus
 	-SIGNOFF=$(SIGNOFF) $(PYTHON) -m bidrow.crossings run
 	$(PYTHON) -m bidrow.crossings table
+
+# standby current at tt and ff over the temperature range, into build/standby_temp
+standby-temp: setup generate layout
+	SIGNOFF=$(SIGNOFF) $(PYTHON) -m bidrow.standby_temp run
+	$(PYTHON) -m bidrow.standby_temp table
+
+# the standby bench at ff_hot, against the sweep's figure there
+standby-check: setup generate layout
+	SIGNOFF=$(SIGNOFF) $(PYTHON) -m bidrow.standby_temp check
+
+# datasheet plots in doc/, each from a run of its own under build/plots
+plots: standby-temp
+	SIGNOFF=$(SIGNOFF) $(PYTHON) -m bidrow.plots run access
+	$(PYTHON) -m bidrow.plots access
+	SIGNOFF=$(SIGNOFF) $(PYTHON) -m bidrow.plots run snm
+	$(PYTHON) -m bidrow.plots butterfly
+	$(PYTHON) -m bidrow.plots standby
+	$(PYTHON) -m bidrow.plots timing
+
+# model against transistors, once the model bench is in the configuration
+plot-model: setup generate layout
+	SIGNOFF=$(SIGNOFF) $(PYTHON) -m bidrow.plots run model
+	$(PYTHON) -m bidrow.plots model
 
 clean:
 	rm -rf build .pytest_cache

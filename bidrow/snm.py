@@ -11,7 +11,15 @@ import numpy as np
 
 from bidrow.waveform import MeasureError
 
-__all__ = ["MIN_POINTS", "Butterfly", "butterfly", "static_noise_margin"]
+__all__ = [
+    "MIN_POINTS",
+    "Butterfly",
+    "Square",
+    "butterfly",
+    "lobe_squares",
+    "static_noise_margin",
+    "worst_square",
+]
 
 # Fewer sweep points than this cannot describe a butterfly.
 MIN_POINTS = 5
@@ -27,6 +35,16 @@ class Butterfly:
     snm: float
     upper_left: float
     lower_right: float
+
+
+@dataclass(frozen=True)
+class Square:
+    """A lobe's largest square in volts: lower-left corner (x, y) and side."""
+
+    x: float
+    y: float
+    side: float
+    lobe: str
 
 
 def _clean(vin, vout_l, vout_r):
@@ -53,8 +71,8 @@ def _clean(vin, vout_l, vout_r):
     return vin, vout_l, vout_r
 
 
-def butterfly(vin, vout_l, vout_r):
-    """Seevinck noise margin of the butterfly, with both lobes; see the module text."""
+def _split(vin, vout_l, vout_r):
+    """Rotated axis, diagonal gap between the curves and the split that gives the margin."""
     vin, vout_l, vout_r = _clean(vin, vout_l, vout_r)
 
     # Curve 1: (vin, vout_l); s grows with vin for an inverting curve.
@@ -76,7 +94,9 @@ def butterfly(vin, vout_l, vout_r):
     grid = grid[(grid >= lo) & (grid <= hi)]
     # Both curves are piecewise linear in s, so their difference is too and its extremes lie
     # on the union of the breakpoints.
-    d = np.interp(grid, s1, r1) - np.interp(grid, s2, r2)
+    top = np.interp(grid, s1, r1)
+    bottom = np.interp(grid, s2, r2)
+    d = top - bottom
 
     upper = np.maximum.accumulate(d)  # best upper-left diagonal at or before each s
     lower = np.maximum.accumulate((-d)[::-1])[::-1]  # best lower-right diagonal at or after
@@ -84,11 +104,40 @@ def butterfly(vin, vout_l, vout_r):
     best = worst.max()
     # Among the splits that reach the margin, report the one where both lobes are fullest.
     split = int(np.argmax(np.where(worst == best, upper + lower, -np.inf)))
+    return grid, top, bottom, d, upper, lower, split
+
+
+def butterfly(vin, vout_l, vout_r):
+    """Seevinck noise margin of the butterfly, with both lobes; see the module text."""
+    _, _, _, _, upper, lower, split = _split(vin, vout_l, vout_r)
     return Butterfly(
-        snm=float(best / _ROOT2),
+        snm=float(min(upper[split], lower[split]) / _ROOT2),
         upper_left=float(upper[split] / _ROOT2),
         lower_right=float(lower[split] / _ROOT2),
     )
+
+
+def lobe_squares(vin, vout_l, vout_r):
+    """The largest square of each lobe at the split that gives the margin, in the plane of
+    (vin, vout_l) and (vout_r, vin): upper-left first, then lower-right."""
+    grid, top, bottom, d, upper, lower, split = _split(vin, vout_l, vout_r)
+
+    # upper-left lobe: lower-left corner on curve 2, upper-right on curve 1
+    index = int(np.argmax(d[: split + 1]))
+    s, r = grid[index], bottom[index]
+    upper_left = Square((r + s) / _ROOT2, (r - s) / _ROOT2, d[index] / _ROOT2, "upper_left")
+
+    # lower-right lobe: lower-left corner on curve 1, upper-right on curve 2
+    index = split + int(np.argmax(-d[split:]))
+    s, r = grid[index], top[index]
+    lower_right = Square((r + s) / _ROOT2, (r - s) / _ROOT2, -d[index] / _ROOT2, "lower_right")
+    return upper_left, lower_right
+
+
+def worst_square(vin, vout_l, vout_r):
+    """The smaller lobe's square, whose side is the noise margin."""
+    upper_left, lower_right = lobe_squares(vin, vout_l, vout_r)
+    return upper_left if upper_left.side <= lower_right.side else lower_right
 
 
 def static_noise_margin(vin, vout_l, vout_r):

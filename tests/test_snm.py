@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bidrow.snm import butterfly, static_noise_margin
+from bidrow.snm import butterfly, lobe_squares, static_noise_margin, worst_square
 from bidrow.waveform import MeasureError, read_table
 
 CASES = Path(__file__).parent / "cases"
@@ -164,3 +164,40 @@ def test_garbled_input_is_refused():
         butterfly(SWEEP[:4], left[:4], right[:4])
     with pytest.raises(MeasureError, match="inverting"):
         butterfly(SWEEP, VDD - left, right)  # a buffer, not an inverter
+
+
+def test_steep_squares_sit_in_their_boxes_both_orders():
+    # Upper-left box [0, 0.6] x [0.9, 1.8]: a 0.6 V square with its left side on x = 0 and its
+    # foot at 0.9 to 1.2 V. Lower-right box [0.6, 1.8] x [0, 0.9]: a 0.9 V square on y = 0.
+    upper_left, lower_right = lobe_squares(SWEEP, steep(SWEEP, 0.6), steep(SWEEP, 0.9))
+    assert upper_left.lobe == "upper_left" and lower_right.lobe == "lower_right"
+    assert upper_left.side == pytest.approx(0.6, abs=0.002)
+    assert upper_left.x == pytest.approx(0.0, abs=0.002)
+    assert 0.9 - 0.002 <= upper_left.y <= 1.2 + 0.002
+    assert lower_right.side == pytest.approx(0.9, abs=0.002)
+    assert lower_right.y == pytest.approx(0.0, abs=0.002)
+    assert 0.6 - 0.002 <= lower_right.x <= 0.9 + 0.002
+    assert worst_square(SWEEP, steep(SWEEP, 0.6), steep(SWEEP, 0.9)) == upper_left
+
+    # swapped, the lower-right lobe is the small one
+    worst = worst_square(SWEEP, steep(SWEEP, 0.9), steep(SWEEP, 0.6))
+    assert worst.lobe == "lower_right"
+    assert worst.side == pytest.approx(0.6, abs=0.002)
+    assert worst.y == pytest.approx(0.0, abs=0.002)
+
+
+@pytest.mark.parametrize("trips", [(0.75, 0.95), (0.95, 0.75)])
+def test_tanh_squares_touch_both_curves(trips):
+    # Each square's corners lie on the curves that bound its lobe, and its side is the margin.
+    f_left, f_right = tanh_inverter(trips[0]), tanh_inverter(trips[1])
+    result = butterfly(SWEEP, f_left(SWEEP), f_right(SWEEP))
+    upper_left, lower_right = lobe_squares(SWEEP, f_left(SWEEP), f_right(SWEEP))
+    assert upper_left.side == pytest.approx(result.upper_left, abs=1e-9)
+    assert lower_right.side == pytest.approx(result.lower_right, abs=1e-9)
+    assert upper_left.x == pytest.approx(float(f_right(upper_left.y)), abs=2e-3)
+    assert upper_left.y + upper_left.side == pytest.approx(float(f_left(upper_left.x + upper_left.side)), abs=2e-3)
+    assert lower_right.y == pytest.approx(float(f_left(lower_right.x)), abs=2e-3)
+    assert lower_right.x + lower_right.side == pytest.approx(float(f_right(lower_right.y + lower_right.side)), abs=2e-3)
+    worst = worst_square(SWEEP, f_left(SWEEP), f_right(SWEEP))
+    assert worst.side == pytest.approx(result.snm, abs=1e-9)
+    assert worst.lobe == ("upper_left" if trips[0] < trips[1] else "lower_right")
