@@ -420,11 +420,15 @@ def cmd_model(args):
 
 def cmd_standby(args):
     plt = pyplot()
+    from matplotlib.ticker import NullFormatter, ScalarFormatter
+
     rows = standby_temp.read_sweep(args.table)
     manifest = ROOT / standby_temp.MANIFEST
     if not manifest.is_file():
         raise MeasureError(f"{standby_temp.MANIFEST} is missing: run make standby-temp")
     record = json.loads(manifest.read_text())
+    if not {"command", "commit", "gmin"} <= set(record):
+        raise MeasureError(f"{standby_temp.MANIFEST} lacks the command, commit or gmin of the sweep")
     corners = corners_of()
     found = standby_temp.misses(rows)
     if found:
@@ -439,14 +443,19 @@ def cmd_standby(args):
         for temp, current in points:
             axis.annotate(f"{current:.3g}", (temp, current), textcoords="offset points", xytext=(0, 5),
                           ha="center", fontsize=6)
+    axis.yaxis.set_major_formatter(ScalarFormatter())
+    axis.yaxis.set_minor_formatter(NullFormatter())
+    axis.margins(x=0.08, y=0.15)
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("standby current (nA)")
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7, frameon=False, loc="upper left")
     axis.set_title("Standby current, whole macro in sleep")
     cells = netlist_text(next((ROOT / standby_temp.SWEEP / "spec" / standby_temp.BENCH).iterdir()))
-    bottom = caption(figure, f"{record['command']}, commit {record['commit']}; current averaged over "
-                             f"{standby_temp.WINDOWS.replace(',', ' and ')} ns after the operating point; {cells}")
+    first, second = standby_temp.WINDOWS.split(",")
+    bottom = caption(figure, f"{run_line(record)}; gmin {record['gmin']} S; current averaged over {second} ns "
+                             f"after the operating point, {first} ns agreeing within {standby_temp.SETTLE_PCT:g} %; "
+                             f"{cells}")
     figure.tight_layout(rect=(0, bottom, 1, 1))
     save(figure, args.out)
     return 0
