@@ -128,7 +128,7 @@ def run_record(name):
 
 
 def run_line(record):
-    return f"{record['command']}, commit {record['commit']}"
+    return f"the run of {record['command']} on commit {record['commit']}"
 
 
 def netlist_text(folder):
@@ -257,7 +257,8 @@ def cmd_access(args):
     axes[3].set_xlabel("time from the CLK edge (ns)")
     figure.suptitle(f"Read of word {word} (row {row}, bit 0), read {args.read} of the access bench at "
                     f"{corner_words('tt', corners)}", fontsize=9)
-    bottom = caption(figure, f"{run_line(record)}; {netlist_text(folder)}")
+    bottom = caption(figure, f"Made by python3 -m bidrow.plots {args.command} from {run_line(record)}; "
+                             f"{netlist_text(folder)}")
     figure.tight_layout(rect=(0, bottom, 1, 1))
     save(figure, args.out)
     return 0
@@ -351,7 +352,8 @@ def cmd_butterfly(args):
     axis.grid(alpha=0.3)
     axis.set_title(f"Read butterfly at {corner_words(corner, corners)},\n{count} mismatch samples, "
                    f"lowest read SNM {margin:.0f} mV")
-    bottom = caption(figure, f"{run_line(record)}; {netlist_text(folder)}")
+    bottom = caption(figure, f"Made by python3 -m bidrow.plots {args.command} from {run_line(record)}; "
+                             f"{netlist_text(folder)}")
     figure.tight_layout(rect=(0, bottom, 1, 1))
     save(figure, args.out)
     return 0
@@ -408,8 +410,8 @@ def cmd_model(args):
     axis.grid(alpha=0.3, axis="y")
     axis.legend(fontsize=7, frameon=False, loc="lower right")
     axis.set_title("Model against transistors, bitline differential at sense enable")
-    source = run_line(record) if record else f"values of {args.values}"
-    bottom = caption(figure, f"{source}; transistor read: {netlist}")
+    source = run_line(record) if record else args.values
+    bottom = caption(figure, f"Made by python3 -m bidrow.plots model from {source}; transistor read: {netlist}")
     figure.tight_layout(rect=(0, bottom, 1, 1))
     save(figure, args.out)
     return 0
@@ -423,12 +425,12 @@ def cmd_standby(args):
     from matplotlib.ticker import NullFormatter, ScalarFormatter
 
     rows = standby_temp.read_sweep(args.table)
-    manifest = ROOT / standby_temp.MANIFEST
+    manifest = pathlib.Path(args.manifest)
     if not manifest.is_file():
-        raise MeasureError(f"{standby_temp.MANIFEST} is missing: run make standby-temp")
+        raise MeasureError(f"{manifest} is missing: run make standby-temp")
     record = json.loads(manifest.read_text())
     if not {"command", "commit", "gmin"} <= set(record):
-        raise MeasureError(f"{standby_temp.MANIFEST} lacks the command, commit or gmin of the sweep")
+        raise MeasureError(f"{manifest} lacks the command, commit or gmin of the sweep")
     corners = corners_of()
     found = standby_temp.misses(rows)
     if found:
@@ -451,9 +453,13 @@ def cmd_standby(args):
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=7, frameon=False, loc="upper left")
     axis.set_title("Standby current, whole macro in sleep")
-    cells = netlist_text(next((ROOT / standby_temp.SWEEP / "spec" / standby_temp.BENCH).iterdir()))
+    points = pathlib.Path(args.sweep) / "spec" / standby_temp.BENCH
+    if not points.is_dir():
+        raise MeasureError(f"{points} is missing")
+    cells = netlist_text(min(points.iterdir()))
     first, second = standby_temp.WINDOWS.split(",")
-    bottom = caption(figure, f"{run_line(record)}; gmin {record['gmin']} S; current averaged over {second} ns "
+    bottom = caption(figure, f"Made by python3 -m bidrow.plots standby from {run_line(record)}; gmin "
+                             f"{record['gmin']} S; current averaged over {second} ns "
                              f"after the operating point, {first} ns agreeing within {standby_temp.SETTLE_PCT:g} %; "
                              f"{cells}")
     figure.tight_layout(rect=(0, bottom, 1, 1))
@@ -618,7 +624,8 @@ def cmd_timing(args):
     for side in ("top", "right", "bottom"):
         axis.spines[side].set_visible(False)
     axis.set_title("Read, write and sleep (not to scale)")
-    bottom = caption(figure, f"Least times that the function bench applies at its pin sources ({args.stim}), "
+    bottom = caption(figure, f"Made by python3 -m bidrow.plots timing. Least times that the function bench "
+                     f"applies at its pin sources ({args.stim}), "
                      "from the end of an input's edge or the start of its next edge to the middle of CLK's rising "
                      f"edge, checked against the stimulus generator's setup {SETUP_NS:g} ns and hold {HOLD_NS:g} ns.")
     figure.tight_layout(rect=(0, bottom, 1, 1))
@@ -657,7 +664,9 @@ def build_parser():
     part.set_defaults(run=cmd_model)
 
     part = sub.add_parser("standby", help="standby current against temperature")
-    part.add_argument("--table", default="build/standby_temp/standby_temp.csv")
+    part.add_argument("--table", default=standby_temp.TABLE)
+    part.add_argument("--manifest", default=standby_temp.MANIFEST)
+    part.add_argument("--sweep", default=standby_temp.SWEEP, help="signoff sim folder of the sweep")
     part.add_argument("--out", default="doc/standby_temp.png")
     part.set_defaults(run=cmd_standby)
 

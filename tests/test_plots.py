@@ -196,3 +196,39 @@ def test_netlist_text_names_the_extracted_cells(tmp_path):
     shutil.rmtree(tmp_path)
     with pytest.raises(MeasureError, match="missing"):
         plots.netlist_text(tmp_path)
+
+
+# ---------------------------------------------------------------- standby against temperature
+
+
+def standby_inputs(tmp_path, settle="0.001"):
+    tmp_path.mkdir(exist_ok=True)
+    table = tmp_path / "standby_temp.csv"
+    lines = ["corner,vdd,temp,i_standby_ua,settle_pct,held_bits"]
+    for corner, vdd, scale in (("tt", 1.8, 1.0), ("ff_hot", 1.98, 3.0)):
+        for temp, current in ((-40, 0.0006), (27, 0.0007), (85, 0.008)):
+            lines.append(f"{corner},{vdd},{temp},{current * scale:g},{settle},32")
+    table.write_text("\n".join(lines) + "\n")
+    manifest = tmp_path / "sweep.json"
+    manifest.write_text('{"command": "signoff sim sweep", "commit": "abc1234", "gmin": "1e-15"}\n')
+    point = tmp_path / "sweep" / "spec" / "standby_temp" / "tt_temp_27.0"
+    point.mkdir(parents=True)
+    (point / "cells.spice").write_text("* The cells of bench standby_temp\n* col_slice, extracted by Magic\n")
+    return ["standby", "--table", str(table), "--manifest", str(manifest), "--sweep", str(tmp_path / "sweep"),
+            "--out", str(tmp_path / "standby.png")]
+
+
+def test_standby_plot_from_a_small_table(tmp_path):
+    assert plots.main(standby_inputs(tmp_path)) == 0
+    assert 5_000 < (tmp_path / "standby.png").stat().st_size < plots.MAX_PNG_BYTES
+
+
+def test_standby_plot_refuses_an_unsettled_point_or_a_missing_record(tmp_path):
+    arguments = standby_inputs(tmp_path, settle="3.5")
+    assert plots.main(arguments) == 1
+    arguments = standby_inputs(tmp_path / "again")
+    (tmp_path / "again" / "sweep.json").write_text('{"command": "signoff sim sweep", "commit": "abc1234"}\n')
+    assert plots.main(arguments) == 1
+    (tmp_path / "again" / "sweep.json").unlink()
+    assert plots.main(arguments) == 1
+    assert not (tmp_path / "standby.png").exists() and not (tmp_path / "again" / "standby.png").exists()
