@@ -20,18 +20,34 @@ def analysis_seconds(log):
 
 
 def collect(spec_dir):
-    """Seconds and run count per (bench, corner) under a spec folder of a sign-off run."""
+    """Seconds and run count per (bench, corner) under a spec folder of a sign-off run.
+
+    A deck bench leaves run.log. A command bench leaves command.log, and the ngspice logs of its
+    own decks beside it; one that runs no ngspice is returned apart, by bench name."""
     table = {}
-    logs = sorted(pathlib.Path(spec_dir).glob("*/*/run.log"))
-    if not logs:
+    without = set()
+    spec_dir = pathlib.Path(spec_dir)
+    folders = sorted({log.parent for pattern in ("*/*/run.log", "*/*/command.log")
+                      for log in spec_dir.glob(pattern)})
+    if not folders:
         raise MeasureError(f"{spec_dir}: no run logs")
-    for log in logs:
-        bench, folder = log.parent.parent.name, log.parent.name
-        match = SAMPLE.match(folder)
-        corner = match.group("corner") if match else folder
-        seconds, runs = table.get((bench, corner), (0.0, 0))
-        table[(bench, corner)] = (seconds + analysis_seconds(log), runs + 1)
-    return table
+    for folder in folders:
+        bench = folder.parent.name
+        match = SAMPLE.match(folder.name)
+        corner = match.group("corner") if match else folder.name
+        if (folder / "run.log").is_file():
+            seconds = analysis_seconds(folder / "run.log")
+        else:
+            # add the command's own ngspice runs
+            logs = [log for log in sorted(folder.glob("*.log")) if log.name != "command.log"
+                    and TIME_LINE.search(log.read_text(errors="replace"))]
+            if not logs:
+                without.add(bench)
+                continue
+            seconds = sum(analysis_seconds(log) for log in logs)
+        total, runs = table.get((bench, corner), (0.0, 0))
+        table[(bench, corner)] = (total + seconds, runs + 1)
+    return table, sorted(without)
 
 
 def markdown(table):
@@ -49,7 +65,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         print(f"cputime: reading {args.spec_dir}", file=sys.stderr)
-        print(markdown(collect(args.spec_dir)))
+        table, without = collect(args.spec_dir)
+        print(markdown(table))
+        if without:
+            print(f"\nNo ngspice analysis in: {', '.join(without)}.")
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -54,45 +54,58 @@ only after an always-on delay. The first CLK edge may come 20 ns after SLEEP fal
 
 ## Results
 
-Every figure below comes from a schematic simulation with the kit's models, wire loads estimated
-from the kit's per-um figures, and junction areas on every device: the `signoff run
-signoff/bidrow.toml` of `.ci/run` on commit 226db92, in a fresh clone. Each gives the worst value
-over the corners and mismatch samples of its row. The column slice is not drawn yet, so the rows
-that the specification binds on the extracted slice are met on the schematic only, and the
-run ends SIGNOFF OPEN with the model and the BIST pending.
+Every figure below comes from the `signoff run signoff/bidrow.toml` of `.ci/run` on commit
+37b0f4e, in a fresh clone. The whole-macro benches simulate the extracted column slice with the
+rest of the macro as schematic, with wire loads estimated from the kit's per-um figures and
+junction areas on every device (signoff calls this mix "schematic", because not every block is
+drawn). The cell's noise margins come from the schematic, the BIST rows from RTL and the flow.
+Each gives the worst value over the corners and mismatch samples of its row. The run ends SIGNOFF
+OPEN, with one planted fault listed in `signoff/pending`; the slice's own configuration ends
+SIGNOFF PASS. The datasheet (doc/datasheet.md) gives the same figures as a user guide.
 
 | Row | Limit | Worst figure | Status |
 |---|---|---|---|
-| Checkerboard and inverse read back right, whole macro, typical | at least 512 bits | 512 bits at every corner | met |
+| Checkerboard and inverse read back right, whole macro, typical | at least 512 bits | 512 bits | met |
 | Checkerboard and inverse read back right, whole macro, every corner | at least 512 bits | 512 bits at every corner | met |
-| Read access time, clock to valid data, extracted slice | at most 5 ns | 2.7429 ns at ss_cold | met |
-| Sense amplifier input offset sigma, untrimmed, fixed-seed mismatch, extracted slice | at most 12 mV | 6.6494 mV at fs_hot, sigma of 30 samples | met |
-| Bitline differential at sense enable, extracted slice | at least 100 mV | 553.22 mV at fs_hot | met |
+| Read access time, clock to valid data, extracted slice | at most 5 ns | 2.7149 ns at ss_cold | met |
+| Sense amplifier input offset sigma, untrimmed, fixed-seed mismatch, extracted slice | at most 12 mV | 8.3411 mV at fs_hot, sigma of 30 samples | met |
+| Bitline differential at sense enable, extracted slice | at least 100 mV | 350.37 mV at fs_hot | met |
 | Cell read static noise margin, lowest of a fixed-seed mismatch run, schematic | at least 140 mV | 306.17 mV at sf_cold sample 18 | met |
-| Standby current of the whole macro | at most 2 uA | 1.1851 uA at ff_hot | met |
-| Average supply current, alternating read and write at 20 MHz | at most 50 uA | 48.201 uA at tt | met |
-| Model's bitline differential at sense enable against transistors | at most 15 % | not built yet | pending |
-| Standby current of the whole macro, stretch | at most 0.8 uA | 1.1851 uA at ff_hot | missed (stretch row, gates nothing) |
+| Standby current of the whole macro | at most 2 uA | 0.02696 uA at ff_hot | met |
+| Average supply current, alternating read and write at 20 MHz | at most 50 uA | 48.374 uA at tt | met |
+| Model's bitline differential at sense enable against transistors | at most 15 % | 3.0652 % at sf_cold | met |
+| Standby current of the whole macro, stretch | at most 0.8 uA | 0.02696 uA at ff_hot | met (stretch row) |
 | Hold noise margin, array alone at 1.1 V, stretch | at least 100 mV | 368.73 mV at sf_cold vdd=1.1 | met (stretch row) |
-| BIST self-checking bench around a behavioural memory | at most 0 failures | not built yet | pending |
-| BIST outputs unknown after reset, Icarus | at most 0 outputs | not built yet | pending |
-| BIST clock period in the flow (50 MHz) | at most 20 ns | not built yet | pending |
-| On-chip variation derate in the flow's timing | at least 5 % | not built yet | pending |
-| BIST setup slack, slow corner | at least 0 ns | not built yet | pending |
-| BIST hold slack, slow corner | at least 0 ns | not built yet | pending |
-| BIST setup slack, fast corner | at least 0 ns | not built yet | pending |
-| BIST hold slack, fast corner | at least 0 ns | not built yet | pending |
-| BIST routed: router DRC violations | at most 0 violations | not built yet | pending |
+| BIST self-checking bench around a behavioural memory | at most 0 failures | 0 | met |
+| BIST outputs unknown after reset, Icarus | at most 0 outputs | 0 | met |
+| BIST clock period in the flow (50 MHz) | at most 20 ns | 20 ns | met |
+| On-chip variation derate in the flow's timing | at least 5 % | 5 % | met |
+| BIST setup slack, slow corner | at least 0 ns | 4.279 ns | met |
+| BIST hold slack, slow corner | at least 0 ns | 0.366 ns | met |
+| BIST setup slack, fast corner | at least 0 ns | 5.571 ns | met |
+| BIST hold slack, fast corner | at least 0 ns | 0.17 ns | met |
+| BIST routed: router DRC violations | at most 0 | 0 | met |
 | Word-unique preset read back after a wake from sleep, whole macro (project row) | at least 256 bits | 256 bits at every corner | met |
 | Words 0x55, 0x33 and 0x0F written through the D pins and read back, whole macro (project row) | at least 24 bits | 24 bits at every corner | met |
+| Sense amplifier latch-node differential at SAE (project row) | at least 72 mV | 148.05 mV at fs_hot | met |
 | Preset pattern read back after the standby windows and a wake (project row) | at least 256 bits | 256 bits at ff_hot | met |
-| Two successive standby current windows agree (project row) | at most 2 % | 0.012183 % at ff_hot | met |
-| SLPL falls within 15 ns of SLEEP, well before the first clock edge 20 ns after SLEEP falls (project row) | at most 15 ns | 11.914 ns at ss_cold | met |
+| Two successive standby current windows agree (project row) | at most 2 % | 0.000017 % at ff_hot | met |
+| SLPL falls within 15 ns of SLEEP (project row) | at most 15 ns | 11.965 ns at ss_cold | met |
 | A cell with mismatch flips on a write of 1 and of 0 through the mux and write driver (project row) | at least 2 writes | 2 writes in each of 30 samples at every corner | met |
 
-The bitlines swing further than planned: 553 mV at fs_hot to 1146 mV at sf_cold at sense enable,
-because the read wordline stays open until SAE has ended the cycle. The average current therefore
-has little margin, and the swing is listed in `signoff/pending`.
+The planted faults of that run:
+
+| Fault | Row it must fail | Result |
+|---|---|---|
+| SAE taken from the dummy wordline | latch_diff | caught |
+| Cell pass gates at minimum length | read_snm | caught |
+| Cell pull-down equal to the pass gate | read_snm | not caught: the lowest read SNM stays at 199 mV (listed in signoff/pending) |
+| March C- element 4 run upward | bist_bench | caught |
+| Sense amplifier guard ring left untied (slice configuration) | LVS | caught |
+
+The bitlines swing 350 to 891 mV at sense enable over the corners, more than the planned 150 to
+400 mV, and the average current keeps 1.6 uA of margin to its limit against a target of 10 uA.
+Both are listed in `signoff/pending` with their reasons.
 
 ## Getting started
 
@@ -149,31 +162,44 @@ Inputs come from PWL sources through sky130_fd_sc_hd__buf_2 and each Q drives an
 macro's own. The stimulus, the array presets and the read strobes are written by
 `bidrow/stimulus.py`, and the array netlist by `spice/make_array.py`.
 
-The same run took 30 minutes on 8 cores. Each bench's analysis time per corner, from the
-ngspice logs of that run (`make cputime`), is below. The whole-macro function bench dominates.
+The same run took 33 minutes on 8 cores (169 CPU-minutes in all, with another design job on
+two of the cores). Each bench's ngspice analysis time per corner, from the logs of that run
+(`make cputime`), is below. The function bench sets the run's length. The bist and bist_flow
+benches run no ngspice: the Icarus bench takes about a second and the flow about 1.5 minutes on
+two cores.
 
 | Bench | Corner | Runs | CPU time (min) |
 |---|---|---|---|
-| access | ff_hot | 1 | 2.1 |
-| access | fs_hot | 1 | 2.1 |
-| access | sf_cold | 1 | 3.7 |
-| access | ss_cold | 1 | 3.6 |
-| access | tt | 1 | 4.2 |
-| function | ff_hot | 1 | 27.0 |
-| function | fs_hot | 1 | 25.3 |
-| function | sf_cold | 1 | 30.0 |
-| function | ss_cold | 1 | 29.7 |
-| function | tt | 1 | 27.5 |
+| access | ff_hot | 1 | 1.1 |
+| access | fs_hot | 1 | 0.9 |
+| access | sf_cold | 1 | 1.2 |
+| access | ss_cold | 1 | 1.0 |
+| access | tt | 1 | 1.1 |
+| function | ff_hot | 1 | 18.4 |
+| function | fs_hot | 1 | 17.7 |
+| function | sf_cold | 1 | 20.1 |
+| function | ss_cold | 1 | 19.5 |
+| function | tt | 1 | 19.0 |
 | hold_snm | ff_hot_vdd_1.1 | 1 | 0.0 |
 | hold_snm | fs_hot_vdd_1.1 | 1 | 0.0 |
 | hold_snm | sf_cold_vdd_1.1 | 1 | 0.0 |
 | hold_snm | ss_cold_vdd_1.1 | 1 | 0.0 |
 | hold_snm | tt_vdd_1.1 | 1 | 0.0 |
-| power | tt | 1 | 4.9 |
-| sa_offset | ff_hot | 30 | 2.6 |
-| sa_offset | fs_hot | 30 | 2.5 |
-| sa_offset | sf_cold | 30 | 2.1 |
-| sa_offset | ss_cold | 30 | 2.2 |
+| model | ff_hot | 1 | 1.3 |
+| model | fs_hot | 1 | 1.4 |
+| model | sf_cold | 1 | 1.4 |
+| model | ss_cold | 1 | 1.4 |
+| model | tt | 1 | 1.5 |
+| patterns | ff_hot | 1 | 4.7 |
+| patterns | fs_hot | 1 | 4.4 |
+| patterns | sf_cold | 1 | 5.4 |
+| patterns | ss_cold | 1 | 5.2 |
+| patterns | tt | 1 | 5.1 |
+| power | tt | 1 | 2.3 |
+| sa_offset | ff_hot | 30 | 1.7 |
+| sa_offset | fs_hot | 30 | 1.9 |
+| sa_offset | sf_cold | 30 | 1.6 |
+| sa_offset | ss_cold | 30 | 1.7 |
 | sa_offset | tt | 30 | 2.2 |
 | sleep_release | ff_hot | 1 | 0.0 |
 | sleep_release | fs_hot | 1 | 0.0 |
@@ -185,13 +211,15 @@ ngspice logs of that run (`make cputime`), is below. The whole-macro function be
 | snm | sf_cold | 30 | 0.1 |
 | snm | ss_cold | 30 | 0.1 |
 | snm | tt | 30 | 0.1 |
-| standby | ff_hot | 1 | 6.9 |
-| write_margin | ff_hot | 30 | 0.4 |
-| write_margin | fs_hot | 30 | 0.4 |
-| write_margin | sf_cold | 30 | 0.4 |
-| write_margin | ss_cold | 30 | 0.4 |
-| write_margin | tt | 30 | 0.4 |
-| all | | 472 | 181.2 |
+| standby | ff_hot | 1 | 10.6 |
+| write_margin | ff_hot | 30 | 0.3 |
+| write_margin | fs_hot | 30 | 0.3 |
+| write_margin | sf_cold | 30 | 0.3 |
+| write_margin | ss_cold | 30 | 0.3 |
+| write_margin | tt | 30 | 0.3 |
+| all | | 482 | 155.9 |
+
+No ngspice analysis in: bist, bist_flow.
 
 ## Layout of the repository
 
@@ -200,8 +228,11 @@ ngspice logs of that run (`make cputime`), is below. The whole-macro function be
 | spice/ | One block a file, and the levels array16x16, rowdec, col_slice and bidrow |
 | layout/ | The column slice's klayout.db script and its picture script |
 | benches/ | ngspice decks and their generated stimulus |
-| bidrow/ | Measurement code (waveforms, bit counting, butterfly SNM, bench post-processing), the stimulus generator, the charge split and the crossings runner |
+| bidrow/ | Measurement code (waveforms, bit counting, butterfly SNM, bench post-processing), the stimulus generator, the error model, the flow's report reader, the charge split, the crossings runner, the standby sweep, the area estimate and the plot scripts |
+| rtl/ | The March C- BIST and the macro's behavioural model, which is also its Verilog view |
+| tb/ | The BIST's Icarus testbench and its runner |
+| flow/ | The BIST's OpenROAD flow: configuration, constraints and run script |
 | tests/ | pytest cases of the measurement code, and the planted faults in tests/faults/ |
 | crossings/ | The configuration of the crossing corners |
 | signoff/ | The sign-off configurations (whole macro and drawn slice), the locked limits and the pending list |
-| doc/ | Design review, design notes, the crossings table and the slice's picture |
+| doc/ | The datasheet with its plots, the error model's description, design review, design notes, the crossings table and the slice's picture |
