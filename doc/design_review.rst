@@ -322,8 +322,9 @@ failing cases are its estimates.
      - The average current of 45 uA leaves 1 to 3 uA once the slice is extracted; half of each
        read's swing comes after SAE.
      - minor
-     - Partly: the extracted macro reads 45.6 uA at tt (power bench). Ending the wordline from RBLB
-       at the wordline driver was not tried.
+     - Partly: the macro with the extracted slice reads 48.4 uA at tt (power bench, sign-off run of
+       commit 37b0f4e), inside the 50 uA limit. Ending the wordline from RBLB at the wordline driver
+       was not tried.
      - power bench; signoff/pending (power_margin).
    * - X5
      - The write margin bench scores flip or no flip over the whole 0.83 ns overlap, not a flip
