@@ -107,10 +107,11 @@ def cmd_run(args):
     manifest = ROOT / RUNS / f"{args.name}.json"
     manifest.parent.mkdir(parents=True, exist_ok=True)
     manifest.unlink(missing_ok=True)
+    commit = commit_text()
     result = subprocess.run(command, cwd=ROOT)
     if result.returncode != 0:
         raise MeasureError(f"{shown} exited with {result.returncode}")
-    record = {"command": " ".join(["signoff", *command[1:]]), "commit": commit_text()}
+    record = {"command": " ".join(["signoff", *command[1:]]), "commit": commit}
     manifest.write_text(json.dumps(record, indent=1) + "\n")
     progress(f"{args.name}: run recorded in {manifest.relative_to(ROOT)}")
     return 0

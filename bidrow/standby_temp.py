@@ -150,11 +150,12 @@ def cmd_run(args):
                               "--at", "temp=" + ",".join(str(temp) for temp in TEMPERATURES), "--out", SWEEP)
     manifest = ROOT / MANIFEST
     manifest.unlink(missing_ok=True)
+    commit = commit_text()
     progress(f"running {' '.join(command)}")
     result = subprocess.run(command, cwd=ROOT)
     if result.returncode != 0:
         raise MeasureError(f"signoff sim exited with {result.returncode}")
-    record = {"command": " ".join(["signoff", *command[1:]]), "commit": commit_text(), "gmin": GMIN}
+    record = {"command": " ".join(["signoff", *command[1:]]), "commit": commit, "gmin": GMIN}
     manifest.write_text(json.dumps(record, indent=1) + "\n")
     return []
 
