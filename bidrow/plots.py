@@ -363,6 +363,36 @@ def cmd_butterfly(args):
 # ---------------------------------------------------------------- model against transistors
 
 
+FIGURE_LINE = re.compile(r"^(?P<name>[a-z_]+) = (?P<value>\S+)$")
+COMMAND_FIGURE_UNITS = {"model_bl_diff_mv": "mV", "tran_bl_diff_mv": "mV"}
+
+
+def command_rows(spec_dir, bench="model"):
+    """Rows of the figures that a command bench printed in each corner's command.log, as values_rows
+    gives them. signoff's values.csv holds only the judged rows, so the model's two differentials
+    are read from the bench's own output."""
+    spec_dir = pathlib.Path(spec_dir)
+    logs = sorted((spec_dir / bench).glob("*/command.log"))
+    if not logs:
+        raise MeasureError(f"{spec_dir / bench}: no command.log of any corner")
+    result = []
+    for log in logs:
+        corner = log.parent.name
+        for line in log.read_text(errors="replace").splitlines():
+            match = FIGURE_LINE.match(line.strip())
+            if not match or match.group("name") not in COMMAND_FIGURE_UNITS:
+                continue
+            try:
+                number = float(match.group("value"))
+            except ValueError:
+                raise MeasureError(f"{log}: not a number: {line.strip()!r}") from None
+            if not math.isfinite(number):
+                raise MeasureError(f"{log}: value out of range: {line.strip()!r}")
+            name = match.group("name")
+            result.append((name, corner, number, COMMAND_FIGURE_UNITS[name], "macro with the extracted slice"))
+    return result
+
+
 def per_corner(rows, row, corners):
     """Values of one row at each corner, in the order of `corners`."""
     found = {}
@@ -388,7 +418,7 @@ def per_corner(rows, row, corners):
 
 def cmd_model(args):
     plt = pyplot()
-    rows = values_rows(args.values)
+    rows = command_rows(args.values) if pathlib.Path(args.values).is_dir() else values_rows(args.values)
     model, _ = per_corner(rows, args.model_row, CORNERS)
     transistors, netlist = per_corner(rows, args.transistor_row, CORNERS)
     record = run_record("model") if args.record else None
@@ -657,7 +687,8 @@ def build_parser():
     part.set_defaults(run=cmd_butterfly)
 
     part = sub.add_parser("model", help="model against transistors at every corner")
-    part.add_argument("values", nargs="?", help="values.csv (default: that of the model run)")
+    part.add_argument("values", nargs="?", help="values.csv, or the spec folder of a run whose model "
+                      "bench printed its figures (default: that of the model run)")
     part.add_argument("--model-row", default="model_bl_diff_mv")
     part.add_argument("--transistor-row", default="tran_bl_diff_mv")
     part.add_argument("--record", action="store_true", help="name the model run under the plot")
@@ -681,7 +712,7 @@ def build_parser():
 def main(argv=None):
     args = build_parser().parse_args(argv)
     if args.command == "model" and args.values is None:
-        args.values = str(run_folder("model") / "spec" / "values.csv")
+        args.values = str(run_folder("model") / "spec")
         args.record = True
     try:
         return args.run(args)

@@ -232,3 +232,41 @@ def test_standby_plot_refuses_an_unsettled_point_or_a_missing_record(tmp_path):
     (tmp_path / "again" / "sweep.json").unlink()
     assert plots.main(arguments) == 1
     assert not (tmp_path / "standby.png").exists() and not (tmp_path / "again" / "standby.png").exists()
+
+
+def model_logs(tmp_path, values):
+    for corner, (model, transistors) in values.items():
+        folder = tmp_path / "model" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(
+            f"model: done\nmodel_bl_diff_mv = {model}\ntran_bl_diff_mv = {transistors}\n"
+            "bl_diff_error_pct = 1\n")
+    return tmp_path
+
+
+def test_model_rows_from_the_bench_logs(tmp_path):
+    values = {c: (100.0 + i, 200.0 + i) for i, c in enumerate(plots.CORNERS)}
+    rows = plots.command_rows(model_logs(tmp_path, values))
+    model, _ = plots.per_corner(rows, "model_bl_diff_mv", plots.CORNERS)
+    transistors, netlist = plots.per_corner(rows, "tran_bl_diff_mv", plots.CORNERS)
+    assert model["sf_cold"] == [103.0] and transistors["sf_cold"] == [203.0]
+    assert "extracted" in netlist
+
+
+def test_model_plot_from_the_bench_logs(tmp_path, capsys):
+    values = {c: (300.0, 310.0) for c in plots.CORNERS}
+    out = tmp_path / "model.png"
+    assert plots.main(["model", str(model_logs(tmp_path / "run", values)), "--out", str(out)]) == 0
+    assert out.stat().st_size > 0
+
+
+def test_model_logs_missing_a_corner_or_garbled_fail(tmp_path):
+    values = {c: (300.0, 310.0) for c in plots.CORNERS if c != "fs_hot"}
+    rows = plots.command_rows(model_logs(tmp_path / "short", values))
+    with pytest.raises(plots.MeasureError, match="fs_hot"):
+        plots.per_corner(rows, "model_bl_diff_mv", plots.CORNERS)
+    garbled = model_logs(tmp_path / "garbled", {"tt": ("fast", 310.0)})
+    with pytest.raises(plots.MeasureError, match="not a number"):
+        plots.command_rows(garbled)
+    with pytest.raises(plots.MeasureError, match="no command.log"):
+        plots.command_rows(tmp_path / "empty")
