@@ -569,8 +569,11 @@ def markdown(config, manifest, results, drawn):
         "bench is the longest run of the sign-off.",
         "",
         "The schematic has no resistor or capacitor of the kit, so its figures do not depend on the "
-        "res and cap corner. The two passives crossings are therefore run only on the extracted "
-        "slice, once its layout key is in the sign-off configuration.",
+        "res and cap corner. The two passives crossings are therefore run only with the extracted "
+        "slice, once its layout key is in the sign-off configuration. Its capacitance extraction "
+        "gives fixed capacitors, which the kit's res and cap corners do not move either, so these "
+        "two crossings repeat ss_cold and ff_hot in the devices alone and show nothing of the "
+        "passives' spread.",
         "",
         "You can run the whole list again with `make crossings`, or one step with `python3 -m "
         "bidrow.crossings run STEP` followed by `python3 -m bidrow.crossings table`. The target "
@@ -590,9 +593,10 @@ def markdown(config, manifest, results, drawn):
         "## Results",
         "",
         "Each figure is the worst of its run at that crossing. The limit is that of the row the figure "
-        "belongs to, and the netlist column says whether the figure comes from the schematic or from "
-        "the extracted slice. The hold noise margin row holds the array at 1.1 V, so hold_snm runs at "
-        "each crossing's process and temperature at that supply.",
+        "belongs to, and the netlist column gives signoff's label for the run. signoff labels a run "
+        "schematic wherever one of its blocks is schematic, so the access and sa_offset runs, which "
+        "hold the extracted slice, are labelled schematic too. The hold noise margin row holds the "
+        "array at 1.1 V, so hold_snm runs at each crossing's process and temperature at that supply.",
         "",
         "| Bench | Crossing | Row | Figure | Limit | Status | Netlist |",
         "|---|---|---|---|---|---|---|",
