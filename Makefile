@@ -103,7 +103,7 @@ plots: standby-temp
 # model against transistors, once the model bench is in the configuration
 plot-model: setup generate layout
 	SIGNOFF=$(SIGNOFF) $(PYTHON) -m bidrow.plots run model
-	$(PYTHON) -m bidrow.plots model
+	$(PYTHON) -m bidrow.plots model --record
 
 clean:
 	rm -rf build .pytest_cache

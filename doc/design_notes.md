@@ -263,3 +263,13 @@ concatenation returned 1 for known values, so the model and the bench test for a
 `^value === 1'bx`. A design review then showed that the BIST's compare, written as an if on
 Q != expected, is never taken when Q is unknown in RTL while the gates give fail unknown. The flag
 is now a data expression, so an unknown propagates the same way in both.
+
+## The simulator's gmin in the standby figure
+
+At the default gmin of 1e-12 S the standby sweep read 3.3 to 3.5 nA at tt from -40 to 27 C, and
+with gmin lowered to 1e-15 S it read 0.6 to 0.7 nA (`make standby-temp`, the macro with the
+extracted slice). About 3 nA of the default-gmin figure is the simulator's own conductance from
+every node to ground, which is most of the current up to 55 C. The sweep therefore runs at the
+lower gmin, where the operating point above 55 C needs true gmin stepping, and takes about 83
+CPU-minutes. The standby bench stays at the default gmin, so its 27.0 nA at ff_hot is the
+conservative figure (23.7 nA with the lower gmin).
