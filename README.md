@@ -139,6 +139,9 @@ These targets are design tools outside CI:
 | `make standby-split` | The standby current at ff_hot split the same way, into build/split/standby.md |
 | `make crossings` | Each block's shortest bench at the crossings of the supply and temperature ranges, with the write pulse and pin timing at fast and cold, into doc/crossings.md |
 | `make picture` | The slice's picture, doc/col_slice.png |
+| `make plots` | The datasheet's plots in doc/ (a read, the read butterfly, standby current against temperature, the timing diagram), each from a run of its own under build/plots |
+| `make plot-model` | The model against the transistors at every corner, doc/model_bl_diff.png |
+| `make standby-temp` | Standby current of the macro at tt and ff over -40 to 85 C, into build/standby_temp |
 | `make area` | The macro's area: the drawn slices, and every other block scaled by the slice's area per um of channel width |
 
 ## Benches
