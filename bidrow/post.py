@@ -185,6 +185,26 @@ def cmd_function(args):
     return figures
 
 
+# ngspice notes that mean the operating point was not solved as a DC point
+_NO_OPERATING_POINT = (
+    (re.compile(r"transient op started", re.IGNORECASE), "ngspice fell back to a transient operating point"),
+    (re.compile(r"operating point simulation skipped", re.IGNORECASE), "the operating point was skipped (uic)"),
+)
+
+
+def check_log(path):
+    """Refuse a run whose operating point was not a DC solution."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: file not found")
+    with open(path, errors="replace") as handle:
+        text = handle.read()
+    if "Initial Transient Solution" not in text:
+        raise MeasureError(f"{path}: no initial transient solution in the log")
+    for pattern, meaning in _NO_OPERATING_POINT:
+        if pattern.search(text):
+            raise MeasureError(f"{path}: {meaning}")
+
+
 def cmd_standby(args):
     folder = run_dir(args)
     vdd = supply(args)
@@ -192,6 +212,11 @@ def cmd_standby(args):
     if len(parts) != 2:
         raise MeasureError(f"--windows {args.windows!r} is not two windows T0:T1,T1:T2")
     first, second = (parse_window(p) for p in parts)
+
+    # the sleep state must come from a DC operating point
+    log = os.path.join(folder, "run.log")
+    progress(f"standby: checking {log}")
+    check_log(log)
     strobes_path = input_path(args.strobes, folder)
     progress(f"standby: strobes {strobes_path}")
     strobes = read_strobes(strobes_path, STANDBY_PATTERNS)

@@ -11,7 +11,7 @@ import subprocess
 import sys
 
 from bidrow.bits import logic_level
-from bidrow.post import parse_window, run_dir, supply
+from bidrow.post import check_log, parse_window, run_dir, supply
 from bidrow.stimulus import unique_word
 from bidrow.waveform import MeasureError, read_table, window_average
 
@@ -45,13 +45,6 @@ CELLS = [(row, row) for row in range(16)] + [(row, 15 - row) for row in range(16
 TABLE_COLUMNS = ["corner", "vdd", "temp", "i_standby_ua", "settle_pct", "held_bits"]
 
 _FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
-# ngspice notes that mean the operating point was not solved as a DC point
-_NO_OPERATING_POINT = (
-    (re.compile(r"transient op started", re.IGNORECASE), "ngspice fell back to a transient operating point"),
-    (re.compile(r"operating point simulation skipped", re.IGNORECASE), "the operating point was skipped (uic)"),
-)
-
-
 def progress(message):
     print(f"standby_temp: {message}", file=sys.stderr, flush=True)
 
@@ -64,19 +57,6 @@ def preset_level(row, column):
     """Level that the standby preset gives a cell's node Q."""
     word = (row << 1) | (column & 1)
     return (unique_word(word) >> (column // 2)) & 1
-
-
-def check_log(path):
-    """Refuse a run whose operating point was not a DC solution."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: file not found")
-    text = path.read_text(errors="replace")
-    if "Initial Transient Solution" not in text:
-        raise MeasureError(f"{path}: no initial transient solution in the log")
-    for pattern, meaning in _NO_OPERATING_POINT:
-        if pattern.search(text):
-            raise MeasureError(f"{path}: {meaning}")
 
 
 def measure(table, vdd, windows):

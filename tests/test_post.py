@@ -303,6 +303,7 @@ def standby_case(tmp_path, faults=None, sign=1.0):
         columns[f"v(q{b})"] = np.interp(times, q_times, q_volts[:, b])
     table_file(tmp_path / "standby.dat", "time", times, columns)
     write_strobes(tmp_path / "retained.csv", strobes)
+    (tmp_path / "run.log").write_text("Note: Dynamic gmin stepping completed\n\nInitial Transient Solution\n")
     return tmp_path / "retained.csv"
 
 
@@ -339,6 +340,22 @@ def test_standby_one_lost_bit(capsys, tmp_path):
                                      "0:100,100:200,0:50"])
 def test_standby_refuses_bad_windows(capsys, tmp_path, windows):
     status, figures = standby_run(capsys, tmp_path, standby_case(tmp_path), windows)
+    assert status != 0 and figures == []
+
+
+@pytest.mark.parametrize("log", [
+    "Operating point simulation skipped by 'uic',\n  now using transient initial conditions.\n",
+    "Warning: Transient op started\nInitial Transient Solution\n",
+    "Total analysis time (seconds) = 3\n",
+    None,
+])
+def test_standby_refuses_a_run_without_a_dc_operating_point(capsys, tmp_path, log):
+    strobes = standby_case(tmp_path)
+    if log is None:
+        (tmp_path / "run.log").unlink()
+    else:
+        (tmp_path / "run.log").write_text(log)
+    status, figures = standby_run(capsys, tmp_path, strobes)
     assert status != 0 and figures == []
 
 
