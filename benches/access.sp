@@ -9,6 +9,9 @@
 .include "$ROOT/benches/harness.inc"
 .include "$ROOT/benches/access.stim"
 
+* cap the time step near each read
+.include "$ROOT/benches/access_grid.stim"
+
 * far row against a column of opposite data, awake
 .include "$ROOT/benches/access.preset"
 
@@ -16,8 +19,8 @@
 .save v(xdut.xcol0.xsa_x) v(xdut.xcol0.xsa_xb)
 
 * Start from the preset with uic. The operating point's gmin stepping took three quarters of the
-* run, and the first clock edge comes 10 ns after the rails are up. Steps of up to 2 ns between
-* cycles halve the run again and move no figure by more than 3 %.
+* run, and the first clock edge comes 10 ns after the rails are up. Between reads the step may
+* grow to 2 ns, while the time grid keeps it near 10 ps from each clock edge to past Q.
 .control
 tran 0.1n 150n 0 2n uic
 set wr_singlescale

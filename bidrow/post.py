@@ -208,10 +208,7 @@ def check_log(path):
 def cmd_standby(args):
     folder = run_dir(args)
     vdd = supply(args)
-    parts = args.windows.split(",")
-    if len(parts) != 2:
-        raise MeasureError(f"--windows {args.windows!r} is not two windows T0:T1,T1:T2")
-    first, second = (parse_window(p) for p in parts)
+    window = parse_window(args.window)
 
     # the sleep state must come from a DC operating point
     log = os.path.join(folder, "run.log")
@@ -223,13 +220,11 @@ def cmd_standby(args):
     data_path = os.path.join(folder, "standby.dat")
     progress(f"standby: reading {data_path}")
     table = read_table(data_path, ["i_vdd"] + Q_NAMES)
-    i1 = supply_current(table, first, "first window")
-    i2 = supply_current(table, second, "second window")
-    progress(f"standby: window means {i1:.6g} A and {i2:.6g} A")
+    current = supply_current(table, window, "standby window")
+    progress(f"standby: window mean {current:.6g} A")
     reads = sample_reads(table, strobes, vdd)
     return [
-        ("i_standby_ua", i2 * 1e6),
-        ("settle_pct", 100.0 * abs(i1 - i2) / i2),
+        ("i_standby_ua", current * 1e6),
         ("retained_bits", count_places(reads, "retained")),
     ]
 
@@ -359,7 +354,7 @@ def build_parser():
     p.set_defaults(run=cmd_function)
 
     p = sub.add_parser("standby", parents=[common, with_vdd], help="standby current, retention")
-    p.add_argument("--windows", required=True, help="two windows in ns: T0:T1,T1:T2")
+    p.add_argument("--window", required=True, help="window in ns: T0:T1")
     p.add_argument("--strobes", required=True, help="CSV time_ns,pattern,word,expected")
     p.set_defaults(run=cmd_standby)
 

@@ -307,26 +307,25 @@ def standby_case(tmp_path, faults=None, sign=1.0):
     return tmp_path / "retained.csv"
 
 
-def standby_run(capsys, tmp_path, strobes, windows="0:100,100:200"):
-    return run(capsys, "standby", "--dir", tmp_path, "--windows", windows, "--strobes", strobes,
+def standby_run(capsys, tmp_path, strobes, window="100:200"):
+    return run(capsys, "standby", "--dir", tmp_path, "--window", window, "--strobes", strobes,
                "--vdd", VDD)
 
 
 def test_standby_figures(capsys, tmp_path):
     status, figures = standby_run(capsys, tmp_path, standby_case(tmp_path))
     assert status == 0
-    assert [name for name, _ in figures] == ["i_standby_ua", "settle_pct", "retained_bits"]
+    assert [name for name, _ in figures] == ["i_standby_ua", "retained_bits"]
     figures = as_dict(figures)
     assert figures["i_standby_ua"] == pytest.approx(1.0, rel=1e-6)
-    assert figures["settle_pct"] == pytest.approx(20.0, rel=1e-5)  # |1.2 - 1.0| / 1.0
     assert figures["retained_bits"] == 256
 
 
-def test_standby_window_order_matters(capsys, tmp_path):
-    status, figures = standby_run(capsys, tmp_path, standby_case(tmp_path), "100:200,0:100")
-    figures = as_dict(figures)
-    assert figures["i_standby_ua"] == pytest.approx(1.2, rel=1e-6)
-    assert figures["settle_pct"] == pytest.approx(100 * 0.2 / 1.2, rel=1e-5)
+@pytest.mark.parametrize("window, current", [("0:100", 1.2), ("0:200", 1.1)])
+def test_standby_current_is_the_window_mean(capsys, tmp_path, window, current):
+    status, figures = standby_run(capsys, tmp_path, standby_case(tmp_path), window)
+    assert status == 0
+    assert as_dict(figures)["i_standby_ua"] == pytest.approx(current, rel=1e-6)
 
 
 def test_standby_one_lost_bit(capsys, tmp_path):
@@ -336,10 +335,9 @@ def test_standby_one_lost_bit(capsys, tmp_path):
     assert status == 0 and as_dict(figures)["retained_bits"] == 255
 
 
-@pytest.mark.parametrize("windows", ["0:100", "0:100,100:250", "0:100,100:100", "0-100,100:200",
-                                     "0:100,100:200,0:50"])
-def test_standby_refuses_bad_windows(capsys, tmp_path, windows):
-    status, figures = standby_run(capsys, tmp_path, standby_case(tmp_path), windows)
+@pytest.mark.parametrize("window", ["0:100,100:200", "100:100", "200:100", "0-100", "0:250", ""])
+def test_standby_refuses_bad_windows(capsys, tmp_path, window):
+    status, figures = standby_run(capsys, tmp_path, standby_case(tmp_path), window)
     assert status != 0 and figures == []
 
 
