@@ -243,9 +243,9 @@ at every corner even with the transistor read's latch figure.
 
 The model bench runs its transistor read with 10 ps steps. At the access bench's steps (about
 90 ps during a read) the wordline's 50 % point and SAE came 0.1 ns late at tt and the bitline
-differential read 4.6 % high (509 against 487 mV). The access bench keeps its longer steps, which
-cost a sixth of the time, because every row it judges keeps a wide margin. A run with 20 ps steps
-took four minutes and stopped on a time step too small at its last point.
+differential read 4.6 % high (509 against 487 mV). The access bench kept its longer steps at
+first, and a grid of breakpoints now caps them near each read (see "The access figures rested on
+90 ps steps").
 
 ## The SAE slip moves the model
 
@@ -273,3 +273,28 @@ every node to ground, which is most of the current up to 55 C. The sweep therefo
 lower gmin, where the operating point above 55 C needs true gmin stepping, and takes about 83
 CPU-minutes. The standby bench stays at the default gmin, so its 27.0 nA at ff_hot is the
 conservative figure (23.7 nA with the lower gmin).
+
+## The access figures rested on 90 ps steps
+
+The access bench let ngspice choose its step through each read, and at fs_hot it took about 90 ps
+around SAE, whose edge lasts about 50 ps (39 time points from the clock edge to 3.5 ns after it,
+`signoff sim signoff/bidrow.toml access --corner fs_hot` on commit cc316b4). The bitline and
+latch-node differentials were interpolated across the SAE edge and the access time across the Q
+edge, and read from 1 to 18 % high, read by read. A PWL source that drives nothing
+(benches/access_grid.stim, written by bidrow/stimulus.py) now puts a breakpoint every 20 ps from
+each clock edge to 3.5 ns after it, which keeps the step at or under 10.5 ps there. Between reads
+the step may still grow to 2 ns.
+
+To show that the grid is fine enough, the same bench was run with a 10 ps grid over the same
+span, from a scratch deck. The table gives the worst of the six reads at fs_hot, on the macro with
+the extracted slice.
+
+| Figure | Free step | 20 ps grid | 10 ps grid | Largest change of one read, 20 to 10 ps |
+|---|---|---|---|---|
+| Access time (ns) | 2.23 | 2.08 | 2.08 | 0.05 % |
+| Bitline differential at SAE (mV) | 350 | 329 | 329 | 0.08 % |
+| Latch-node differential at SAE (mV) | 148 | 147 | 147 | 0.27 % |
+
+Halving the step near each read moved no figure of any read by more than 0.3 %. The grid raises
+the bench's analysis time at fs_hot from 31 s to about 3 minutes, and the 10 ps grid to about 5.
+Tightening ngspice's truncation error tolerance (trtol=1) instead still left 92 ps steps.
