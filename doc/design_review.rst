@@ -47,9 +47,11 @@ them.
      - The function and standby benches start in sleep with the array preset, from the
        collapsed rail: cells, output latches and the always-on sleep nodes are given and the
        rest of the macro starts at 0 V (an operating point in sleep with a preset did not
-       converge in reasonable time, see the design notes). The standby bench sleeps 40 us and
-       takes the current over two successive 10 us windows, which must agree within 2 %.
-     - standby_settle, standby_retention and function_unique rows.
+       converge in reasonable time, see the design notes). The standby bench now starts from the
+       DC operating point in sleep with the preset held, so VDDP and the bitlines start at their
+       leakage balance (G5 below).
+     - standby_retention and function_unique rows; the standby bench refuses a run whose sleep
+       state is not a DC solution (tests/test_post.py).
    * - R4
      - A count of correct read bits passes with 256 wrong bits when a pattern is read more than
        once.
@@ -152,8 +154,8 @@ them.
      - minor
      - Already handled: at ff_hot the bitlines reach 1.97 V by 30 us (a 50 us sleep of the
        standby deck), and the windows (20 to 30 and 30 to 40 us) agree within 0.013 % (standby
-       bench in the CI run).
-     - standby_settle row.
+       bench in the CI run). The standby bench now starts at the bitlines' DC balance (G5 below).
+     - standby bench from its DC operating point.
    * - D3
      - With SAE 0.4 to 0.7 ns after the wordline, taking SAE from the chain's midpoint still leaves
        about 200 mV at sf_cold (the reviewer's hand estimate, not simulated), so the planned fault
