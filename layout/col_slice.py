@@ -2,6 +2,7 @@
 # Column slice layout
 
 import pathlib
+import sys
 
 import klayout.db as db
 
@@ -358,77 +359,91 @@ def sense_core():
 
 
 def ring(y):
-    """Guard ring with the cross-coupled pair (ABBA) and a dummy at each end; y is the ring's bottom."""
-    height, py = RING_HEIGHT, y + 0.885
-    top = y + height
+    """Guard ring round the cross-coupled pair; y is the ring's bottom."""
+    top = y + RING_HEIGHT
 
-    # Draw the p+ ring, contacted all round. Its sides are notched beside the butted dummy sources,
-    # because a p+ corner within 0.125 of the n+ fails Magic's butted-junction rule.
+    # draw the p+ ring, contacted all round
     box("tap", 0, y, WIDTH, y + 0.29)
     box("tap", 0, top - 0.29, WIDTH, top)
     box("tap", 0, y, 0.255, top)
     box("tap", WIDTH - 0.255, y, WIDTH, top)
-    box("tap", 0, py, 0.38, py + 1.0)
-    box("tap", WIDTH - 0.38, py, WIDTH, py + 1.0)
     licon_row(y + 0.145, 0.15, WIDTH - 0.15)
     licon_row(top - 0.145, 0.15, WIDTH - 0.15)
     for x in (0.145, WIDTH - 0.145):
         licons(x, y + 0.35, top - 0.35)
         box("li", x - 0.085, y + 0.06, x + 0.085, top - 0.06)
-    box("psdm", 0, y - 0.125, WIDTH, py - 0.125)
-    box("psdm", 0, py + 1.125, WIDTH, top + 0.125)
-    box("psdm", 0, py - 0.125, 0.38, py + 1.125)
-    box("psdm", WIDTH - 0.38, py - 0.125, WIDTH, py + 1.125)
-    box("nsdm", 0.38, py - 0.125, WIDTH - 0.38, py + 1.125)
+    box("psdm", 0, y - 0.125, WIDTH, y + 0.415)
+    box("psdm", 0, top - 0.415, WIDTH, top + 0.125)
+    box("psdm", 0, y - 0.125, 0.38, top + 0.125)
+    box("psdm", WIDTH - 0.38, y - 0.125, WIDTH, top + 0.125)
 
-    # pair, in ABBA order: X | XB | FOOT | X | XB | X | FOOT | XB | X
-    items = ["X", ("XB", 0.5), ("FOOT", 0.28), ("X", 0.5), ("XB", 0.28), ("X", 0.5), ("FOOT", 0.28), ("XB", 0.5), "X"]
-    pair = Strip(AXIS - 1.685, py, "n", 1.0, items)
-    implants["n"] -= db.Region(db.Box(0, um(py - 1), um(WIDTH), um(py + 2)))
+    # Draw the pair on one diffusion, running up the axis. Its own implant is drawn here and kept
+    # out of the merged ones, so that it never joins the foot switch's across the ring.
+    half, bottom = PAIR_FINGER / 2, y + PAIR_GAP
+    box("diff", AXIS - half, bottom, AXIS + half, bottom + PAIR_LENGTH)
+    box("nsdm", AXIS - half - 0.125, bottom - 0.125, AXIS + half + 0.125, bottom + PAIR_LENGTH + 0.125)
+    gates = [bottom + PAIR_END + k * PAIR_PITCH + PAIR_L / 2 for k in range(len(PAIR_ORDER))]
+    regions = [bottom + 0.125] + [g + PAIR_PITCH / 2 for g in gates[:-1]] + [bottom + PAIR_LENGTH - 0.125]
 
-    # add the dummies, sources butted against the ring, every terminal on the ring
-    for side in (1, -1):
-        edge = 0.38 if side == 1 else WIDTH - 0.38
-        inner = edge + side * 1.065
-        box("diff", edge, py, inner, py + 1.0)
-        gate = (edge + side * 0.3, edge + side * 0.8)
-        box("poly", min(gate), py - 0.13, max(gate), py + 1.41)
-        licons(edge + side * 0.125, py, py + 1.0)
-        licons(inner - side * 0.125, py, py + 1.0)
-        box("li", min(edge - side * 0.235, edge + side * 0.21), py, max(edge - side * 0.235, edge + side * 0.21), py + 1.0)
-        link(inner - side * 0.125, y + 0.06, py + 0.5)
-        centred("licon", sum(gate) / 2, py + 1.275, 0.17, 0.17)
-        centred("npc", sum(gate) / 2, py + 1.275, 0.37, 0.37)
-        link(sum(gate) / 2, py + 1.11, top - 0.06)
+    # Contact the gates of the X-drain fingers (A) on the left, of the XB-drain fingers (B) on the
+    # right, and the dummies on the left close in, clear of the XB riser.
+    for kind, yg in zip(PAIR_ORDER, gates):
+        xg = {"A": X_PAIR_XB, "B": X_PAIR_X, "D": AXIS - half - 0.3}[kind]
+        left, right = (AXIS - half - 0.13, xg + 0.135) if kind == "B" else (xg - 0.135, AXIS + half + 0.13)
+        box("poly", left, yg - PAIR_L / 2, right, yg + PAIR_L / 2)
+        poly_contact(xg, yg)
 
-    # contact the X gates below and the XB gates above
-    for index, level in ((0, 1.275), (1, -0.275), (2, -0.275), (3, 1.275)):
-        net, gx1, gx2, _, _ = pair.gates[index]
-        box("poly", gx1, py - 0.41 if level < 0 else py + 1.0, gx2, py if level < 0 else py + 1.41)
-        centred("licon", pair.gx(index), py + level, 0.17, 0.17)
-        centred("npc", pair.gx(index), py + level, 0.37, 0.37)
-    box("li", pair.cx(0) - 0.085, py - 0.36, pair.cx(4) + 0.085, py - 0.19)
-    box("li", 1.9, py + 1.19, 4.9, py + 1.36)
-    link(pair.cx(0), py - 0.36, py + 0.5)
-    link(pair.cx(4), py - 0.36, py + 0.5)
-    link(pair.cx(2), py + 0.5, py + 1.36)
+    # strap each region across the diffusion, drains out to their gate spines
+    nets = ["FOOT"] + [pair_region(k) for k in range(len(PAIR_ORDER) - 1)] + ["FOOT"]
+    for net, yr in zip(nets, regions):
+        licon_row(yr, AXIS - half + 0.06, AXIS + half - 0.06)
+        if net == "X":
+            box("li", AXIS, yr - 0.085, X_PAIR_X + 0.085, yr + 0.085)
+        elif net == "XB":
+            box("li", X_PAIR_XB - 0.085, yr - 0.085, AXIS, yr + 0.085)
+        else:
+            mcon(AXIS, yr)
+    active = [k for k, kind in enumerate(PAIR_ORDER) if kind != "D"]
+    drains = [yr for net, yr in zip(nets, regions) if net == "X"]
+    link(X_PAIR_XB, gates[active[0]], gates[active[-1]])
+    link(X_PAIR_X, gates[active[0]], gates[active[-1]])
 
-    # carry FOOT across the middle on met1 and out past the X contacts
-    for index in (1, 3):
-        mcon(pair.cx(index), py + 0.5)
-    hwire("met1", pair.cx(1), XNF_X + 0.195, py + 0.5, 0.23)
+    # Tie each end's dummy gates to FOOT, the diffusion on both their sides, so that LVS drops
+    # them as shorted devices. Gates on VSS would leave them as devices from FOOT to FOOT.
+    for first, last in ((0, active[0] - 1), (active[-1] + 1, len(PAIR_ORDER) - 1)):
+        link(AXIS - half - 0.3, gates[first], gates[last])
+        for k in range(first, last):
+            box("li", AXIS - half - 0.3, regions[k + 1] - 0.085, AXIS, regions[k + 1] + 0.085)
 
-    # land X on its li line from below, lift XB on met2 to its line above
-    xb, xx = AXIS - 1.02, AXIS + 1.02
-    mcon(xx, py - 0.275)
-    via1(xb, py - 0.275)
-    vwire("met2", xb, py - 0.275, py + 1.275)
-    via1(xb, py + 1.275)
-    mcon(xb, py + 1.275)
+    # take X and XB on from the risers below to equal spines
+    for x in (X_PAIR_XB, X_PAIR_X):
+        vwire("met1", x, RING_Y + 0.5, drains[0])
+        mcon(x, drains[0])
+
+    # Load X with a met1 stub out to the right. The sense core puts 0.13 fF more wiring on XB than
+    # on X, mostly to VDD and VDDP, and the stub's length zeroes the extracted slice's offset at tt.
+    stub = [yg for kind, yg in zip(PAIR_ORDER, gates) if kind == "B"][1]
+    mcon(X_PAIR_X, stub)
+    hwire("met1", X_PAIR_X, X_PAIR_X + X_TRIM, stub)
+
+    # Run FOOT down its spine and across on met2 to the foot switch. The met2 runs on over XB as
+    # far as it does over X, so that FOOT's fall kicks both alike.
+    vwire("met1", AXIS, regions[0], regions[-1])
+    via1(AXIS, regions[0])
+    hwire("met2", 2 * AXIS - XNF_X - 0.125, XNF_X + 0.125, regions[0], TRACK)
+    via1(XNF_X + 0.125, regions[0])
 
     # Tie the ring to VSS here only. It is the slice's one substrate tap, so LVS sees this tie.
     stack(X_VSS, y + 0.145)
-    return pair, py
+    return regions[0]
+
+
+def pair_region(k):
+    """Net of the region above gate k of the pair: the drain between a device's two fingers."""
+    below, above = PAIR_ORDER[k], PAIR_ORDER[k + 1]
+    if below == above and below != "D" and PAIR_ORDER[:k + 1].count(below) % 2 == 1:
+        return "X" if below == "A" else "XB"
+    return "FOOT"
 
 
 def column(ring_top):
@@ -502,17 +517,18 @@ def column(ring_top):
 
 
 def main():
-    out = pathlib.Path("build/gds/col_slice.gds")
+    out = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/col_slice.gds")
     print("col_slice: write driver")
     write_driver()
     print("col_slice: sense amplifier")
     foot = sense_core()
-    pair, py = ring(RING_Y)
+    print("col_slice: input pair and guard ring")
+    foot_y = ring(RING_Y)
     print("col_slice: column mux and precharge")
     nwell, dl, dlb = column(RING_Y + RING_HEIGHT)
 
     # drop FOOT from the pair to the foot switch
-    vwire("met1", foot.cx(0), foot.y2 - 0.3, py + 0.5)
+    vwire("met1", foot.cx(0), foot.y2 - 0.3, foot_y)
     mcon(foot.cx(0), foot.y2 - 0.3)
 
     # met3 risers
@@ -566,8 +582,19 @@ NOR_Y = LATCH_Y + 2.95
 XNF_X = AXIS + 2.005
 SO_OFFSET = 1.75
 OUT_TRACK = NOR_Y + 2.8
-RING_Y, RING_HEIGHT = NOR_Y + 3.0, 2.77
-TOP_TAP = RING_Y + 12.35
+X_PAIR_XB, X_PAIR_X = AXIS - 1.02, AXIS + 1.02
+X_TRIM = 1.4
+RING_Y = NOR_Y + 3.0
+
+# Input pair, bottom to top: D a dummy gate, A a finger with its drain on X, B one with its drain
+# on XB. Two dummies at each end halve the mean offset that the diffusion's length leaves.
+PAIR_ORDER = "DDAABBBBAADD"
+PAIR_FINGER, PAIR_L, PAIR_REGION, PAIR_END = 1.0, 0.5, 0.28, 0.265
+PAIR_PITCH = PAIR_L + PAIR_REGION
+PAIR_LENGTH = round(2 * PAIR_END + len(PAIR_ORDER) * PAIR_L + (len(PAIR_ORDER) - 1) * PAIR_REGION, 3)
+PAIR_GAP = 0.6
+RING_HEIGHT = round(PAIR_LENGTH + 2 * PAIR_GAP, 3)
+TOP_TAP = RING_Y + RING_HEIGHT + 9.58
 HEIGHT = round(TOP_TAP + 0.45, 3)
 
 
