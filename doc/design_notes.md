@@ -273,3 +273,60 @@ every node to ground, which is most of the current up to 55 C. The sweep therefo
 lower gmin, where the operating point above 55 C needs true gmin stepping, and takes about 83
 CPU-minutes. The standby bench stays at the default gmin, so its 27.0 nA at ff_hot is the
 conservative figure (23.7 nA with the lower gmin).
+
+## The input pair on one diffusion
+
+The pair's end dummies were separate islands, so the X-side fingers sat at the bare ends of the
+pair's diffusion, and the kit's length-of-diffusion model gave them a threshold about 8 mV above the
+XB side's (one nfet 1/0.5 at tt). Neither the extracted netlist, which carries no sa or sb, nor a
+sigma statistic shows that. The pair is now drawn up the slice's axis on one diffusion, in the row
+D D S A X A S B XB B S B XB B S A X A S D D, with every device in two 1/0.5 fingers around its own
+drain, so the X and XB drains are equal. The diffusion is 9.61 um long, which does not fit across
+the 6.8 um slice, and the slice grew from 174.9 to 229.5 um2.
+
+The finger width was chosen from the offset sigma on the schematic slice at fs_hot (30 samples,
+`signoff sim signoff/col_slice.toml sa_offset --corner fs_hot --schematic`, from commit cc316b4):
+
+| Pair | Sigma (mV) |
+|---|---|
+| Four 1/0.5 devices, as drawn before | 7.08 |
+| Eight 0.5/0.5 fingers | 8.84 |
+| Eight 0.75/0.5 fingers | 6.73 |
+| Eight 1/0.5 fingers | 5.84 |
+
+The 1 um fingers were kept, because the extracted slice reads about a fifth above the schematic.
+The number of dummies was chosen from the mean offset bench (schematic senseamp with the drawn sa
+and sb). One dummy at each end left -1.77, -1.66 and -1.89 mV at tt, fs_hot and ss_cold, and two
+left -0.85, -0.80 and -0.90 mV, so two are drawn. With sa and sb left off the same deck gives
+-0.005 mV.
+
+The dummy gates are tied to FOOT, the diffusion on both their sides. Tied to VSS they were
+extracted as devices from FOOT to FOOT with their gates on VSS, which LVS does not drop, and the
+match failed.
+
+The equal drains uncovered a wiring imbalance in the sense core. XB carries 0.13 fF more than X,
+mostly to VDD and VDDP, and the extracted slice's nominal offset (the sa_offset deck with mismatch
+off and a finer search) went from -0.08 mV in the old drawing to +3.89 mV at tt. The old X end
+drains had hidden it. A met1 stub on X, 1.4 um long, brings it to 0.17, 0.18, 0.81, -0.51 and
+1.07 mV at tt, fs_hot, ss_cold, ff_hot and sf_cold. Stubs of 0.8 and 1.6 um gave 1.60 and -0.40 mV
+at tt.
+
+The macro's configuration simulates the column slice extracted, and signoff drops a deck's own
+copy of any of its cells, so the mean offset deck's include of the hand-written senseamp was
+dropped and the deck failed. The senseamp is therefore listed as a cell of its own in
+signoff/bidrow.toml. The extracted slice is flat, so this does not change what the other benches
+simulate (the access bench's cells still hold the extracted col_slice).
+
+With the stub in place, the slice and the macro gave these figures. Each was run on the tree of
+commit d288df7, one corner at a time, on the extracted slice except the mean offset row, which is
+the schematic senseamp with its drawn sa and sb.
+
+| Run | Corner | Figure |
+|---|---|---|
+| `signoff sim signoff/col_slice.toml sa_offset` | tt | sigma 5.41 mV, mean of 30 samples -0.57 mV |
+| `signoff sim signoff/col_slice.toml sa_offset` | fs_hot | sigma 5.43 mV (8.34 mV before), mean -0.87 mV |
+| `signoff sim signoff/bidrow.toml access` | fs_hot | latch_diff 114.2 mV (148.1 mV before), bl_diff 331.8 mV, access 2.26 ns |
+| `signoff sim signoff/bidrow.toml sa_mean_offset` | tt, ss_cold, ff_hot, sf_cold, fs_hot | -0.85, -0.90, -0.78, -0.90, -0.80 mV |
+
+The latch-node differential fell by a fifth, because the larger pair loads X and XB. The offset
+bench's resolve time at fs_hot is 0.25 to 0.27 ns over its samples.
