@@ -19,14 +19,16 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # transient benches
 STEP_PS = 10
 READ_SPAN_NS = 3.0
+TIMING_EDGE_NS = 3.0
 COLUMN_STOP_NS = 3.0
 PRECHARGE_OFF_NS = 0.5
 WORDLINE_ON_NS = 1.2
 WORDLINE_OFF_NS = 2.5
 
-# The block bench's capacitance and resistance are fitted over the develop window, never
-# over less than this, so that the data line and latch nodes have moved far enough to fit.
-FIT_FLOOR_NS = 0.15
+# Fit the column bench over this span after its own wordline's 50 % point. It holds the
+# longest develop window of the timing bench over the five corners (0.418 ns at ss_cold), so
+# the fitted swing covers the swing that the model integrates over at every corner.
+FIT_SPAN_NS = 0.45
 
 # A wordline edge starts where it leaves 5 % of the supply.
 EDGE_START = 0.05
@@ -37,6 +39,15 @@ DELVTO_STEP_V = 0.01
 # noise band of the sense amplifier estimate
 NOISE_START_HZ = 1e3
 NOISE_STOP_HZ = 1e12
+
+# sense amplifier offset: fixed seeds of the slice's mismatch run, bisection range and steps
+OFFSET_SEEDS = tuple(range(1, 11))
+OFFSET_RANGE_V = 0.08
+OFFSET_STEPS = 10
+OFFSET_SOURCE_OHM = 10e3
+OFFSET_LOAD_F = 15e-15
+OFFSET_COMMON_DROP_V = 0.2
+OFFSET_SAE_NS = 3.5
 
 NFET = "sky130_fd_pr__nfet_01v8"
 CELL_DEVICES = {"pass": "xpg", "pull_down": "xpd"}
@@ -95,6 +106,17 @@ def edge_start(t, wordline, t_half, vdd):
     return float(t[k] + frac * (t[k + 1] - t[k]))
 
 
+def develop_window(t, clk, wordline, sae, vdd, after):
+    """Wordline and SAE 50 % points on the first clock edge after `after`, and SAE minus WL."""
+    half = 0.5 * vdd
+    t_clk = crossing(t, clk, half, "rise", after=after)
+    t_wl = crossing(t, wordline, half, "rise", after=t_clk)
+    t_sae = crossing(t, sae, half, "rise", after=t_clk)
+    if not t_sae > t_wl:
+        raise MeasureError(f"SAE fires {(t_wl - t_sae) * 1e12:.1f} ps before the wordline")
+    return {"clk": t_clk, "wl": t_wl, "sae": t_sae, "window": t_sae - t_wl}
+
+
 def effective_time(t, current, start, end):
     """Read current (the peak in the window) and t_eff = integral of I dt / I_read."""
     times, values = clip(t, current, start, end)
@@ -104,22 +126,27 @@ def effective_time(t, current, start, end):
     return trapezoid(times, values) / i_read, i_read
 
 
-def bitline_waveforms(t, current, c_bitline, c_latch_side, g_zero, g_slope, tau_latch):
+def conductance(law, v1):
+    """G = G0 + G1 V1 + G2 V1^2 of the mux and isolation devices at a bitline swing V1."""
+    g_zero, g_slope, g_curve = law
+    return g_zero + g_slope * v1 + g_curve * v1 * v1
+
+
+def bitline_waveforms(t, current, c_bitline, c_latch_side, law, tau_latch):
     """Differentials of the two bitline nodes and the latch nodes, driven by `current`.
 
-    C1 dV1/dt = I - G (V1 - V2), C2 dV2/dt = G (V1 - V2) with G = G0 + G1 V1, and the latch
-    nodes trail V2 with tau_latch. Starts from zero and is integrated by Heun's rule on a
-    uniform grid, with the current interpolated linearly. Returns the grid and the three
-    differentials on it.
+    C1 dV1/dt = I - G (V1 - V2), C2 dV2/dt = G (V1 - V2) with G from the conductance law, and
+    the latch nodes trail V2 with tau_latch. Starts from zero and is integrated by Heun's rule
+    on a uniform grid, with the current interpolated linearly.
     """
     t, current = check_series(t, current)
-    for name, value in (("C1", c_bitline), ("C2", c_latch_side), ("G0", g_zero),
+    for name, value in (("C1", c_bitline), ("C2", c_latch_side), ("G0", law[0]),
                         ("latch time constant", tau_latch)):
         if not (math.isfinite(value) and value > 0):
             raise MeasureError(f"{name} {value!r} is not a positive number")
-    if not math.isfinite(g_slope):
-        raise MeasureError(f"G1 {g_slope!r} is not a number")
-    fastest = min(c_bitline * c_latch_side / (c_bitline + c_latch_side) / g_zero, tau_latch)
+    if not all(math.isfinite(g) for g in law):
+        raise MeasureError(f"conductance law {law!r} is not a set of numbers")
+    fastest = min(c_bitline * c_latch_side / (c_bitline + c_latch_side) / law[0], tau_latch)
     span = t[-1] - t[0]
     steps = int(min(400000, max(2000, math.ceil(200 * span / fastest))))
     grid = np.linspace(t[0], t[-1], steps + 1)
@@ -128,10 +155,10 @@ def bitline_waveforms(t, current, c_bitline, c_latch_side, g_zero, g_slope, tau_
 
     def slope(state, i):
         v1, v2, latch = state
-        conductance = g_zero + g_slope * v1
-        if not conductance > 0:
+        g = conductance(law, v1)
+        if not g > 0:
             raise MeasureError(f"the bitline swings to {v1:.4g} V, past the fitted conductance law")
-        through = conductance * (v1 - v2)
+        through = g * (v1 - v2)
         return np.array([(i - through) / c_bitline, through / c_latch_side,
                          (v2 - latch) / tau_latch])
 
@@ -143,25 +170,19 @@ def bitline_waveforms(t, current, c_bitline, c_latch_side, g_zero, g_slope, tau_
     return grid, states[:, 0], states[:, 1], states[:, 2]
 
 
-def bitline_nodes(t, current, c_bitline, c_latch_side, g_zero, g_slope, tau_latch):
+def bitline_nodes(t, current, c_bitline, c_latch_side, law, tau_latch):
     """The three differentials of bitline_waveforms at the last time."""
-    _, v1, v2, latch = bitline_waveforms(t, current, c_bitline, c_latch_side, g_zero, g_slope,
-                                         tau_latch)
+    _, v1, v2, latch = bitline_waveforms(t, current, c_bitline, c_latch_side, law, tau_latch)
     return float(v1[-1]), float(v2[-1]), float(latch[-1])
 
 
-def lumped_bitline(charge_removed, c_bitline, c_latch_side):
-    """The bitline of a single lumped capacitance, for comparison."""
-    return charge_removed / (c_bitline + c_latch_side)
-
-
-def error_probability(latch_diff, sigma_offset, sigma_cell, noise):
-    """Chance that the latch-node differential falls inside the Gaussian spread of the sense
-    amplifier's offset, the cell current and the input noise. Returns (p, log10 p)."""
+def error_probability(latch_diff, mean_offset, sigma_offset, sigma_cell, noise):
+    """Chance that the latch-node differential, less the offset's mean in the worse direction,
+    falls inside the Gaussian spread of offset, cell current and noise. Returns (p, log10 p)."""
     spread = math.sqrt(sigma_offset ** 2 + sigma_cell ** 2 + noise ** 2)
     if not spread > 0:
         raise MeasureError("offset, cell and noise spreads are all zero")
-    z = latch_diff / spread
+    z = (latch_diff - abs(mean_offset)) / spread
     return float(ndtr(-z)), float(log_ndtr(-z) / math.log(10))
 
 
@@ -171,7 +192,17 @@ def error_pct(model, tran):
     return abs(model - tran) / abs(tran) * 100.0
 
 
-# ------------------------------------------------------------------ fits to the block bench
+def offset_statistics(samples):
+    """Mean and sample sigma of the offsets of a mismatch run."""
+    values = np.asarray(samples, dtype=float)
+    if values.size < 2:
+        raise MeasureError(f"{values.size} offset samples, at least 2 needed for a sigma")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("an offset sample is not a number")
+    return float(np.mean(values)), float(np.std(values, ddof=1))
+
+
+# ------------------------------------------------------------------ fits to the column bench
 
 
 def fit_bitline(q, d1):
@@ -210,33 +241,35 @@ def fit_resistance(drop_integral, charge_through):
 
 
 def fit_conductance_law(t, d1, v2, c_side, start, mask):
-    """G0 and G1 of G = G0 + G1 V1, from C2 V2(t) = integral from start of G (V1 - V2) dt.
+    """G0, G1 and G2 of G = G0 + G1 V1 + G2 V1^2, from C2 V2(t) = integral from start of
+    G (V1 - V2) dt, which is linear in the three.
 
-    The mux is a transmission gate whose PMOS conducts in proportion to its overdrive, which
-    falls with the bitline, so its conductance is taken as linear in the bitline's swing.
+    The mux is a transmission gate. Its PMOS loses overdrive as the bitline falls, and its NMOS
+    takes over once the swing passes its threshold, so the conductance dips and rises again.
     """
     t, d1 = check_series(t, d1)
     drop = d1 - np.asarray(v2, dtype=float)
-    if np.count_nonzero(mask) < 3:
+    if np.count_nonzero(mask) < 4:
         raise MeasureError("too few points to fit the mux and isolation conductance")
 
     def integral(y):
         running = cumulative(t, y)
         return (running - np.interp(start, t, running))[mask]
 
-    matrix = np.column_stack([integral(drop), integral(drop * d1)])
+    matrix = np.column_stack([integral(drop * d1 ** power) for power in range(3)])
     target = c_side * np.asarray(v2, dtype=float)[mask]
-    g_zero, g_slope = np.linalg.lstsq(matrix, target, rcond=None)[0]
+    law = tuple(float(g) for g in np.linalg.lstsq(matrix, target, rcond=None)[0])
     widest = float(np.max(d1[mask]))
-    if not (g_zero > 0 and g_zero + g_slope * widest > 0):
+    lowest = float(np.min(conductance(law, np.linspace(0, widest, 101))))
+    if not lowest > 0:
         raise MeasureError(
-            f"conductance {g_zero:.4g} S + {g_slope:.4g} S/V is not positive over the fitted "
-            f"swing of {widest:.4g} V"
+            f"conductance {law[0]:.4g} S {law[1]:+.4g} S/V {law[2]:+.4g} S/V^2 falls to "
+            f"{lowest:.4g} S within the fitted swing of {widest:.4g} V"
         )
-    return float(g_zero), float(g_slope)
+    return law
 
 
-# ------------------------------------------------------------------ mismatch law
+# ------------------------------------------------------------------ kit and netlists
 
 
 def read_text(path, what):
@@ -261,6 +294,18 @@ def kit_model_files(header_text):
         if name not in found:
             raise MeasureError(f"the simulation header includes no {name}")
     return found["models_global.spice"], found["models_fet.spice"]
+
+
+def mismatch_header(header_text, seed):
+    """The simulation header with the kit's mismatch switched on and the seed set."""
+    switch = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", re.I | re.M)
+    seed_line = re.compile(r"^\.option\s+seed\s*=\s*\d+\s*$", re.I | re.M)
+    for pattern, what in ((switch, "MC_MM_SWITCH=0"), (seed_line, "seed")):
+        count = len(pattern.findall(header_text))
+        if count != 1:
+            raise MeasureError(f"the simulation header has {count} {what} lines, expected one")
+    text = switch.sub(".param MC_MM_SWITCH=1", header_text)
+    return seed_line.sub(f".option seed={int(seed)}", text)
 
 
 _NUMBER = r"([0-9]*\.?[0-9]+(?:[eE][+-]?[0-9]+)?)"
@@ -305,21 +350,6 @@ def threshold_sigma(law, w, l):
     return constant / math.sqrt(w * l) * scale
 
 
-def side_sigma(law, devices):
-    """Threshold sigma of devices in parallel, each weighted by its width."""
-    if not devices:
-        raise MeasureError("a side of the pair has no device")
-    total = sum(w for w, _ in devices)
-    return math.sqrt(sum((w * threshold_sigma(law, w, l)) ** 2 for w, l in devices)) / total
-
-
-def pair_offset_sigma(law, side_x, side_xb):
-    return math.hypot(side_sigma(law, side_x), side_sigma(law, side_xb))
-
-
-# ------------------------------------------------------------------ netlist and preset
-
-
 def subckt_lines(text, name):
     """Instance lines of one subcircuit, continuation lines joined."""
     lines, inside, found = [], False, False
@@ -353,34 +383,6 @@ def device_size(tokens, where):
         raise MeasureError(f"{where}: no numeric w and l") from None
 
 
-def sense_pair(netlist_text):
-    """Widths and lengths of the sense amplifier's cross-coupled NMOS, by side.
-
-    The drawn slice is flat (latch nodes xsa_x and xsa_xb); the schematic keeps them inside
-    senseamp as x and xb.
-    """
-    for cell, x, xb in (("col_slice", "xsa_x", "xsa_xb"), ("senseamp", "x", "xb")):
-        try:
-            lines = subckt_lines(netlist_text, cell)
-        except MeasureError:
-            continue
-        side_x, side_xb = [], []
-        for line in lines:
-            tokens = line.split()
-            if len(tokens) < 6 or tokens[5].lower() != NFET:
-                continue
-            drain, gate, source = (tok.lower() for tok in tokens[1:4])
-            if gate == xb and x in (drain, source):
-                side_x.append(device_size(tokens, line))
-            elif gate == x and xb in (drain, source):
-                side_xb.append(device_size(tokens, line))
-        if side_x or side_xb:
-            if not (side_x and side_xb):
-                raise MeasureError(f"the sense pair in {cell} has devices on one side only")
-            return side_x, side_xb
-    raise MeasureError("no cross-coupled sense pair in col_slice or senseamp")
-
-
 def cell_sizes(netlist_text):
     """Width and length of the cell's pass gate and pull-down, from sram6t."""
     sizes = {}
@@ -398,33 +400,74 @@ def cell_sizes(netlist_text):
     return {role: sizes[role].pop() for role in CELL_DEVICES}
 
 
+def wire_loads(text, cell):
+    """Node and value of every capacitor of one subcircuit, nodes in lower case."""
+    loads = []
+    for line in subckt_lines(text, cell):
+        tokens = line.split()
+        if not tokens[0].lower().startswith("c"):
+            continue
+        if len(tokens) != 4 or tokens[2].lower() != "vss":
+            raise MeasureError(f"{cell}: wire load {line!r} is not 'C node VSS value'")
+        loads.append((tokens[1].lower(), tokens[3]))
+    if not loads:
+        raise MeasureError(f"{cell} has no wire loads")
+    return loads
+
+
 _PRESET = re.compile(r"v\(xdut\.xarray\.xr(\d+)c(\d+)\.q\)\s*=\s*\{([01])\*vdd\}")
 
 
-def column_data(preset_text, column, rows=stimulus.ROWS):
-    """Stored value of every cell of one column, from an array preset."""
+def preset_cells(preset_text, rows=stimulus.ROWS, columns=stimulus.COLUMNS):
+    """Stored value of every cell, keyed by (row, column), from an array preset."""
     values = {}
     for line_no, line in enumerate(preset_text.splitlines(), 1):
         if not line.strip() or line.startswith("*"):
             continue
         if not line.lower().startswith(".ic"):
             raise MeasureError(f"preset line {line_no}: not an .ic line: {line[:60]!r}")
-        for row, col, value in _PRESET.findall(line):
-            if int(col) == column:
-                values[int(row)] = int(value)
-    missing = [r for r in range(rows) if r not in values]
+        for row, column, value in _PRESET.findall(line):
+            values[int(row), int(column)] = int(value)
+    missing = [(r, c) for r in range(rows) for c in range(columns) if (r, c) not in values]
     if missing:
-        raise MeasureError(f"the preset holds no value for column {column}, rows {missing}")
+        raise MeasureError(f"the preset holds no value for {len(missing)} cells, first "
+                           f"row {missing[0][0]} column {missing[0][1]}")
     return values
+
+
+def first_read():
+    """Word, row, column and stored value of the access stimulus's first read of Q0."""
+    edge, word, write, _ = stimulus.access_schedule().cycles[0]
+    if write:
+        raise MeasureError("the access stimulus does not start with a read")
+    row, column = stimulus.cell_of(word, 0)
+    value = stimulus.access_word(word) & 1
+    # The cell pulls the bitline on the side that holds 0.
+    return {"edge_ns": edge, "word": word, "row": row, "column": column, "value": value,
+            "side": "r" if value else "l"}
 
 
 # ------------------------------------------------------------------ decks
 
 
-def deck_head(title, env, levels):
-    lines = [f"* {title}", f'.include "{env["header"]}"', f'.include "{env["netlist"]}"']
+def deck_head(title, header, netlist, levels=()):
+    lines = [f"* {title}", f'.include "{header}"', f'.include "{netlist}"']
     lines += [f'.include "{ROOT / "spice" / name}.spice"' for name in levels]
     return lines
+
+
+def deck_tail(data, probes, extra=()):
+    return [
+        ".control",
+        "set num_threads=1",
+        *extra,
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {data} {' '.join(probes)}",
+        "rusage time",
+        ".endc",
+        ".end",
+    ]
 
 
 def device(path, side, role):
@@ -438,59 +481,45 @@ def slice_nodes(flat):
     return {"dl": "dl", "dlb": "dlb", "x": "xsa.x", "xb": "xsa.xb"}
 
 
+def buffer(source, node):
+    return f"Xb{node} {source} 0 0 vbench vbench {node} sky130_fd_sc_hd__buf_2"
+
+
+AWAKE_PGATE = (".ic v(xpg.slpn)={vdd} v(slp)=0 v(xpg.sd1)={vdd} v(xpg.sd2)=0 v(xpg.sd3)={vdd} "
+               "v(xpg.slpx)=0 v(xpg.slpy)={vdd} v(slpl)=0 v(vddp)={vdd}")
+
+
 def read_deck(env, read):
     nodes = slice_nodes(env["flat"])
     probes = ["v(clk)", "v(xdut.sae)", "v(xdut.vddp)", f"v(xdut.wl{read['row']})"]
     probes += [f"v(xdut.bl{read['column']})", f"v(xdut.blb{read['column']})"]
-    probes += [f"v(xdut.xcol0.{nodes[k]})" for k in ("dl", "dlb", "x", "xb")]
-    cell = device(f"xdut.xarray.xr{read['row']}c{read['column']}", read["side"], "pg")
+    probes += [f"v(xdut.xcol0.{nodes[k]})" for k in ("x", "xb")]
     stop = read["edge_ns"] + READ_SPAN_NS
-    lines = deck_head("Bidrow model, transistor read", env, ["array16x16", "rowdec", "bidrow"])
+    lines = deck_head("Bidrow model, transistor read", env["header"], env["netlist"],
+                      ["array16x16", "rowdec", "bidrow"])
     lines += [
         f'.include "{ROOT / "benches" / "harness.inc"}"',
         f'.include "{ROOT / "benches" / "access.stim"}"',
         f'.include "{ROOT / "benches" / "access.preset"}"',
         "",
-        f".save {' '.join(probes)} {cell}[id]",
+        f".save {' '.join(probes)}",
         "",
         "* Steps of at most 10 ps. With the access bench's longer steps the wordline and SAE",
         "* come 0.1 ns late at tt, a third of the develop window.",
-        ".control",
-        "set num_threads=1",
-        f"tran {STEP_PS}p {stop:.3f}n 0 {STEP_PS}p uic",
-        f"let icell = {cell}[id]",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata read.dat {' '.join(probes)} icell",
-        "rusage time",
-        ".endc",
-        ".end",
     ]
+    lines += deck_tail("read.dat", probes, [f"tran {STEP_PS}p {stop:.3f}n 0 {STEP_PS}p uic"])
     return "\n".join(lines) + "\n"
 
 
-def column_deck(env, read, data, mux_on):
-    """Row decoder, array and slices of the macro, one read of the same cell from the real
-    wordline driver on VDDP, the column mux on or off."""
+def timing_deck(env, read, cells):
+    """The read path on one clock edge: flops, ctrl, row decoder and one row on one side,
+    the replica path, se_delay and SAE's load on the other, all on VDDP through the header."""
     nodes = slice_nodes(env["flat"])
-    row, column, side = read["row"], read["column"], read["side"]
-    other = "l" if side == "r" else "r"
-    leaker = next((r for r, v in data.items() if v != read["value"]), None)
-    if leaker is None:
-        leaker = next(r for r in data if r != row)
-    cell = device(f"xarray.xr{row}c{column}", side, "pg")
-    leak = device(f"xarray.xr{leaker}c{column}", other, "pg")
-    bits = [f"bl{c} blb{c}" for c in range(stimulus.COLUMNS)]
-    words = [f"wl{r}" for r in range(stimulus.ROWS)]
-    select = "{vdd}" if mux_on else "0"
-    select_b = "0" if mux_on else "{vdd}"
-    probes = [f"v(wl{row})", "v(vddp)", "v(slpl)", f"v(bl{column})", f"v(blb{column})"]
-    probes += [f"v(xcol0.{nodes[k]})" for k in ("dl", "dlb", "x", "xb")]
-
-    lines = deck_head(
-        f"Bidrow model, column read with the mux {'on' if mux_on else 'off'}", env,
-        ["array16x16", "rowdec"],
-    )
+    row, word = read["row"], read["word"]
+    bidrow = read_text(ROOT / "spice" / "bidrow.spice", "macro netlist")
+    array = read_text(ROOT / "spice" / "array16x16.spice", "array netlist")
+    edge = TIMING_EDGE_NS
+    lines = deck_head("Bidrow model, read path timing", env["header"], env["netlist"], ["rowdec"])
     lines += [
         ".option klu",
         "",
@@ -499,74 +528,225 @@ def column_deck(env, read, data, mux_on):
         "Vbench vbench 0 {vdd}",
         "Vlow low_in 0 0",
         "Vhigh high_in 0 {vdd}",
-        "Xbsleep low_in 0 0 vbench vbench sleep sky130_fd_sc_hd__buf_2",
+        buffer("low_in", "sleep"),
+        "Xpg sleep slp slpl vddp vdd 0 pgate",
+        "",
+        "* pins: one read of the first word of the access stimulus",
+        f"Vclk clk_in 0 pwl(0 0 {edge - 0.05:.3f}n 0 {edge + 0.05:.3f}n {{vdd}})",
+        buffer("clk_in", "clk"),
+        buffer("low_in", "we"),
+    ]
+    lines += [buffer("high_in" if word >> bit & 1 else "low_in", f"a{bit}") for bit in range(5)]
+    lines += [buffer("low_in", f"d{bit}") for bit in range(stimulus.BITS)]
+    lines += ["", "* input flops", "Xfwe we ckb ckp weq weqb vddp vdd 0 dff"]
+    lines += [f"Xfa{bit} a{bit} ckb ckp a{bit}q a{bit}qb vddp vdd 0 dff" for bit in range(5)]
+    lines += [f"Xfd{bit} d{bit} ckb ckp dq{bit} dqb{bit} vddp vdd 0 dff"
+              for bit in range(stimulus.BITS)]
+    words = " ".join(f"wl{r}" for r in range(stimulus.ROWS))
+    lines += [
+        "",
+        "* control, replica bitline and sense enable, wired as in the macro",
+        "Xctrl clk weq a0q dwl rblb sae slp slpl ckb ckp wlen pcb s0 s0b s1 s1b wei vddp vdd 0 "
+        "ctrl",
+        "Xdwl wlen weqb pcb dwl rblb vddp vdd 0 dummy_wl",
+        "Xsed rblb sae vddp vdd 0 se_delay",
+        "",
+        "* row decoder, and the read row's cells and wire",
+        f"Xrow a1q a2q a3q a4q wlen slpl {words} vddp vdd 0 rowdec",
+    ]
+    lines += [f"Xcell{c} bl{c} blb{c} wl{row} vdd 0 sram6t" for c in range(stimulus.COLUMNS)]
+    array_loads = dict(wire_loads(array, "array16x16"))
+    lines.append(f"Cwrow wl{row} 0 {array_loads[f'wl{row}']}")
+    lines += [f"Cw{name} {name} 0 {array_loads[name]}" for c in range(stimulus.COLUMNS)
+              for name in (f"bl{c}", f"blb{c}")]
+    lines += ["", "* column slices, output latches and the pin loads"]
+    for index in range(stimulus.BITS):
+        a, b = 2 * index, 2 * index + 1
+        lines.append(f"Xcol{index} bl{a} blb{a} bl{b} blb{b} pcb s0 s0b s1 s1b dq{index} wei sae "
+                     f"so{index} sob{index} vdd vddp 0 col_slice")
+        lines.append(f"Xout{index} so{index} sob{index} sae slpl q{index} vdd 0 dout")
+        lines.append(f"Xl{index} q{index} 0 0 vbench vbench ql{index} sky130_fd_sc_hd__inv_2")
+        lines.append(f"Cl{index} q{index} 0 10f")
+    lines += ["", "* wire loads of the macro"]
+    lines += [f"Cw{name} {name} 0 {value}" for name, value in wire_loads(bidrow, "bidrow")]
+
+    lines += ["", "* awake, precharged, cycle latch reset, the row's cells from the access preset"]
+    lines.append(AWAKE_PGATE)
+    lines.append(".ic v(xctrl.cyc)=0 v(xctrl.cycb)={vdd}")
+    lines.append(".ic " + " ".join(f"v(bl{c})={{vdd}} v(blb{c})={{vdd}}"
+                                   for c in range(stimulus.COLUMNS)))
+    lines.append(".ic " + " ".join(f"v(xcol{i}.{nodes[k]})={{vdd}}" for i in range(stimulus.BITS)
+                                   for k in ("dl", "dlb", "x", "xb")))
+    lines.append(".ic " + " ".join(f"v(xout{i}.qi)=0 v(xout{i}.qib)={{vdd}}"
+                                   for i in range(stimulus.BITS)))
+    lines.append(".ic " + " ".join(
+        f"v(xcell{c}.q)={{{cells[row, c]}*vdd}} v(xcell{c}.qb)={{{1 - cells[row, c]}*vdd}}"
+        for c in range(stimulus.COLUMNS)))
+    probes = ["v(clk)", f"v(wl{row})", "v(sae)", "v(vddp)", "v(dwl)", "v(rblb)"]
+    lines += ["", f".save {' '.join(probes)}"]
+    lines += deck_tail("timing.dat", probes, [
+        f"tran {STEP_PS}p {edge + READ_SPAN_NS:.3f}n 0 {STEP_PS}p uic",
+    ])
+    return "\n".join(lines) + "\n"
+
+
+def column_deck(env, read, cells, mux_on):
+    """Row decoder, array and the read column's slice, one read of the cell from its own
+    wordline driver on VDDP, the column mux on or off."""
+    nodes = slice_nodes(env["flat"])
+    row, column, side = read["row"], read["column"], read["side"]
+    if column % 2:
+        raise MeasureError(f"column {column} is odd, and the column bench selects through S0")
+    other = "l" if side == "r" else "r"
+    leaker = next((r for r in range(stimulus.ROWS) if cells[r, column] != read["value"]), None)
+    if leaker is None:
+        leaker = next(r for r in range(stimulus.ROWS) if r != row)
+    cell = device(f"xarray.xr{row}c{column}", side, "pg")
+    leak = device(f"xarray.xr{leaker}c{column}", other, "pg")
+    bits = " ".join(f"bl{c} blb{c}" for c in range(stimulus.COLUMNS))
+    words = " ".join(f"wl{r}" for r in range(stimulus.ROWS))
+    probes = [f"v(wl{row})", "v(vddp)", "v(slpl)", f"v(bl{column})", f"v(blb{column})"]
+    probes += [f"v(xcol0.{nodes[k]})" for k in ("dl", "dlb", "x", "xb")]
+    select, select_b = ("high_in", "low_in") if mux_on else ("low_in", "high_in")
+    name = "column_on" if mux_on else "column_off"
+
+    lines = deck_head(f"Bidrow model, column read with the mux {'on' if mux_on else 'off'}",
+                      env["header"], env["netlist"], ["array16x16", "rowdec"])
+    lines += [
+        ".option klu",
+        "",
+        "* supplies, the periphery rail through the real header",
+        "Vvdd vdd 0 {vdd}",
+        "Vbench vbench 0 {vdd}",
+        "Vlow low_in 0 0",
+        "Vhigh high_in 0 {vdd}",
+        buffer("low_in", "sleep"),
         "Xpg sleep slp slpl vddp vdd 0 pgate",
         "",
         "* address of the read row, and the wordline enable",
-        "Xba1 high_in 0 0 vbench vbench a1q sky130_fd_sc_hd__buf_2",
-        "Xba2 high_in 0 0 vbench vbench a2q sky130_fd_sc_hd__buf_2",
-        "Xba3 high_in 0 0 vbench vbench a3q sky130_fd_sc_hd__buf_2",
-        "Xba4 high_in 0 0 vbench vbench a4q sky130_fd_sc_hd__buf_2",
+        *[buffer("high_in" if row >> (bit - 1) & 1 else "low_in", f"a{bit}q")
+          for bit in range(1, 5)],
         f"Vwlen wlen_in 0 pwl(0 0 {WORDLINE_ON_NS}n 0 {WORDLINE_ON_NS + 0.05:.2f}n {{vdd}} "
         f"{WORDLINE_OFF_NS}n {{vdd}} {WORDLINE_OFF_NS + 0.05:.2f}n 0)",
-        "Xbwlen wlen_in 0 0 vbench vbench wlen sky130_fd_sc_hd__buf_2",
+        buffer("wlen_in", "wlen"),
         "Cwlen wlen 0 4f",
-        f"Xrow a1q a2q a3q a4q wlen slpl {' '.join(words)} vddp vdd 0 rowdec",
-        f"Xarray {' '.join(bits)} {' '.join(words)} vdd 0 array16x16",
+        f"Xrow a1q a2q a3q a4q wlen slpl {words} vddp vdd 0 rowdec",
+        f"Xarray {bits} {words} vdd 0 array16x16",
         "",
         "* slice controls: precharge off, column 0 selected or neither, SAE and write off",
         f"Vpcb pcb_in 0 pwl(0 0 {PRECHARGE_OFF_NS}n 0 {PRECHARGE_OFF_NS + 0.05:.2f}n {{vdd}})",
-        "Xbpcb pcb_in 0 0 vbench vbench pcb sky130_fd_sc_hd__buf_2",
-        f"Vs0 s0_in 0 {select}",
-        "Xbs0 s0_in 0 0 vbench vbench s0 sky130_fd_sc_hd__buf_2",
-        f"Vs0b s0b_in 0 {select_b}",
-        "Xbs0b s0b_in 0 0 vbench vbench s0b sky130_fd_sc_hd__buf_2",
-        "Xbs1 low_in 0 0 vbench vbench s1 sky130_fd_sc_hd__buf_2",
-        "Xbs1b high_in 0 0 vbench vbench s1b sky130_fd_sc_hd__buf_2",
-        "Xbsae low_in 0 0 vbench vbench sae sky130_fd_sc_hd__buf_2",
-        "Xbwei low_in 0 0 vbench vbench wei sky130_fd_sc_hd__buf_2",
-        "Xbd low_in 0 0 vbench vbench d sky130_fd_sc_hd__buf_2",
-        "Cwpcb pcb 0 5.5f",
-        "Cwsae sae 0 5.5f",
+        buffer("pcb_in", "pcb"),
+        buffer(select, "s0"),
+        buffer(select_b, "s0b"),
+        buffer("low_in", "s1"),
+        buffer("high_in", "s1b"),
+        buffer("low_in", "sae"),
+        buffer("low_in", "wei"),
+        buffer("low_in", "d"),
+        "",
+        "* the read column's slice and output latch",
+        f"Xcol0 bl{column} blb{column} bl{column + 1} blb{column + 1} pcb s0 s0b s1 s1b d wei sae "
+        "so sob vdd vddp 0 col_slice",
+        "Xout0 so sob sae slpl q vdd 0 dout",
+        "",
+        "* array preset of the access bench, awake, bitlines and data lines charged",
     ]
-    lines.append("")
-    lines.append("* column slices and output latches")
-    for index in range(stimulus.BITS):
-        a, b = 2 * index, 2 * index + 1
-        lines.append(
-            f"Xcol{index} bl{a} blb{a} bl{b} blb{b} pcb s0 s0b s1 s1b d wei sae so{index} "
-            f"sob{index} vdd vddp 0 col_slice"
-        )
-        lines.append(f"Xout{index} so{index} sob{index} sae slpl q{index} vdd 0 dout")
-
-    lines.append("")
-    lines.append("* array preset of the access bench, awake, bitlines and data lines charged")
     preset = read_text(ROOT / "benches" / "access.preset", "preset")
     lines += [line.replace("xdut.xarray.", "xarray.") for line in preset.splitlines()
               if "xdut.xarray." in line]
-    lines.append(".ic v(xpg.slpn)={vdd} v(slp)=0 v(xpg.sd1)={vdd} v(xpg.sd2)=0 v(xpg.sd3)={vdd} "
-                 "v(xpg.slpx)=0 v(xpg.slpy)={vdd} v(slpl)=0")
-    lines.append(".ic v(vddp)={vdd} " + " ".join(
-        f"v(bl{c})={{vdd}} v(blb{c})={{vdd}}" for c in range(stimulus.COLUMNS)))
-    lines.append(".ic " + " ".join(
-        f"v(xcol{i}.{nodes[k]})={{vdd}}" for i in range(stimulus.BITS)
-        for k in ("dl", "dlb", "x", "xb")))
-    lines += [
-        "",
-        f".save {' '.join(probes)} {cell}[id] {leak}[id]",
-        ".control",
-        "set num_threads=1",
+    lines.append(AWAKE_PGATE)
+    lines.append(".ic " + " ".join(f"v(bl{c})={{vdd}} v(blb{c})={{vdd}}"
+                                   for c in range(stimulus.COLUMNS)))
+    lines.append(".ic " + " ".join(f"v(xcol0.{nodes[k]})={{vdd}}" for k in ("dl", "dlb", "x", "xb")))
+    lines += ["", f".save {' '.join(probes)} {cell}[id] {leak}[id]"]
+    lines += deck_tail(f"{name}.dat", probes + ["icell", "ileak"], [
         f"tran {STEP_PS}p {COLUMN_STOP_NS}n 0 {STEP_PS}p uic",
         f"let icell = {cell}[id]",
         f"let ileak = {leak}[id]",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {'column_on' if mux_on else 'column_off'}.dat {' '.join(probes)} icell ileak",
+    ])
+    return "\n".join(lines) + "\n"
+
+
+def offset_deck(title, header, netlist, fixture):
+    """An input offset found by bisection of the source's differential in one run.
+
+    The fixture drives inp and inn from a common-mode source through a source resistance and
+    leaves its sense amplifier's outputs on so and sob, with SAE on sae.
+    """
+    drop = OFFSET_COMMON_DROP_V
+    lines = deck_head(title, header, netlist)
+    lines += [
+        "Vvdd vdd 0 {vdd}",
+        "Vvddp vddp 0 {vdd}",
+        "Vbench vbench 0 {vdd}",
+        "Vlow low_in 0 0",
+        "Vhigh high_in 0 {vdd}",
+        "",
+        "* differential source on a common mode that drops as in a read",
+        f"Vcm cm 0 pwl(0 {{vdd}} 1.05n {{vdd}} 1.25n {{vdd-{drop}}})",
+        "Vdp srcp cm dc 0",
+        "Vdn srcn cm dc 0",
+        f"Rinp srcp inp {OFFSET_SOURCE_OHM:g}",
+        f"Rinn srcn inn {OFFSET_SOURCE_OHM:g}",
+        f"Cinp inp 0 {OFFSET_LOAD_F:g}",
+        f"Cinn inn 0 {OFFSET_LOAD_F:g}",
+        f"Vsae sae_in 0 pwl(0 0 {OFFSET_SAE_NS}n 0 {OFFSET_SAE_NS + 0.05:.2f}n {{vdd}})",
+        buffer("sae_in", "sae"),
+        buffer("low_in", "slpl"),
+        "",
+        *fixture,
+        "Xout so sob sae slpl q vdd 0 dout",
+        "Xq q 0 0 vbench vbench qb sky130_fd_sc_hd__inv_2",
+        "Cq q 0 10f",
+        ".control",
+        "set num_threads=1",
+        f"let low = {-OFFSET_RANGE_V}",
+        f"let high = {OFFSET_RANGE_V}",
+        "let step = 0",
+        f"while step < {OFFSET_STEPS}",
+        "let mid = (low + high)/2",
+        "alter vdp dc = $&mid/2",
+        "alter vdn dc = -$&mid/2",
+        f"tran 5p {OFFSET_SAE_NS + 1:.2f}n",
+        "let last = length(v(so)) - 1",
+        "if v(so)[last] > v(sob)[last]",
+        "let high = mid",
+        "else",
+        "let low = mid",
+        "end",
+        "destroy all",
+        "let step = step + 1",
+        "end",
+        "let offset = (low + high)/2",
+        'echo "result offset $&offset"',
         "rusage time",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def slice_fixture():
+    """The extracted column slice, column 0 selected, its precharge released."""
+    return [
+        f"Vpcb pcb_in 0 pwl(0 0 1n 0 1.05n {{vdd}})",
+        buffer("pcb_in", "pcb"),
+        buffer("high_in", "s0"),
+        buffer("low_in", "s0b"),
+        buffer("low_in", "s1"),
+        buffer("high_in", "s1b"),
+        buffer("low_in", "d"),
+        buffer("low_in", "wei"),
+        f"Cbl1 bl1 0 {OFFSET_LOAD_F:g}",
+        f"Cblb1 blb1 0 {OFFSET_LOAD_F:g}",
+        "Xslice inp inn bl1 blb1 pcb s0 s0b s1 s1b d wei sae so sob vdd vddp 0 col_slice",
+    ]
+
+
+def senseamp_fixture():
+    """The schematic sense amplifier, its data lines on the source."""
+    return [f'.include "{ROOT / "spice" / "senseamp.spice"}"',
+            "Xsa inp inn sae so sob vddp vdd 0 senseamp"]
 
 
 def cell_deck(env, read):
@@ -575,7 +755,7 @@ def cell_deck(env, read):
     stored = "{vdd}" if read["value"] else "0"
     stored_b = "0" if read["value"] else "{vdd}"
     current = f"{device('xcell', side, 'pg')}[id]"
-    lines = deck_head("Bidrow model, cell read current sensitivity", env, [])
+    lines = deck_head("Bidrow model, cell read current sensitivity", env["header"], env["netlist"])
     lines += [
         "Vvdd vdd 0 {vdd}",
         "Vbl bl 0 {vdd}",
@@ -611,7 +791,7 @@ def noise_deck(env):
     latch, for .noise. KLU is left out, because it breaks .noise."""
     nodes = slice_nodes(env["flat"])
     x, xb = f"xslice.{nodes['x']}", f"xslice.{nodes['xb']}"
-    lines = deck_head("Bidrow model, sense amplifier noise", env, [])
+    lines = deck_head("Bidrow model, sense amplifier noise", env["header"], env["netlist"])
     lines += [
         "Vvdd vdd 0 {vdd}",
         "Vvddp vddp 0 {vdd}",
@@ -619,15 +799,15 @@ def noise_deck(env):
         "Vsae sae_in 0 dc {vdd} ac 1",
         "Vlow low_in 0 0",
         "Vhigh high_in 0 {vdd}",
-        "Xbsae sae_in 0 0 vbench vbench sae sky130_fd_sc_hd__buf_2",
-        "Xbpcb low_in 0 0 vbench vbench pcb sky130_fd_sc_hd__buf_2",
-        "Xbs0 high_in 0 0 vbench vbench s0 sky130_fd_sc_hd__buf_2",
-        "Xbs0b low_in 0 0 vbench vbench s0b sky130_fd_sc_hd__buf_2",
-        "Xbs1 low_in 0 0 vbench vbench s1 sky130_fd_sc_hd__buf_2",
-        "Xbs1b high_in 0 0 vbench vbench s1b sky130_fd_sc_hd__buf_2",
-        "Xbwei low_in 0 0 vbench vbench wei sky130_fd_sc_hd__buf_2",
-        "Xbd low_in 0 0 vbench vbench d sky130_fd_sc_hd__buf_2",
-        "Xbslpl low_in 0 0 vbench vbench slpl sky130_fd_sc_hd__buf_2",
+        buffer("sae_in", "sae"),
+        buffer("low_in", "pcb"),
+        buffer("high_in", "s0"),
+        buffer("low_in", "s0b"),
+        buffer("low_in", "s1"),
+        buffer("high_in", "s1b"),
+        buffer("low_in", "wei"),
+        buffer("low_in", "d"),
+        buffer("low_in", "slpl"),
         "",
         "* bitline loads of the array",
         "Cbl0 bl0 0 15f",
@@ -700,6 +880,16 @@ def results(lines, names, where):
     return found
 
 
+def bisected_offset(lines, where):
+    """The offset of a bisection deck, which must lie inside the searched range."""
+    offset = results(lines, ["offset"], where)["offset"]
+    resolution = 2 * OFFSET_RANGE_V / 2 ** OFFSET_STEPS
+    if abs(offset) > OFFSET_RANGE_V - resolution:
+        raise MeasureError(f"{where}: the offset {offset * 1e3:.2f} mV sits at the end of the "
+                           f"searched +-{OFFSET_RANGE_V * 1e3:g} mV")
+    return offset
+
+
 def noise_rms(path):
     table = read_table(path, ["onoise_spectrum"], first="frequency")
     density = table["onoise_spectrum"]
@@ -734,18 +924,6 @@ def environment():
     return env
 
 
-def first_read():
-    """Row, column and stored value of the access stimulus's first read of Q0."""
-    edge, word, write, _ = stimulus.access_schedule().cycles[0]
-    if write:
-        raise MeasureError("the access stimulus does not start with a read")
-    row, column = stimulus.cell_of(word, 0)
-    value = stimulus.access_word(word) & 1
-    # The cell pulls the bitline on the side that holds 0.
-    return {"edge_ns": edge, "row": row, "column": column, "value": value,
-            "side": "r" if value else "l"}
-
-
 def differential(table, a, b, sign):
     return sign * (table[a] - table[b])
 
@@ -761,35 +939,48 @@ def transistor_read(env, read):
         f"v(xdut.blb{read['column']})"
     x, xb = f"v(xdut.xcol0.{nodes['x']})", f"v(xdut.xcol0.{nodes['xb']})"
     table = read_table(folder / "read.dat", ["v(clk)", "v(xdut.sae)", "v(xdut.vddp)", wl, bl,
-                                             blb, x, xb, "icell"])
+                                             blb, x, xb])
     t = table["time"]
-    half = 0.5 * vdd
-    t_clk = crossing(t, table["v(clk)"], half, "rise", after=(read["edge_ns"] - 1) * 1e-9)
-    t_wl = crossing(t, table[wl], half, "rise", after=t_clk)
-    t_sae = crossing(t, table["v(xdut.sae)"], half, "rise", after=t_clk)
+    times = develop_window(t, table["v(clk)"], table[wl], table["v(xdut.sae)"], vdd,
+                           (read["edge_ns"] - 1) * 1e-9)
     sign = 1 if read["value"] else -1
-    start = edge_start(t, table[wl], t_wl, vdd)
     found = {
-        "window": t_sae - t_wl,
-        "bl_diff": value_at(t, differential(table, bl, blb, sign), t_sae),
-        "latch_diff": value_at(t, differential(table, x, xb, sign), t_sae),
-        "charge": charge(t, table["icell"], start, t_sae) if t_sae > start else 0.0,
-        "vddp": value_at(t, table["v(xdut.vddp)"], t_wl),
+        "window": times["window"],
+        "bl_diff": value_at(t, differential(table, bl, blb, sign), times["sae"]),
+        "latch_diff": value_at(t, differential(table, x, xb, sign), times["sae"]),
     }
-    progress(f"transistor read: WL {(t_wl - t_clk) * 1e9:.4f} ns and SAE "
-             f"{(t_sae - t_clk) * 1e9:.4f} ns after CLK, develop window "
-             f"{found['window'] * 1e9:.4f} ns, VDDP {found['vddp']:.4f} V at the WL edge")
+    progress(f"transistor read: WL {(times['wl'] - times['clk']) * 1e9:.4f} ns and SAE "
+             f"{(times['sae'] - times['clk']) * 1e9:.4f} ns after CLK, develop window "
+             f"{found['window'] * 1e9:.4f} ns, VDDP "
+             f"{value_at(t, table['v(xdut.vddp)'], times['wl']):.4f} V at the WL edge")
     progress(f"transistor read: bitline {found['bl_diff'] * 1e3:.2f} mV, latch nodes "
-             f"{found['latch_diff'] * 1e3:.2f} mV, cell charge {found['charge'] * 1e15:.3f} fC "
-             "at SAE")
+             f"{found['latch_diff'] * 1e3:.2f} mV at SAE")
     return found
 
 
-def column_run(env, read, data, mux_on):
+def timing_run(env, read, cells):
+    folder, vdd = env["dir"], env["vdd"]
+    run_deck(folder, "timing", timing_deck(env, read, cells))
+    wl = f"v(wl{read['row']})"
+    table = read_table(folder / "timing.dat", ["v(clk)", wl, "v(sae)", "v(vddp)"])
+    t = table["time"]
+    times = develop_window(t, table["v(clk)"], table[wl], table["v(sae)"], vdd,
+                           (TIMING_EDGE_NS - 1) * 1e-9)
+    vddp = table["v(vddp)"]
+    settled = value_at(t, vddp, times["clk"])
+    lowest = float(np.min(vddp[(t >= times["clk"]) & (t <= times["sae"])]))
+    progress(f"timing bench: WL {(times['wl'] - times['clk']) * 1e9:.4f} ns and SAE "
+             f"{(times['sae'] - times['clk']) * 1e9:.4f} ns after CLK, develop window "
+             f"{times['window'] * 1e9:.4f} ns, VDDP {settled:.4f} V at CLK and "
+             f"{lowest:.4f} V lowest up to SAE")
+    return times["window"]
+
+
+def column_run(env, read, cells, mux_on):
     folder, vdd = env["dir"], env["vdd"]
     nodes = slice_nodes(env["flat"])
     name = "column_on" if mux_on else "column_off"
-    run_deck(folder, name, column_deck(env, read, data, mux_on))
+    run_deck(folder, name, column_deck(env, read, cells, mux_on))
     column = read["column"]
     names = [f"v(wl{read['row']})", "v(vddp)", "v(slpl)", f"v(bl{column})", f"v(blb{column})"]
     names += [f"v(xcol0.{nodes[k]})" for k in ("dl", "dlb", "x", "xb")] + ["icell", "ileak"]
@@ -821,16 +1012,21 @@ def column_run(env, read, data, mux_on):
     }
 
 
-def extract(on, off, window):
-    """C1 and Q0 with the mux off; the data-line and latch side with it on."""
-    span = max(window, FIT_FLOOR_NS * 1e-9)
+def fit_mask(run, span):
+    """Samples from the wordline's 50 % point to span after it, inside the open wordline."""
+    end = run["t_half"] + span
+    if end >= run["t_fall"]:
+        raise MeasureError("the column bench's wordline closes inside the fit span")
+    return (run["t"] >= run["t_half"]) & (run["t"] <= end)
 
-    t = off["t"]
-    mask = (t >= off["t_half"]) & (t <= off["t_half"] + span)
+
+def extract(on, off, span):
+    """C1 and Q0 with the mux off; the data-line and latch side with it on."""
+    mask = fit_mask(off, span)
     c1, q0 = fit_bitline(off["q"][mask], off["d1"][mask])
 
     t = on["t"]
-    mask = (t >= on["t_half"]) & (t <= on["t_half"] + span)
+    mask = fit_mask(on, span)
     rest = on["q"] - q0 - c1 * on["d1"]
     c_data, c_latch = fit_latch_side(rest[mask], on["d_data"][mask], on["d_latch"][mask])
 
@@ -840,30 +1036,27 @@ def extract(on, off, window):
         return (running - np.interp(on["start"], t, running))[mask]
 
     through_mux = c_data * on["d_data"] + c_latch * on["d_latch"]
-    r_mux = fit_resistance(drop_integral(on["d1"], on["d_data"]), through_mux[mask])
     r_iso = fit_resistance(drop_integral(on["d_data"], on["d_latch"]),
                            (c_latch * on["d_latch"])[mask])
 
     # the second node's voltage weights the data line and latch nodes by their charge
     c_side = c_data + c_latch
-    g_zero, g_slope = fit_conductance_law(t, on["d1"], through_mux / c_side, c_side,
-                                          on["start"], mask)
-    return {"c1": c1, "q0": q0, "c_data": c_data, "c_latch": c_latch, "r_mux": r_mux,
-            "r_iso": r_iso, "c2": c_side, "g_zero": g_zero, "g_slope": g_slope,
-            "tau": r_iso * c_latch}
+    law = fit_conductance_law(t, on["d1"], through_mux / c_side, c_side, on["start"], mask)
+    return {"c1": c1, "q0": q0, "c_data": c_data, "c_latch": c_latch, "r_iso": r_iso,
+            "c2": c_side, "law": law, "tau": r_iso * c_latch,
+            "swing": float(np.max(on["d1"][mask]))}
 
 
-def predict(on, params, window, data, read):
-    """The model's differentials at the block's wordline 50 % point plus the window."""
+def predict(on, params, window, cells, read):
+    """The model's differentials at the column bench's wordline 50 % point plus the window."""
     t, start = on["t"], on["start"]
     end = on["t_half"] + window
     if end >= on["t_fall"]:
-        raise MeasureError("the block bench's wordline closes before the develop window ends")
-    if end <= start:
-        raise MeasureError("SAE fires before the wordline edge starts")
+        raise MeasureError("the column bench's wordline closes before the develop window ends")
 
-    n_opposite = sum(1 for r, v in data.items() if r != read["row"] and v != read["value"])
-    n_same = sum(1 for r, v in data.items() if r != read["row"] and v == read["value"])
+    column = [cells[r, read["column"]] for r in range(stimulus.ROWS) if r != read["row"]]
+    n_opposite = sum(1 for v in column if v != read["value"])
+    n_same = len(column) - n_opposite
     settled = (t > (PRECHARGE_OFF_NS + 0.2) * 1e-9) & (t < start)
     if not np.any(settled):
         raise MeasureError("no time between precharge and the wordline edge to take leakage")
@@ -875,15 +1068,11 @@ def predict(on, params, window, data, read):
     drive = on["icell"] + coupling + (n_same - n_opposite) * leak
     times, values = clip(t, drive, start, end)
 
-    c2 = params["c2"]
-    v1, v2, latch = bitline_nodes(times, values, params["c1"], c2, params["g_zero"],
-                                  params["g_slope"], params["tau"])
+    v1, v2, latch = bitline_nodes(times, values, params["c1"], params["c2"], params["law"],
+                                  params["tau"])
     t_eff, i_read = effective_time(t, on["icell"], start, end)
-    removed = charge(t, on["icell"], start, end)
-    lumped = lumped_bitline(removed - params["q0"], params["c1"], c2)
     return {"bl_diff": v1, "data_diff": v2, "latch_diff": latch, "t_eff": t_eff,
-            "i_read": i_read, "charge": removed, "lumped": lumped, "leak": leak,
-            "n_opposite": n_opposite, "n_same": n_same}
+            "i_read": i_read, "leak": leak, "n_opposite": n_opposite, "n_same": n_same}
 
 
 def cell_spread(env, read, law):
@@ -899,6 +1088,32 @@ def cell_spread(env, read, law):
         slope = (found[key] - base) / DELVTO_STEP_V
         spread += (slope * threshold_sigma(law, *sizes[role])) ** 2
     return math.sqrt(spread) / base
+
+
+def sense_offset(env):
+    """Mean and sigma of the sense amplifier's offset: the schematic amplifier's nominal
+    offset (the drawn pair's diffusion lengths) plus the extracted slice's mismatch run."""
+    folder = env["dir"]
+    lines = run_deck(folder, "offset_schematic",
+                     offset_deck("Bidrow model, schematic sense amplifier offset", env["header"],
+                                 env["netlist"], senseamp_fixture()))
+    nominal = bisected_offset(lines, "offset_schematic.log")
+    progress(f"schematic sense amplifier: nominal offset {nominal * 1e3:.3f} mV")
+
+    samples = []
+    for seed in OFFSET_SEEDS:
+        header = folder / f"mismatch_{seed}.spice"
+        header.write_text(mismatch_header(env["header_text"], seed))
+        name = f"offset_{seed}"
+        lines = run_deck(folder, name,
+                         offset_deck(f"Bidrow model, slice offset, seed {seed}", header,
+                                     env["netlist"], slice_fixture()))
+        samples.append(bisected_offset(lines, f"{name}.log"))
+    mean, sigma = offset_statistics(samples)
+    progress(f"extracted slice, {len(samples)} seeds: offsets "
+             f"{', '.join(f'{s * 1e3:.2f}' for s in samples)} mV, mean {mean * 1e3:.3f} mV, "
+             f"sigma {sigma * 1e3:.3f} mV")
+    return nominal + mean, sigma
 
 
 def sense_noise(env):
@@ -917,48 +1132,42 @@ def sense_noise(env):
 def run_bench():
     env = environment()
     read = first_read()
-    preset = read_text(ROOT / "benches" / "access.preset", "preset")
-    data = column_data(preset, read["column"])
-    if data[read["row"]] != read["value"]:
-        raise MeasureError(f"the preset stores {data[read['row']]} in the read cell, the access "
-                           f"stimulus expects {read['value']}")
-    progress(f"corner {env['corner']}, row {read['row']}, column {read['column']}, "
-             f"cell holds {read['value']}")
+    cells = preset_cells(read_text(ROOT / "benches" / "access.preset", "preset"))
+    if cells[read["row"], read["column"]] != read["value"]:
+        raise MeasureError(f"the preset stores {cells[read['row'], read['column']]} in the read "
+                           f"cell, the access stimulus expects {read['value']}")
+    progress(f"corner {env['corner']}, word {read['word']}, row {read['row']}, column "
+             f"{read['column']}, cell holds {read['value']}")
 
-    # kit's mismatch law, pair and cell
-    global_file, fet_file = kit_model_files(env["header_text"])
-    law = mismatch_law(read_text(global_file, "kit model"), read_text(fet_file, "kit model"))
-    side_x, side_xb = sense_pair(env["netlist_text"])
-    sigma_offset = pair_offset_sigma(law, side_x, side_xb)
-    progress(f"mismatch law {law[0]:.4g} V um / sqrt(w l) from {global_file}, geometry "
-             f"factors from the nfet_01v8 delvto line of {fet_file}")
-    progress(f"sense pair {len(side_x)} + {len(side_xb)} devices, offset sigma "
-             f"{sigma_offset * 1e3:.3f} mV")
-
-    # transistor read, then the block benches
-    tran = transistor_read(env, read)
-    on = column_run(env, read, data, mux_on=True)
-    off = column_run(env, read, data, mux_on=False)
-    params = extract(on, off, tran["window"])
-    model = predict(on, params, tran["window"], data, read)
-    progress(f"C1 {params['c1'] * 1e15:.3f} fF, Q0 {params['q0'] * 1e15:.3f} fC, C_DL "
-             f"{params['c_data'] * 1e15:.3f} fF, C_X {params['c_latch'] * 1e15:.3f} fF, R_mux "
-             f"{params['r_mux'] / 1e3:.3f} kohm, R_iso {params['r_iso'] / 1e3:.3f} kohm")
-    progress(f"two nodes: C2 {params['c2'] * 1e15:.3f} fF, G {params['g_zero'] * 1e6:.3f} uS "
-             f"{params['g_slope'] * 1e6:+.3f} uS/V of swing, latch lag "
-             f"{params['tau'] * 1e12:.2f} ps")
-    progress(f"block wordline edge: VDDP {on['vddp']:.4f} V, cell charge "
-             f"{model['charge'] * 1e15:.3f} fC over the window (macro "
-             f"{tran['charge'] * 1e15:.3f} fC)")
+    # model: timing, column, cell, offset and noise benches
+    window = timing_run(env, read, cells)
+    on = column_run(env, read, cells, mux_on=True)
+    off = column_run(env, read, cells, mux_on=False)
+    params = extract(on, off, FIT_SPAN_NS * 1e-9)
+    model = predict(on, params, window, cells, read)
+    progress(f"fitted over {FIT_SPAN_NS} ns from the column bench's wordline, up to "
+             f"{params['swing'] * 1e3:.0f} mV of swing: C1 {params['c1'] * 1e15:.3f} fF, Q0 "
+             f"{params['q0'] * 1e15:.3f} fC, C_DL {params['c_data'] * 1e15:.3f} fF, C_X "
+             f"{params['c_latch'] * 1e15:.3f} fF, R_iso {params['r_iso'] / 1e3:.3f} kohm")
+    g_zero, g_slope, g_curve = params["law"]
+    progress(f"two nodes: C2 {params['c2'] * 1e15:.3f} fF, G {g_zero * 1e6:.3f} uS "
+             f"{g_slope * 1e6:+.3f} uS/V {g_curve * 1e6:+.3f} uS/V^2 of swing, latch lag "
+             f"{params['tau'] * 1e12:.2f} ps, column bench VDDP {on['vddp']:.4f} V at its edge")
     progress(f"leakage {model['leak'] * 1e12:.4g} pA a cell, {model['n_opposite']} cells of "
              f"opposite data, {model['n_same']} of the same")
-    progress(f"single lumped capacitance would give {model['lumped'] * 1e3:.2f} mV")
 
+    global_file, fet_file = kit_model_files(env["header_text"])
+    law = mismatch_law(read_text(global_file, "kit model"), read_text(fet_file, "kit model"))
     spread = cell_spread(env, read, law)
+    mean_offset, sigma_offset = sense_offset(env)
     noise = sense_noise(env)
     sigma_cell = spread * model["latch_diff"]
-    p_error, log10_p = error_probability(model["latch_diff"], sigma_offset, sigma_cell, noise)
+    p_error, log10_p = error_probability(model["latch_diff"], mean_offset, sigma_offset,
+                                         sigma_cell, noise)
     progress(f"cell current sigma {spread * 100:.3f} %, noise estimate {noise * 1e3:.4f} mV rms")
+
+    # transistors, only to compare
+    tran = transistor_read(env, read)
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     progress(f"ngspice CPU time {(usage.ru_utime + usage.ru_stime) / 60:.2f} min")
@@ -969,16 +1178,20 @@ def run_bench():
         ("bl_diff_error_pct", error_pct(model["bl_diff"], tran["bl_diff"])),
         ("p_error", p_error),
         ("log10_p_error", log10_p),
+        ("model_window_ns", window * 1e9),
+        ("tran_window_ns", tran["window"] * 1e9),
         ("model_latch_diff_mv", model["latch_diff"] * 1e3),
         ("tran_latch_diff_mv", tran["latch_diff"] * 1e3),
         ("i_read_ua", model["i_read"] * 1e6),
         ("t_eff_ns", model["t_eff"] * 1e9),
         ("c_bitline_ff", params["c1"] * 1e15),
         ("c_data_latch_ff", params["c2"] * 1e15),
-        ("r_mux_iso_kohm", 1 / params["g_zero"] / 1e3),
-        ("g_swing_us_per_v", params["g_slope"] * 1e6),
+        ("r_mux_iso_kohm", 1 / g_zero / 1e3),
+        ("g_swing_us_per_v", g_slope * 1e6),
+        ("g_swing2_us_per_v2", g_curve * 1e6),
         ("i_leak_pa", model["leak"] * 1e12),
-        ("sa_offset_sigma_law_mv", sigma_offset * 1e3),
+        ("model_mean_offset_mv", mean_offset * 1e3),
+        ("sa_offset_sigma_mv", sigma_offset * 1e3),
         ("cell_sigma_mv", sigma_cell * 1e3),
         ("sa_noise_estimate_mv", noise * 1e3),
     ]

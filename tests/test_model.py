@@ -27,7 +27,7 @@ def wordline(t, rise_at, fall_at, edge=0.1e-9):
     return VDD * (up - down)
 
 
-# ---------------------------------------------------------------- charge and t_eff
+# ---------------------------------------------------------------- charge, t_eff and window
 
 
 def test_charge_of_a_trapezoid_pulse():
@@ -95,6 +95,25 @@ def test_edge_start_needs_a_low_wordline():
         model.edge_start(t, np.full_like(t, VDD), 0.5e-9, VDD)
 
 
+def test_develop_window_from_the_clock_edge():
+    print("window: CLK at 3 ns, WL at 3.9 ns, SAE at 4.2 ns (50 % points)")
+    t = np.linspace(0, 6e-9, 6001)
+    clk = wordline(t, 2.95e-9, 9e-9)
+    wl = wordline(t, 3.85e-9, 5e-9)
+    sae = wordline(t, 4.15e-9, 5.5e-9)
+    times = model.develop_window(t, clk, wl, sae, VDD, 2e-9)
+    assert times["clk"] == pytest.approx(3.0e-9, abs=1e-15)
+    assert times["wl"] == pytest.approx(3.9e-9, abs=1e-15)
+    assert times["sae"] == pytest.approx(4.2e-9, abs=1e-15)
+    assert times["window"] == pytest.approx(0.3e-9, abs=1e-15)
+
+    # SAE ahead of the wordline, or no SAE at all, fails
+    with pytest.raises(MeasureError, match="before the wordline"):
+        model.develop_window(t, clk, sae, wl, VDD, 2e-9)
+    with pytest.raises(MeasureError, match="no rise crossing"):
+        model.develop_window(t, clk, wl, np.zeros_like(t), VDD, 2e-9)
+
+
 def test_clip_rejects_a_window_outside_the_data():
     t = np.linspace(0, 1e-9, 11)
     with pytest.raises(MeasureError, match="outside the data"):
@@ -132,21 +151,18 @@ def test_bitline_nodes_match_the_closed_form():
     print("two nodes: 60 uA into 17 fF, 7 kohm, 25 fF, latch lag 58 ps, for 0.3 ns")
     current, c1, c2, r, tau_latch, span = 60e-6, 17e-15, 25e-15, 7e3, 58e-12, 0.3e-9
     t = np.linspace(0, span, 7)
-    v1, v2, latch = model.bitline_nodes(t, np.full_like(t, current), c1, c2, 1 / r, 0.0,
+    v1, v2, latch = model.bitline_nodes(t, np.full_like(t, current), c1, c2, (1 / r, 0.0, 0.0),
                                         tau_latch)
     e1, e2, _ = two_node_step(current, c1, c2, r, span)
     assert v1 == pytest.approx(e1, rel=1e-4)
     assert v2 == pytest.approx(e2, rel=1e-4)
     assert latch == pytest.approx(latch_of_step(current, c1, c2, r, tau_latch, span), rel=1e-4)
-
-    # the latch nodes trail the bitline, and a lumped capacitance misses by far
     assert v1 > v2 > latch > 0
-    assert model.lumped_bitline(current * span, c1, c2) < 0.75 * v1
 
 
 def test_bitline_nodes_follow_the_sign_and_scale_of_the_current():
     t = np.linspace(0, 0.3e-9, 31)
-    args = (17e-15, 25e-15, 1 / 7e3, 0.0, 58e-12)
+    args = (17e-15, 25e-15, (1 / 7e3, 0.0, 0.0), 58e-12)
     forward = model.bitline_nodes(t, np.full_like(t, 30e-6), *args)
     reverse = model.bitline_nodes(t, np.full_like(t, -60e-6), *args)
     for a, b in zip(forward, reverse):
@@ -155,8 +171,8 @@ def test_bitline_nodes_follow_the_sign_and_scale_of_the_current():
 
 def test_bitline_nodes_with_a_large_conductance_act_as_one_capacitance():
     t = np.linspace(0, 0.4e-9, 41)
-    v1, v2, latch = model.bitline_nodes(t, np.full_like(t, 50e-6), 15e-15, 5e-15, 1e-2, 0.0,
-                                        1e-14)
+    v1, v2, latch = model.bitline_nodes(t, np.full_like(t, 50e-6), 15e-15, 5e-15,
+                                        (1e-2, 0.0, 0.0), 1e-14)
     # the nodes part by 50 uA / 10 mS shared as C2 / (C1 + C2), about 1 mV
     expected = 50e-6 * 0.4e-9 / 20e-15
     for value in (v1, v2, latch):
@@ -168,8 +184,8 @@ def test_falling_conductance_keeps_the_charge_on_the_bitline():
     print("two nodes: the conductance falls by half over 0.5 V of swing")
     t = np.linspace(0, 0.4e-9, 41)
     current = trapezoid_pulse(t, 0.0, 0.05e-9, 1e-9, 0.0, 60e-6)
-    fixed = model.bitline_nodes(t, current, 17e-15, 25e-15, 2e-4, 0.0, 58e-12)
-    falling = model.bitline_nodes(t, current, 17e-15, 25e-15, 2e-4, -2e-4, 58e-12)
+    fixed = model.bitline_nodes(t, current, 17e-15, 25e-15, (2e-4, 0.0, 0.0), 58e-12)
+    falling = model.bitline_nodes(t, current, 17e-15, 25e-15, (2e-4, -2e-4, 0.0), 58e-12)
     assert falling[0] > fixed[0]
     assert falling[1] < fixed[1]
 
@@ -181,16 +197,18 @@ def test_falling_conductance_keeps_the_charge_on_the_bitline():
 def test_bitline_nodes_fail_past_the_conductance_law():
     t = np.linspace(0, 1e-9, 11)
     with pytest.raises(MeasureError, match="past the fitted conductance law"):
-        model.bitline_nodes(t, np.full_like(t, 60e-6), 17e-15, 25e-15, 2e-4, -4e-4, 58e-12)
+        model.bitline_nodes(t, np.full_like(t, 60e-6), 17e-15, 25e-15, (2e-4, -4e-4, 0.0), 58e-12)
     with pytest.raises(MeasureError, match="C2"):
-        model.bitline_nodes(t, np.ones_like(t), 1e-15, 0.0, 1e-3, 0.0, 1e-12)
+        model.bitline_nodes(t, np.ones_like(t), 1e-15, 0.0, (1e-3, 0.0, 0.0), 1e-12)
+    with pytest.raises(MeasureError, match="not a set of numbers"):
+        model.bitline_nodes(t, np.ones_like(t), 1e-15, 1e-15, (1e-3, float("nan"), 0.0), 1e-12)
 
 
 # ---------------------------------------------------------------- fits
 
 
 def test_fits_recover_known_parameters():
-    print("fits: C1 17 fF, Q0 0.3 fC, C_DL 16 fF, C_X 9 fF, R_mux 4.6 kohm")
+    print("fits: C1 17 fF, Q0 0.3 fC, C_DL 16 fF, C_X 9 fF, R 4.6 kohm")
     d1 = np.linspace(0.05, 0.6, 40)
     assert model.fit_bitline(17e-15 * d1 + 0.3e-15, d1) == pytest.approx((17e-15, 0.3e-15))
 
@@ -201,17 +219,34 @@ def test_fits_recover_known_parameters():
     assert model.fit_resistance(4.6e3 * rest, rest) == pytest.approx(4.6e3)
 
 
+def test_conductance_law_known_answer():
+    print("conductance: 250 uS - 400 uS/V + 300 uS/V^2 is 150 uS at 0.5 V")
+    law = (2.5e-4, -4e-4, 3e-4)
+    assert model.conductance(law, 0.0) == pytest.approx(2.5e-4)
+    assert model.conductance(law, 0.5) == pytest.approx(1.25e-4)
+    assert model.conductance(law, 1.0) == pytest.approx(1.5e-4)
+
+
 def test_conductance_law_of_a_known_network():
-    print("fits: G = 200 uS - 150 uS/V of swing, from the model's own waveforms")
+    print("fits: G = 250 uS - 400 uS/V + 300 uS/V^2, from the model's own waveforms")
+    law = (2.5e-4, -4e-4, 3e-4)
     t = np.linspace(0, 0.6e-9, 601)
     current = trapezoid_pulse(t, 0.1e-9, 0.1e-9, 1e-9, 0.0, 60e-6)
-    grid, v1, v2, _ = model.bitline_waveforms(t, current, 17e-15, 25e-15, 2e-4, -1.5e-4, 58e-12)
+    grid, v1, v2, _ = model.bitline_waveforms(t, current, 17e-15, 25e-15, law, 58e-12)
     mask = grid > 0.2e-9
-    g_zero, g_slope = model.fit_conductance_law(grid, v1, v2, 25e-15, 0.0, mask)
+    found = model.fit_conductance_law(grid, v1, v2, 25e-15, 0.0, mask)
+    assert found == pytest.approx(law, rel=2e-2)
+
+    # a straight law is found as one, with no curvature
+    grid, v1, v2, _ = model.bitline_waveforms(t, current, 17e-15, 25e-15, (2e-4, -1.5e-4, 0.0),
+                                              58e-12)
+    mask = grid > 0.2e-9
+    g_zero, g_slope, g_curve = model.fit_conductance_law(grid, v1, v2, 25e-15, 0.0, mask)
     assert g_zero == pytest.approx(2e-4, rel=1e-3)
     assert g_slope == pytest.approx(-1.5e-4, rel=1e-2)
+    assert abs(g_curve) < 2e-6
 
-    with pytest.raises(MeasureError, match="not positive over the fitted swing"):
+    with pytest.raises(MeasureError, match="within the fitted swing"):
         model.fit_conductance_law(grid, v1, -v2, 25e-15, 0.0, mask)
     with pytest.raises(MeasureError, match="too few points"):
         model.fit_conductance_law(grid, v1, v2, 25e-15, 0.0, grid > 0.5999e-9)
@@ -227,25 +262,85 @@ def test_fits_reject_unphysical_values():
         model.fit_resistance(-d1, d1)
 
 
-# ---------------------------------------------------------------- error probability
+def synthetic_column(c1, q0, c_data, c_latch, tau, law):
+    """Column runs whose waveforms obey every fitted relation exactly: the latch nodes
+    a parabola, the data line ahead of them by tau, the bitline from the conductance law."""
+    t = np.linspace(0, 1.2e-9, 12001)
+    start, t_half = 0.5e-9, 0.55e-9
+    x = np.clip(t - start, 0, None)
+    d_latch = 0.5e18 * x ** 2
+    d_data = d_latch + tau * 1e18 * x
+    c2 = c_data + c_latch
+    v2 = (c_data * d_data + c_latch * d_latch) / c2
+    flow = c2 * np.gradient(v2, t)
+    # G(V1) (V1 - V2) = C2 dV2/dt, solved for V1 by bisection above V2
+    low, high = v2.copy(), v2 + 1.0
+    for _ in range(60):
+        mid = 0.5 * (low + high)
+        short = model.conductance(law, mid) * (mid - v2) < flow
+        low, high = np.where(short, mid, low), np.where(short, high, mid)
+    d1 = 0.5 * (low + high)
+    common = {"t": t, "start": start, "t_half": t_half, "t_fall": 1.1e-9}
+    off = dict(common, d1=d1, q=c1 * d1 + q0)
+    on = dict(common, d1=d1, d_data=d_data, d_latch=d_latch,
+              q=q0 + c1 * d1 + c_data * d_data + c_latch * d_latch)
+    return on, off
+
+
+def test_extract_recovers_a_synthetic_column():
+    print("extract: C1 17 fF, Q0 0.3 fC, C_DL 18 fF, C_X 6 fF, tau 60 ps, "
+          "G 250 - 400 V1 + 300 V1^2 uS")
+    law = (2.5e-4, -4e-4, 3e-4)
+    on, off = synthetic_column(17e-15, 0.3e-15, 18e-15, 6e-15, 60e-12, law)
+    found = model.extract(on, off, 0.45e-9)
+    assert found["c1"] == pytest.approx(17e-15, rel=1e-6)
+    assert found["q0"] == pytest.approx(0.3e-15, rel=1e-6)
+    assert found["c_data"] == pytest.approx(18e-15, rel=1e-6)
+    assert found["c_latch"] == pytest.approx(6e-15, rel=1e-6)
+    assert found["c2"] == pytest.approx(24e-15, rel=1e-6)
+    assert found["tau"] == pytest.approx(60e-12, rel=1e-3)
+    assert found["law"] == pytest.approx(law, rel=3e-2)
+
+
+def test_fit_span_must_end_inside_the_open_wordline():
+    t = np.linspace(0, 2e-9, 2001)
+    run = {"t": t, "t_half": 1e-9, "t_fall": 1.5e-9}
+    mask = model.fit_mask(run, 0.45e-9)
+    assert t[mask][0] == pytest.approx(1e-9)
+    assert t[mask][-1] == pytest.approx(1.45e-9)
+    with pytest.raises(MeasureError, match="closes inside the fit span"):
+        model.fit_mask(run, 0.5e-9)
+
+
+# ---------------------------------------------------------------- error probability and offset
 
 
 def test_error_probability_known_answer():
     print("error probability: 10 mV against 3, 4 and 0 mV spreads is z = 2")
-    p, log10_p = model.error_probability(10e-3, 3e-3, 4e-3, 0.0)
+    p, log10_p = model.error_probability(10e-3, 0.0, 3e-3, 4e-3, 0.0)
     assert p == pytest.approx(0.022750131948179, rel=1e-9)
     assert log10_p == pytest.approx(math.log10(0.022750131948179), rel=1e-9)
 
     # a differential of the wrong sign reads wrong more often than not
-    p, _ = model.error_probability(-10e-3, 3e-3, 4e-3, 0.0)
+    p, _ = model.error_probability(-10e-3, 0.0, 3e-3, 4e-3, 0.0)
     assert p == pytest.approx(1 - 0.022750131948179, rel=1e-9)
 
 
+def test_mean_offset_counts_against_the_read_in_either_direction():
+    print("error probability: 10 mV less a 2 mV mean offset over 5 mV is z = 1.6")
+    expected = 0.054799291699558
+    for mean in (2e-3, -2e-3):
+        p, _ = model.error_probability(10e-3, mean, 3e-3, 4e-3, 0.0)
+        assert p == pytest.approx(expected, rel=1e-9)
+    with pytest.raises(MeasureError, match="all zero"):
+        model.error_probability(10e-3, 2e-3, 0.0, 0.0, 0.0)
+
+
 def test_error_probability_far_in_the_tail():
-    p, log10_p = model.error_probability(0.2, 7e-3, 3e-3, 1e-3)
+    p, log10_p = model.error_probability(0.2, 1e-3, 7e-3, 3e-3, 1e-3)
     assert p > 0
     assert log10_p == pytest.approx(math.log10(p), rel=1e-6)
-    _, deeper = model.error_probability(2.0, 7e-3, 3e-3, 1e-3)
+    _, deeper = model.error_probability(2.0, 1e-3, 7e-3, 3e-3, 1e-3)
     assert math.isfinite(deeper) and deeper < -1000
 
 
@@ -256,7 +351,44 @@ def test_error_pct_both_orders():
         model.error_pct(1.0, 0.0)
 
 
-# ---------------------------------------------------------------- mismatch law
+def test_offset_statistics_known_answer():
+    print("offset: samples 1, 3, 5, 7 mV have mean 4 mV and sigma 2.582 mV")
+    mean, sigma = model.offset_statistics([1e-3, 3e-3, 5e-3, 7e-3])
+    assert mean == pytest.approx(4e-3)
+    assert sigma == pytest.approx(math.sqrt(20 / 3) * 1e-3)
+    mean, _ = model.offset_statistics([-1e-3, -3e-3, -5e-3, -7e-3])
+    assert mean == pytest.approx(-4e-3)
+    with pytest.raises(MeasureError, match="at least 2"):
+        model.offset_statistics([1e-3])
+    with pytest.raises(MeasureError, match="not a number"):
+        model.offset_statistics([1e-3, float("nan")])
+
+
+def test_bisected_offset_from_a_log():
+    lines = ["step 9", "result offset 2.34375e-03", "Total analysis time"]
+    assert model.bisected_offset(lines, "log") == pytest.approx(2.34375e-3)
+    with pytest.raises(MeasureError, match="end of the searched"):
+        model.bisected_offset(["result offset 0.0799"], "log")
+    with pytest.raises(MeasureError, match="end of the searched"):
+        model.bisected_offset(["result offset -0.0799"], "log")
+    with pytest.raises(MeasureError, match="no result for offset"):
+        model.bisected_offset(["step 9"], "log")
+
+
+def test_mismatch_header_switches_the_kit_mismatch_on():
+    text = (CASES / "model_header.spice").read_text()
+    header = model.mismatch_header(text, 7)
+    assert ".param MC_MM_SWITCH=1" in header.splitlines()
+    assert ".option seed=7" in header.splitlines()
+    assert "MC_MM_SWITCH=0" not in header and "seed=1" not in header
+    assert ".param MC_PR_SWITCH=0" in header.splitlines()
+    with pytest.raises(MeasureError, match="0 MC_MM_SWITCH=0 lines"):
+        model.mismatch_header(text.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1"), 7)
+    with pytest.raises(MeasureError, match="2 seed lines"):
+        model.mismatch_header(text + ".option seed=3\n", 7)
+
+
+# ---------------------------------------------------------------- cell mismatch law
 
 
 def law_from_cases():
@@ -265,27 +397,15 @@ def law_from_cases():
     )
 
 
-def test_mismatch_law_of_the_sense_pair():
-    print("mismatch law: one 1/0.5 unit, and the drawn 2 + 2 pair")
+def test_mismatch_law_of_the_cell_pass_gate():
+    print("mismatch law: the 0.42/0.5 pass gate")
     law = law_from_cases()
-    unit = 3.356e-3 / math.sqrt(0.5) * (0.064 / 0.5 + 0.992) * (0.245 + 0.965) * (0.112 + 0.999)
-    assert model.threshold_sigma(law, 1.0, 0.5) == pytest.approx(unit, rel=1e-12)
-    assert unit == pytest.approx(7.1459e-3, abs=1e-7)
-
-    side_x, side_xb = model.sense_pair((CASES / "model_netlist.spice").read_text())
-    assert side_x == [(1.0, 0.5), (1.0, 0.5)]
-    assert side_xb == [(1.0, 0.5), (1.0, 0.5)]
-
-    # two units a side average their thresholds, and two sides add
-    assert model.pair_offset_sigma(law, side_x, side_xb) == pytest.approx(unit, rel=1e-12)
-
-
-def test_pair_offset_with_unequal_sides_in_both_orders():
-    law = law_from_cases()
-    small, large = [(1.0, 0.5)], [(1.0, 0.5)] * 4
-    expected = model.threshold_sigma(law, 1.0, 0.5) * math.sqrt(1 + 1 / 4)
-    assert model.pair_offset_sigma(law, small, large) == pytest.approx(expected)
-    assert model.pair_offset_sigma(law, large, small) == pytest.approx(expected)
+    expected = (3.356e-3 / math.sqrt(0.21) * (0.064 / 0.5 + 0.992) * (0.245 / 0.42 + 0.965)
+                * (0.056 / 0.21 + 0.999))
+    assert model.threshold_sigma(law, 0.42, 0.5) == pytest.approx(expected, rel=1e-12)
+    assert expected == pytest.approx(16.07e-3, abs=0.01e-3)
+    with pytest.raises(MeasureError, match="not positive"):
+        model.threshold_sigma(law, 0.0, 0.5)
 
 
 def test_mismatch_law_missing_or_garbled():
@@ -302,28 +422,15 @@ def test_mismatch_law_missing_or_garbled():
 
 
 def test_kit_files_from_the_header():
-    header = (
-        '.include /kit/continuous/models_global.spice\n'
-        '.include "/kit/continuous/models_fet.spice"\n'
-    )
+    header = (CASES / "model_header.spice").read_text()
     assert model.kit_model_files(header) == (
         "/kit/continuous/models_global.spice", "/kit/continuous/models_fet.spice"
     )
     with pytest.raises(MeasureError, match="models_fet.spice"):
-        model.kit_model_files(header.splitlines()[0])
+        model.kit_model_files(header.replace("models_fet", "models_other"))
 
 
-# ---------------------------------------------------------------- netlist and preset
-
-
-def test_sense_pair_missing_or_one_sided():
-    text = (CASES / "model_netlist.spice").read_text()
-    one_sided = "\n".join(line for line in text.splitlines()
-                          if not line.startswith(("Xb1", "Xb2")))
-    with pytest.raises(MeasureError, match="one side only"):
-        model.sense_pair(one_sided)
-    with pytest.raises(MeasureError, match="no cross-coupled sense pair"):
-        model.sense_pair(text.replace("sky130_fd_pr__nfet_01v8", "nfet_other"))
+# ---------------------------------------------------------------- netlists and preset
 
 
 def test_cell_sizes_from_the_netlist():
@@ -339,25 +446,72 @@ def test_cell_sizes_from_the_netlist():
                                       "w=wide l=0.5\nXPGR"))
 
 
-def test_column_data_of_the_access_preset():
-    print("preset: access bench, column 0")
-    data = model.column_data((ROOT / "benches" / "access.preset").read_text(), 0)
-    assert data == {row: int(row == 15) for row in range(16)}
+def test_wire_loads_of_a_level():
+    text = (CASES / "model_wires.spice").read_text()
+    assert model.wire_loads(text, "bidrow") == [("sae", "5.5f"), ("dwl", "2f"), ("ckb", "12f")]
+    with pytest.raises(MeasureError, match="is not 'C node VSS value'"):
+        model.wire_loads(text.replace("Cwdwl DWL VSS 2f", "Cwdwl DWL VDD 2f"), "bidrow")
+    with pytest.raises(MeasureError, match="has no wire loads"):
+        model.wire_loads("\n".join(line for line in text.splitlines()
+                                   if not line.startswith(("C", "+"))), "bidrow")
+    with pytest.raises(MeasureError, match="no subcircuit bidrow"):
+        model.wire_loads("", "bidrow")
+
+
+def test_preset_of_the_access_bench():
+    print("preset: access bench, row 15 against the rest")
+    cells = model.preset_cells((ROOT / "benches" / "access.preset").read_text())
+    assert [cells[row, 0] for row in range(16)] == [0] * 15 + [1]
+    assert [cells[15, column] for column in range(16)] == [1, 0] * 8
     read = model.first_read()
-    assert (read["row"], read["column"], read["value"], read["side"]) == (15, 0, 1, "r")
+    assert (read["word"], read["row"], read["column"], read["value"], read["side"]) == \
+        (30, 15, 0, 1, "r")
 
 
-def test_column_data_missing_empty_or_garbled(tmp_path):
+def test_preset_missing_empty_or_garbled(tmp_path):
     text = (ROOT / "benches" / "access.preset").read_text()
-    short = "\n".join(line for line in text.splitlines() if "xr7c0.q" not in line)
-    with pytest.raises(MeasureError, match=r"rows \[7\]"):
-        model.column_data(short, 0)
-    with pytest.raises(MeasureError, match="no value"):
-        model.column_data("", 0)
+    short = "\n".join(line for line in text.splitlines() if "xr7c3.q" not in line)
+    with pytest.raises(MeasureError, match="row 7 column 3"):
+        model.preset_cells(short)
+    with pytest.raises(MeasureError, match="no value for 256 cells"):
+        model.preset_cells("")
     with pytest.raises(MeasureError, match="not an .ic line"):
-        model.column_data(text + "\nv(xdut.xarray.xr0c0.q)=0\n", 0)
+        model.preset_cells(text + "\nv(xdut.xarray.xr0c0.q)=0\n")
     with pytest.raises(MeasureError, match="file not found"):
         model.read_text(tmp_path / "absent.preset", "preset")
+
+
+def deck_env(flat=True):
+    return {"header": "/run/header.spice", "netlist": "/run/cells.spice", "flat": flat}
+
+
+def test_timing_deck_wires_the_read_path_as_designed():
+    print("timing deck: SAE from the replica bitline, eight slices and latches, one row")
+    cells = model.preset_cells((ROOT / "benches" / "access.preset").read_text())
+    deck = model.timing_deck(deck_env(), model.first_read(), cells).lower().splitlines()
+    assert "xsed rblb sae vddp vdd 0 se_delay" in deck
+    assert "xdwl wlen weqb pcb dwl rblb vddp vdd 0 dummy_wl" in deck
+    assert sum(line.endswith(" col_slice") for line in deck) == 8
+    assert sum(line.endswith(" dout") for line in deck) == 8
+    assert sum(line.endswith(" dff") for line in deck) == 14
+    assert sum(line.endswith(" wl15 vdd 0 sram6t") for line in deck) == 16
+    assert "cwsae sae 0 5.5f" in deck
+    assert "cwrow wl15 0 5.44f" in deck
+
+    # word 30 is A4:A0 = 11110, and nothing of the access bench's read is included
+    assert "xba0 low_in 0 0 vbench vbench a0 sky130_fd_sc_hd__buf_2" in deck
+    assert "xba1 high_in 0 0 vbench vbench a1 sky130_fd_sc_hd__buf_2" in deck
+    assert not any("access.stim" in line or "xdut" in line for line in deck)
+
+
+def test_column_deck_reads_an_even_column_only():
+    cells = model.preset_cells((ROOT / "benches" / "access.preset").read_text())
+    read = dict(model.first_read(), column=1)
+    with pytest.raises(MeasureError, match="column 1 is odd"):
+        model.column_deck(deck_env(), read, cells, mux_on=True)
+    deck = model.column_deck(deck_env(), model.first_read(), cells, mux_on=False).splitlines()
+    assert "Xbs0 low_in 0 0 vbench vbench s0 sky130_fd_sc_hd__buf_2" in deck
+    assert sum(line.endswith(" col_slice") for line in deck) == 1
 
 
 def test_results_and_noise_inputs(tmp_path):

@@ -1,0 +1,13 @@
+* tt
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include /kit/continuous/parameters_fet_tt.spice
+.include /kit/continuous/models_global.spice
+.include /kit/continuous/models_fet.spice
+.include /kit/corners/tt.spice
+.option seed=1 
+.temp 27
+.param vdd=1.8
