@@ -273,3 +273,27 @@ every node to ground, which is most of the current up to 55 C. The sweep therefo
 lower gmin, where the operating point above 55 C needs true gmin stepping, and takes about 83
 CPU-minutes. The standby bench stays at the default gmin, so its 27.0 nA at ff_hot is the
 conservative figure (23.7 nA with the lower gmin).
+
+## The model took its window from the transistor read
+
+The model's develop window was SAE minus WL of the very transistor read that it was compared with,
+and its column bench was fitted over that window too. The SAE slip (SAE from the dummy wordline,
+applied to a copy) moved both sides together, 266 against 270 mV at tt, so no timing slip could
+fail the model_bl_diff row. The window now comes from the model's own timing bench of the read
+path, in which the flops, ctrl, the row decoder with one row's load, and dummy_wl with se_delay
+and SAE's real load all run on VDDP through the header from one clock edge. The column bench is
+fitted over a fixed 0.45 ns from its own wordline, and the offset's mean and spread come from a
+ten-seed mismatch run of the extracted slice plus the schematic amplifier's nominal offset. The
+timing bench's window is 0.9 to 1.3 % longer than the macro's at the five corners, and the slip
+now gives 480.77 mV from the model against 269.69 mV on transistors at tt (78.3 %, the model
+bench in a copy of commit d9f3b44 with the fault applied).
+
+With the fixed span, the conductance law that fell linearly with the swing was fitted up to 954 mV
+at sf_cold, where the mux's PMOS is nearly off and its NMOS carries the current, so the fitted
+line reached almost zero at the end of the span (190.5 uS less 192.6 uS/V). The model read 702.01
+against 763.88 mV at sf_cold (8.10 %), 4.10 % at ss_cold, 1.73 % at tt, 0.86 % at ff_hot and
+0.67 % at fs_hot (`signoff sim signoff/bidrow.toml model` at each corner, from commit cc316b4 with
+the new benches not yet committed). A quadratic term in the conductance follows the NMOS taking
+over, and brings the worst corner to 5.74 % (sf_cold) on commit d9f3b44. A shorter span for the
+linear law was no cure. Refitted to the same runs' column benches over 0.25 ns, it extrapolates,
+and the model's own swing at ss_cold ran past the point where the fitted conductance reaches zero.
