@@ -485,6 +485,17 @@ def buffer(source, node):
     return f"Xb{node} {source} 0 0 vbench vbench {node} sky130_fd_sc_hd__buf_2"
 
 
+HEADER_SUPPLIES = [
+    ".option klu",
+    "",
+    "* supplies, the periphery rail through the real header",
+    "Vvdd vdd 0 {vdd}",
+    "Vbench vbench 0 {vdd}",
+    "Vlow low_in 0 0",
+    "Vhigh high_in 0 {vdd}",
+    buffer("low_in", "sleep"),
+    "Xpg sleep slp slpl vddp vdd 0 pgate",
+]
 AWAKE_PGATE = (".ic v(xpg.slpn)={vdd} v(slp)=0 v(xpg.sd1)={vdd} v(xpg.sd2)=0 v(xpg.sd3)={vdd} "
                "v(xpg.slpx)=0 v(xpg.slpy)={vdd} v(slpl)=0 v(vddp)={vdd}")
 
@@ -521,15 +532,7 @@ def timing_deck(env, read, cells):
     edge = TIMING_EDGE_NS
     lines = deck_head("Bidrow model, read path timing", env["header"], env["netlist"], ["rowdec"])
     lines += [
-        ".option klu",
-        "",
-        "* supplies, the periphery rail through the real header",
-        "Vvdd vdd 0 {vdd}",
-        "Vbench vbench 0 {vdd}",
-        "Vlow low_in 0 0",
-        "Vhigh high_in 0 {vdd}",
-        buffer("low_in", "sleep"),
-        "Xpg sleep slp slpl vddp vdd 0 pgate",
+        *HEADER_SUPPLIES,
         "",
         "* pins: one read of the first word of the access stimulus",
         f"Vclk clk_in 0 pwl(0 0 {edge - 0.05:.3f}n 0 {edge + 0.05:.3f}n {{vdd}})",
@@ -556,9 +559,12 @@ def timing_deck(env, read, cells):
     ]
     lines += [f"Xcell{c} bl{c} blb{c} wl{row} vdd 0 sram6t" for c in range(stimulus.COLUMNS)]
     array_loads = dict(wire_loads(array, "array16x16"))
+    bitlines = [name for c in range(stimulus.COLUMNS) for name in (f"bl{c}", f"blb{c}")]
+    missing = [name for name in [f"wl{row}"] + bitlines if name not in array_loads]
+    if missing:
+        raise MeasureError(f"array16x16 has no wire load on {', '.join(missing)}")
     lines.append(f"Cwrow wl{row} 0 {array_loads[f'wl{row}']}")
-    lines += [f"Cw{name} {name} 0 {array_loads[name]}" for c in range(stimulus.COLUMNS)
-              for name in (f"bl{c}", f"blb{c}")]
+    lines += [f"Cw{name} {name} 0 {array_loads[name]}" for name in bitlines]
     lines += ["", "* column slices, output latches and the pin loads"]
     for index in range(stimulus.BITS):
         a, b = 2 * index, 2 * index + 1
@@ -613,15 +619,7 @@ def column_deck(env, read, cells, mux_on):
     lines = deck_head(f"Bidrow model, column read with the mux {'on' if mux_on else 'off'}",
                       env["header"], env["netlist"], ["array16x16", "rowdec"])
     lines += [
-        ".option klu",
-        "",
-        "* supplies, the periphery rail through the real header",
-        "Vvdd vdd 0 {vdd}",
-        "Vbench vbench 0 {vdd}",
-        "Vlow low_in 0 0",
-        "Vhigh high_in 0 {vdd}",
-        buffer("low_in", "sleep"),
-        "Xpg sleep slp slpl vddp vdd 0 pgate",
+        *HEADER_SUPPLIES,
         "",
         "* address of the read row, and the wordline enable",
         *[buffer("high_in" if row >> (bit - 1) & 1 else "low_in", f"a{bit}q")

@@ -504,6 +504,18 @@ def test_timing_deck_wires_the_read_path_as_designed():
     assert not any("access.stim" in line or "xdut" in line for line in deck)
 
 
+def test_timing_deck_needs_the_row_and_bitline_wire(tmp_path, monkeypatch):
+    cells = model.preset_cells((ROOT / "benches" / "access.preset").read_text())
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "bidrow.spice").write_text((ROOT / "spice" / "bidrow.spice").read_text())
+    array = (ROOT / "spice" / "array16x16.spice").read_text()
+    (tmp_path / "spice" / "array16x16.spice").write_text(
+        "\n".join(line for line in array.splitlines() if not line.startswith("CwWL15 ")))
+    monkeypatch.setattr(model, "ROOT", tmp_path)
+    with pytest.raises(MeasureError, match="no wire load on wl15"):
+        model.timing_deck(deck_env(), model.first_read(), cells)
+
+
 def test_column_deck_reads_an_even_column_only():
     cells = model.preset_cells((ROOT / "benches" / "access.preset").read_text())
     read = dict(model.first_read(), column=1)
