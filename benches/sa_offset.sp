@@ -18,7 +18,7 @@
 Vvdd VDD 0 {vdd}
 Vvddp VDDP 0 {vdd}
 Vvss VSS 0 0
-Vdrv VDRV 0 {vdd}
+Vbench VBENCH 0 {vdd}
 
 * bitline sources
 * The common mode steps down once precharge is off, and the two DC sources split it by
@@ -34,19 +34,11 @@ Cblb0 BLB0 VSS {cbl}
 Cbl1 BL1 VSS {cbl}
 Cblb1 BLB1 VSS {cbl}
 
-* precharge, column 0, read
-Vpcb PCB 0 PWL(0 0 1n 0 1.05n {vdd})
-Vs0 S0 0 {vdd}
-Vs0b S0B 0 0
-Vs1 S1 0 0
-Vs1b S1B 0 {vdd}
-Vd D 0 0
-Vwei WEI 0 0
-Vslpl SLPL 0 0
-
-* sense enable through a buffer
+* sense enable
+* buf_2 gives 0.13 ns 10-90 at tt and 0.21 ns at ss_cold into the slice and output latch,
+* against 0.14 and 0.18 ns from se_delay in the macro.
 Vsaein SAEIN 0 PWL(0 0 3.5n 0 3.55n {vdd})
-Xsaebuf SAEIN VSS VSS VDRV VDRV SAE sky130_fd_sc_hd__buf_2
+Xsaebuf SAEIN VSS VSS VBENCH VBENCH SAE sky130_fd_sc_hd__buf_2
 
 Xslice BL0 BLB0 BL1 BLB1 PCB S0 S0B S1 S1B D WEI SAE SO SOB VDD VDDP VSS col_slice
 
@@ -54,6 +46,28 @@ Xslice BL0 BLB0 BL1 BLB1 PCB S0 S0B S1 S1B D WEI SAE SO SOB VDD VDDP VSS col_sli
 Xdout SO SOB SAE SLPL Q VDD VSS dout
 Xqinv Q VSS VSS VDD VDD QB sky130_fd_sc_hd__inv_2
 Cq Q VSS 10f
+
+* pin drivers on the bench supply
+* Keep them after the slice and the output latch. Mismatch is drawn in netlist order, so a
+* device placed ahead of those changes every sample's draw.
+
+* precharge off at 1 ns
+* buf_6 gives 0.13 ns 10-90 at tt and 0.22 ns at ss_cold, against 0.15 and 0.20 ns from ctrl in
+* the macro. 39 fF stands for the PCB pins of the other seven slices, the replica column and
+* 55 um of wire.
+Vpcbin PCBIN 0 PWL(0 0 1n 0 1.05n {vdd})
+Xpcbbuf PCBIN VSS VSS VBENCH VBENCH PCB sky130_fd_sc_hd__buf_6
+Cpcb PCB VSS 39f
+
+* column 0 selected for a read, write and sleep off
+* buf_2 is about as strong as the macro's driver of each static pin, or stronger.
+Xs0buf VBENCH VSS VSS VBENCH VBENCH S0 sky130_fd_sc_hd__buf_2
+Xs0bbuf VSS VSS VSS VBENCH VBENCH S0B sky130_fd_sc_hd__buf_2
+Xs1buf VSS VSS VSS VBENCH VBENCH S1 sky130_fd_sc_hd__buf_2
+Xs1bbuf VBENCH VSS VSS VBENCH VBENCH S1B sky130_fd_sc_hd__buf_2
+Xdbuf VSS VSS VSS VBENCH VBENCH D sky130_fd_sc_hd__buf_2
+Xweibuf VSS VSS VSS VBENCH VBENCH WEI sky130_fd_sc_hd__buf_2
+Xslplbuf VSS VSS VSS VBENCH VBENCH SLPL sky130_fd_sc_hd__buf_2
 
 * Start Q low. The output latch is symmetric, so the operating point can
 * otherwise land on its metastable point.

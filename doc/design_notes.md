@@ -273,3 +273,55 @@ every node to ground, which is most of the current up to 55 C. The sweep therefo
 lower gmin, where the operating point above 55 C needs true gmin stepping, and takes about 83
 CPU-minutes. The standby bench stays at the default gmin, so its 27.0 nA at ff_hot is the
 conservative figure (23.7 nA with the lower gmin).
+
+## The slice benches drove the slice from ideal sources
+
+The offset and write margin benches drove PCB, the column selects, D, WEI and SLPL from ideal
+sources, and the write bench drove the wordline from an ideal source through 1 kohm. Every
+control pin of the slice is now driven by a sky130_fd_sc_hd buffer on a bench supply of its own,
+as the macro benches drive their pins. A shared line carries the pin load of the other seven
+slices and its wire, and each buffer was chosen for the edge that the macro's own driver gives at
+that pin. The macro's edges come from the power bench's deck run to its first write and read with
+the control nets saved, at tt and ss_cold (whole macro, extracted slice). Static pins are held by a
+buf_2 with its input tied to a rail.
+
+| Pin | Bench driver and load | Bench 10-90 rise/fall, tt (ns) | Macro, tt (ns) | Bench, ss_cold (ns) | Macro, ss_cold (ns) |
+|---|---|---|---|---|---|
+| WL | buf_8, 65 fF | 0.14 / 0.07 | 0.14 / 0.08 | 0.24 / 0.09 | 0.19 / 0.09 |
+| WEI | buf_2, 36 fF | 0.33 / 0.14 | 0.32 / 0.16 | 0.55 / 0.17 | 0.45 / 0.17 |
+| PCB | buf_6, 39 fF | 0.12 / 0.07 | 0.15 / 0.13 | 0.21 / 0.08 | 0.20 / 0.15 |
+| SAE, offset bench | buf_2 | 0.13 rise | 0.14 rise | 0.21 rise | 0.18 rise |
+| D, write bench | buf_2, 6 fF | 0.10 / 0.06 | 0.10 fall | 0.16 / 0.07 | 0.11 fall |
+
+The buffers delay the rising and falling edges by different amounts, and these move with corner
+and sample, so a fixed PWL pulse no longer gives a fixed overlap at the cell. The write bench
+therefore trims the pulse at the buffer inputs in two correction runs and prints the overlap it
+got between the 50 % points of WL and WEI (write_overlap_ns). WEI leads the wordline by about
+0.1 ns at tt, as in the macro. Note that the old bench's ideal WEI and its RC wordline overlapped
+for 0.78 ns at the 50 % points, not the 0.83 ns it was written for (nominal run of its deck at tt).
+
+The first cut of the offset bench placed the new drivers ahead of the slice in the deck. Its sigma
+at tt fell from 8.18 to 5.64 mV, because ngspice draws mismatch in netlist order and every sample
+of the slice was drawn afresh. With the drivers after the slice and the output latch, each seed
+gives the slice the same draw as before, and no sample's offset moved by more than 0.16 mV (one
+step of the bisection) at tt or fs_hot. The drivers of both benches now stay after the blocks
+under test.
+
+| Bench, corner | Before | After |
+|---|---|---|
+| sa_offset, tt | sigma 8.180 mV, mean -0.573 mV, t_resolve 0.2033 ns | sigma 8.197 mV, mean -0.573 mV, t_resolve 0.2034 ns |
+| sa_offset, fs_hot | sigma 8.345 mV, mean -1.417 mV, t_resolve 0.2492 ns | sigma 8.359 mV, mean -1.427 mV, t_resolve 0.2492 ns |
+| sa_offset, ss_cold | not run | sigma 7.762 mV, mean -1.609 mV, t_resolve 0.3390 ns |
+| sa_offset, ff_hot | not run | sigma 8.004 mV, mean 0.964 mV, t_resolve 0.1462 ns |
+| sa_offset, sf_cold | not run | sigma 8.065 mV, mean 1.750 mV, t_resolve 0.2883 ns |
+| write_margin, every corner | 2 flips in each of 30 samples | 2 flips in each of 30 samples, overlap 0.8299 to 0.8300 ns |
+
+Each row is 30 fixed-seed samples from `signoff sim signoff/col_slice.toml sa_offset --corner C
+-j 2` or `signoff sim signoff/bidrow.toml write_margin --corner C -j 2` (extracted slice, schematic
+cell), before and after the change on commit cc316b4. The t_resolve figures are means.
+
+The real edges make the cold corners the tightest writes. At nominal mismatch, the written node
+crosses half supply 0.93 ns after the overlap starts at ss_cold and 0.82 ns at sf_cold, against
+0.68 and 0.57 ns with the ideal drive, because the buffers' high-threshold PMOS give slow WEI and
+wordline rises at -40 C. At ss_cold the node crosses after WEI has fallen but before the wordline
+has, and every sample still flips.
