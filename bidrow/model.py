@@ -648,6 +648,8 @@ def column_deck(env, read, cells, mux_on):
         "Xout0 so sob sae slpl q vdd 0 dout",
         "",
         "* array preset of the access bench, awake, bitlines and data lines charged",
+        "* Start from the operating point with these held, not with uic. From uic the extracted",
+        "* slice's mux stopped on a time step too small in the first picosecond at fs_hot.",
     ]
     preset = read_text(ROOT / "benches" / "access.preset", "preset")
     lines += [line.replace("xdut.xarray.", "xarray.") for line in preset.splitlines()
@@ -658,7 +660,7 @@ def column_deck(env, read, cells, mux_on):
     lines.append(".ic " + " ".join(f"v(xcol0.{nodes[k]})={{vdd}}" for k in ("dl", "dlb", "x", "xb")))
     lines += ["", f".save {' '.join(probes)} {cell}[id] {leak}[id]"]
     lines += deck_tail(f"{name}.dat", probes + ["icell", "ileak"], [
-        f"tran {STEP_PS}p {COLUMN_STOP_NS}n 0 {STEP_PS}p uic",
+        f"tran {STEP_PS}p {COLUMN_STOP_NS}n 0 {STEP_PS}p",
         f"let icell = {cell}[id]",
         f"let ileak = {leak}[id]",
     ])
