@@ -401,3 +401,81 @@ Each fix was then checked with the same variant (bist bench by hand in scratch c
      - Each report names the loaded library with its voltage and temperature, and the parser checks
        them against the corner.
      - tests/test_flow_report.py.
+
+The macro as built (model, BIST, flow, drawn slice, datasheet) was then read block by block by one
+reviewer with the whole project, who ran nothing, and its findings were checked against the
+files (G1 to G6). One more reviewer, with only the specification and the plan, worked the
+model's timing by hand (H3). G3, the power row's margin with the periphery's wiring, is still
+open and stands in signoff/pending as power_margin. The fixes were run as named in the last
+column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - G1
+     - The model's agreement was met by construction. Its develop window was SAE minus WL of the
+       transistor read it was compared with, and a block run's cell current drove its bitline.
+       SAE taken from the dummy wordline moved both sides together (266 against 270 mV at tt),
+       so no timing slip could fail model_bl_diff.
+     - serious
+     - The model takes its window from a timing bench of its own and its cell, bitline and
+       latch-path terms from column benches fitted over a fixed 0.45 ns after their own
+       wordline edge. The transistor read runs only to compare. With the slip applied to a copy,
+       the model stays at 481 mV while the transistors fall to 270 mV at tt (78 % off).
+     - model_bl_diff at every corner; the fault sae_from_dummy_wordline_model, which must fail
+       it.
+   * - H3
+     - Two separate timing benches, one for the wordline and one for the replica path, would each
+       see only part of the VDDP droop and shift a 0.27 ns window by about 10 %.
+     - serious
+     - One timing bench holds the 14 flops, ctrl, the row decoder with one row's load, and
+       dummy_wl with se_delay and SAE's load, on one clock edge and on VDDP through pgate. Its
+       window is 0.9 to 1.3 % longer than the transistor read's at the five corners (model bench,
+       commit d9f3b44).
+     - model_bl_diff at every corner, which prints model_window_ns beside tran_window_ns.
+   * - G2
+     - The sense amplifier pair's end dummies were separate islands, so the X-side fingers sat
+       at the bare ends of the diffusion. The kit's stress model gives them a threshold about
+       8 mV above the XB side's, which neither the extracted netlist (no sa, sb) nor a sigma
+       statistic shows.
+     - serious
+     - The pair is one diffusion with two tied-off dummy gates at each end, every device in two
+       1/0.5 fingers around its own drain, so the X and XB drains are equal. The schematic's
+       fingers carry the drawn sa and sb, and a met1 stub on X balances the sense core's wiring.
+       The mean offset bench reads -0.78 to -0.90 mV (schematic amplifier with the drawn sa and
+       sb), and the model carries the mean into the read error probability.
+     - sa_mean_offset row at every corner (within 4 mV either way); tests/test_layout.py (each
+       finger's sa, sb and drain area against the schematic); sa_offset_sigma; the guard ring
+       fault in LVS.
+   * - G4
+     - The offset bench drove PCB, the selects, D, WEI and SLPL from ideal sources, and the
+       write margin bench its wordline, WEI, D and PCB.
+     - minor
+     - Every slice pin is driven by a sky130_fd_sc_hd buffer on a bench supply, chosen for the
+       edge of the macro's own driver at that pin, with the other slices' load on shared lines.
+       The write bench trims its pulse to 0.83 ns at the cell and prints the overlap it got. The
+       old bench's ideal pulse overlapped for 0.78 ns.
+     - sa_offset and write_margin at every corner, 30 samples each.
+   * - G5
+     - standby_settle compared two windows of a bench that starts at its DC balance, so it could
+       not fail.
+     - minor
+     - The row is removed and the bench averages one window, 0.5 to 2.5 us. What can still go
+       wrong is a sleep state that is not a DC solution, and the bench's post-processing refuses
+       such a run.
+     - standby_current and standby_retention at ff_hot; tests/test_post.py (a run without a DC
+       operating point fails).
+   * - G6
+     - The access bench let the time step grow to about 90 ps through each read, so its
+       figures were interpolated across the SAE and Q edges, and the README quoted five digits.
+     - minor
+     - A grid of breakpoints every 20 ps from each clock edge to 3.5 ns after it keeps the step
+       at or under 10.5 ps. A 10 ps grid moved no figure of any read by more than 0.3 % at fs_hot
+       (design notes). The documents give three digits.
+     - access bench at every corner; the design note's two runs.
