@@ -589,7 +589,7 @@ RING_Y = NOR_Y + 3.0
 # Input pair, bottom to top: D a dummy gate, A a finger with its drain on X, B one with its drain
 # on XB. Two dummies at each end halve the mean offset that the diffusion's length leaves.
 PAIR_ORDER = "DDAABBBBAADD"
-PAIR_FINGER, PAIR_L, PAIR_REGION, PAIR_END = 1.0, 0.5, 0.28, 0.265
+PAIR_FINGER, PAIR_L, PAIR_REGION, PAIR_END = 0.6, 0.5, 0.28, 0.265
 PAIR_PITCH = PAIR_L + PAIR_REGION
 PAIR_LENGTH = round(2 * PAIR_END + len(PAIR_ORDER) * PAIR_L + (len(PAIR_ORDER) - 1) * PAIR_REGION, 3)
 PAIR_GAP = 0.6

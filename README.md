@@ -150,13 +150,14 @@ These targets are design tools outside CI:
 |---|---|---|
 | function | From a preset sleep, wakes and writes the checkerboard, sleeps, wakes and reads it, then writes and reads the inverse. Inputs change exactly at the setup and hold limits. | all |
 | patterns | From a preset sleep (word-unique pattern D = {~A[2:0], A}), wakes and reads every word, then writes and reads 0x55, 0x33 and 0x0F. It runs beside the function bench, which it would otherwise lengthen by a third. | all |
-| access | Array preset, six reads alternating the far row (against a column of opposite data) and its neighbour, each toggling Q; access time, bitline and latch-node differential at SAE | all |
-| standby | From the operating point in sleep with the word-unique preset held, so that the gated rail and the floating bitlines start at their leakage balance, the supply current over two successive 1 us windows, then a wake and a read of every word | ff_hot |
+| access | Array preset, six reads alternating the far row (against a column of opposite data) and its neighbour, each toggling Q; access time, bitline and latch-node differential at SAE. A grid of breakpoints keeps the time step at or under 10.5 ps from each clock edge to 3.5 ns after it | all |
+| standby | From the operating point in sleep with the word-unique preset held, so that the gated rail and the floating bitlines start at their leakage balance, the supply current over 2 us, then a wake and a read of every word | ff_hot |
 | power | 20 MHz, alternating writes and reads of changing data and rows | tt |
 | snm, hold_snm | One cell, butterfly by the rotated-axis method | all, 30 samples for snm |
-| write_margin | One cell written to each value through the column slice in a 0.83 ns pulse, the shortest wordline and write-enable overlap of the crossings | all, 30 samples |
-| sa_offset | Column slice with a bitline source and the output latch load, offset found by bisection in one run | all, 30 samples |
-| model | Error model: the cell's read current and t_eff from a real wordline driver, the bitline, data-line and latch capacitance of the extracted slice, the mux and isolation conductance, the offset spread from the kit's mismatch law and the latch noise from .noise (an estimate); then the whole macro's read to the same SAE. Prints the model's and the transistors' bitline differential, their error and the read error probability | all |
+| write_margin | One cell written to each value through the column slice, its pins driven through sky130_fd_sc_hd buffers, with the wordline and write enable overlapping for 0.83 ns at the cell (the macro's shortest overlap over the crossings is 0.93 ns) | all, 30 samples |
+| sa_offset | Column slice with a bitline source, its pins driven through sky130_fd_sc_hd buffers, and the output latch load, offset found by bisection in one run | all, 30 samples |
+| sa_mean_offset | The hand-written sense amplifier, whose pair fingers carry the drawn sa and sb, with no mismatch: its offset by bisection, and again with sa and sb taken off | all |
+| model | Error model from its own block benches: the develop window from a timing bench of the read path (flops, ctrl, decoder and one row against dummy_wl, se_delay and SAE's load, on VDDP through the header), the cell current, bitline, data-line and latch terms from column benches fitted over a fixed 0.45 ns, the offset's mean and spread from a ten-seed mismatch run of the extracted slice and the schematic amplifier with its drawn sa and sb, and the latch noise from .noise (an estimate). The whole macro's read is then run only to compare. Prints both bitline differentials, their error and the read error probability | all |
 | bist | March C- BIST (rtl/bist.sv) around the behavioural memory (rtl/bidrow.sv) in Icarus: a clean memory, stuck-at, transition, address-decoder, inversion, idempotent and state coupling faults with their first failing addresses, every launched operation against March C-, and unknown outputs from reset on | one run |
 | bist_flow | The BIST through OpenROAD-flow-scripts on sky130hd at 20 ns with a 5 % derate, timed by OpenSTA at the slow and fast Liberty corners, each cold and hot; slacks and routed violations | one run |
 

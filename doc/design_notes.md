@@ -431,3 +431,27 @@ crosses half supply 0.93 ns after the overlap starts at ss_cold and 0.82 ns at s
 0.68 and 0.57 ns with the ideal drive, because the buffers' high-threshold PMOS give slow WEI and
 wordline rises at -40 C. At ss_cold the node crosses after WEI has fallen but before the wordline
 has, and every sample still flips.
+
+## The wider pair put the average current over its limit
+
+The first drawing of the pair on one diffusion used 1 um fingers, which doubled the pair's gate
+area. The whole sign-off run of commit 51338df (fresh clone) then read 51.2 uA at tt against the
+specification's 50 uA, with every other row met. Split by block (`make charge`, extracted slice),
+a read cycle drew 2.71 pC against 2.45 pC with the old drawing (commit e2b8afd) and a write 2.42
+against 2.38 pC. The eight slices' VDD and VDDP branches carried most of the rise, because every
+read pulls one latch node to VSS and the precharge then restores it, with the gates of four
+fingers on each node. The finger width was therefore chosen again, from the charge split and the
+extracted slice's offset (30 samples, `signoff sim signoff/col_slice.toml sa_offset`):
+
+| Finger | Read (pC) | Write (pC) | Average current at 20 MHz | Offset sigma, tt and fs_hot |
+|---|---|---|---|---|
+| 1 um | 2.71 | 2.42 | 51.3 uA | 5.4 and 5.4 mV |
+| 0.6 um | 2.57 | 2.40 | 49.6 uA | 7.0 and 7.1 mV |
+| 0.5 um | 2.53 | 2.39 | 49.2 uA | 11.0 and 10.9 mV |
+
+The 0.6 um fingers are drawn. The power bench reads 49.6 uA at tt with them (`signoff sim
+signoff/bidrow.toml power`), so the row is met with 0.4 uA to spare, less than the 1.6 uA before
+the pair was redrawn. The mean offset bench reads -0.75 mV at tt and -0.69 mV at fs_hot, the
+offset samples' mean is -0.69 and -0.78 mV, and the access bench at fs_hot reads 130 mV on the
+latch nodes, 318 mV on the bitline and 2.09 ns. Narrower fingers lose more to the kit's width
+term than the smaller area alone would give, so 0.5 um fingers came out near the sigma limit.
