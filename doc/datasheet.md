@@ -204,22 +204,22 @@ sequence. An unknown Q on a compare leaves fail unknown, as it would in gates.
 The column slice is drawn, 6.80 by 33.76 um (229.5 um2), and the eight slices take 1,836 um2. The
 sense amplifier's input pair runs up the slice as one diffusion of eight fingers with two dummy
 gates at each end, which made the slice 8 um taller. The rest of the macro is not drawn. Its area
-is estimated at the slice's own density, 5.01 um2 per um of channel width, from each block's summed
+is estimated at the slice's own density, 5.39 um2 per um of channel width, from each block's summed
 device width (`make area`). The estimate is not a bound, and a drawn array of 6T cells would be
 denser than the slice.
 
 | Block | Placed | Devices | Area (um2) | Source |
 |---|---|---|---|---|
-| array16x16 | 1 | 1,536 | 4,313 | estimated |
+| array16x16 | 1 | 1,536 | 4,637 | estimated |
 | col_slice | 8 | 408 | 1,836 | drawn |
-| rowdec | 1 | 184 | 1,353 | estimated |
-| dff | 14 | 308 | 917 | estimated |
-| dout | 8 | 192 | 677 | estimated |
-| pgate (header and sleep control) | 1 | 53 | 642 | estimated |
-| ctrl | 1 | 109 | 545 | estimated |
-| dummy_wl | 1 | 55 | 188 | estimated |
-| se_delay | 1 | 4 | 95 | estimated |
-| Total | | 2,849 | 10,565 | |
+| rowdec | 1 | 184 | 1,455 | estimated |
+| dff | 14 | 308 | 986 | estimated |
+| dout | 8 | 192 | 728 | estimated |
+| pgate (header and sleep control) | 1 | 53 | 690 | estimated |
+| ctrl | 1 | 109 | 585 | estimated |
+| dummy_wl | 1 | 55 | 202 | estimated |
+| se_delay | 1 | 4 | 102 | estimated |
+| Total | | 2,849 | 11,221 | |
 
 ![The drawn column slice](col_slice.png)
 
