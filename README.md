@@ -55,56 +55,58 @@ only after an always-on delay. The first CLK edge may come 20 ns after SLEEP fal
 ## Results
 
 Every figure below comes from the `signoff run signoff/bidrow.toml` of `.ci/run` on commit
-37b0f4e, in a fresh clone. The whole-macro benches simulate the extracted column slice with the
+6f22af1, in a fresh clone. The whole-macro benches simulate the extracted column slice with the
 rest of the macro as schematic, with wire loads estimated from the kit's per-um figures and
 junction areas on every device (signoff calls this mix "schematic", because not every block is
-drawn). The cell's noise margins come from the schematic, the BIST rows from RTL and the flow.
-Each gives the worst value over the corners and mismatch samples of its row. The run ends SIGNOFF
-OPEN, with one planted fault listed in `signoff/pending`; the slice's own configuration ends
-SIGNOFF PASS. The datasheet (doc/datasheet.md) gives the same figures as a user guide.
+drawn). The cell's noise margins and the mean offset come from the schematic, the model from its
+own block benches, and the BIST rows from RTL and the flow. Each gives the worst value over the
+corners and mismatch samples of its row, to three significant digits. The run ends SIGNOFF OPEN,
+with one planted fault listed in `signoff/pending`; the slice's own configuration ends SIGNOFF
+PASS. The datasheet (doc/datasheet.md) gives the same figures as a user guide.
 
 | Row | Limit | Worst figure | Status |
 |---|---|---|---|
 | Checkerboard and inverse read back right, whole macro, typical | at least 512 bits | 512 bits | met |
 | Checkerboard and inverse read back right, whole macro, every corner | at least 512 bits | 512 bits at every corner | met |
-| Read access time, clock to valid data, extracted slice | at most 5 ns | 2.7149 ns at ss_cold | met |
-| Sense amplifier input offset sigma, untrimmed, fixed-seed mismatch, extracted slice | at most 12 mV | 8.3411 mV at fs_hot, sigma of 30 samples | met |
-| Bitline differential at sense enable, extracted slice | at least 100 mV | 350.37 mV at fs_hot | met |
-| Cell read static noise margin, lowest of a fixed-seed mismatch run, schematic | at least 140 mV | 306.17 mV at sf_cold sample 18 | met |
-| Standby current of the whole macro | at most 2 uA | 0.02696 uA at ff_hot | met |
-| Average supply current, alternating read and write at 20 MHz | at most 50 uA | 48.374 uA at tt | met |
-| Model's bitline differential at sense enable against transistors | at most 15 % | 3.0652 % at sf_cold | met |
-| Standby current of the whole macro, stretch | at most 0.8 uA | 0.02696 uA at ff_hot | met (stretch row) |
-| Hold noise margin, array alone at 1.1 V, stretch | at least 100 mV | 368.73 mV at sf_cold vdd=1.1 | met (stretch row) |
+| Read access time, clock to valid data, extracted slice | at most 5 ns | 2.55 ns at ss_cold | met |
+| Sense amplifier input offset sigma, untrimmed, fixed-seed mismatch, extracted slice | at most 12 mV | 7.18 mV at sf_cold, sigma of 30 samples | met |
+| Bitline differential at sense enable, extracted slice | at least 100 mV | 318 mV at fs_hot | met |
+| Cell read static noise margin, lowest of a fixed-seed mismatch run, schematic | at least 140 mV | 306 mV at sf_cold sample 18 | met |
+| Standby current of the whole macro | at most 2 uA | 0.0270 uA at ff_hot | met |
+| Average supply current, alternating read and write at 20 MHz | at most 50 uA | 49.6 uA at tt | met |
+| Model's bitline differential at sense enable against transistors | at most 15 % | 2.75 % at fs_hot | met |
+| Standby current of the whole macro, stretch | at most 0.8 uA | 0.0270 uA at ff_hot | met (stretch row) |
+| Hold noise margin, array alone at 1.1 V, stretch | at least 100 mV | 369 mV at sf_cold vdd=1.1 | met (stretch row) |
 | BIST self-checking bench around a behavioural memory | at most 0 failures | 0 | met |
 | BIST outputs unknown after reset, Icarus | at most 0 outputs | 0 | met |
 | BIST clock period in the flow (50 MHz) | at most 20 ns | 20 ns | met |
 | On-chip variation derate in the flow's timing | at least 5 % | 5 % | met |
-| BIST setup slack, slow corner | at least 0 ns | 4.279 ns | met |
+| BIST setup slack, slow corner | at least 0 ns | 4.28 ns | met |
 | BIST hold slack, slow corner | at least 0 ns | 0.366 ns | met |
-| BIST setup slack, fast corner | at least 0 ns | 5.571 ns | met |
-| BIST hold slack, fast corner | at least 0 ns | 0.17 ns | met |
+| BIST setup slack, fast corner | at least 0 ns | 5.57 ns | met |
+| BIST hold slack, fast corner | at least 0 ns | 0.170 ns | met |
 | BIST routed: router DRC violations | at most 0 | 0 | met |
 | Word-unique preset read back after a wake from sleep, whole macro (project row) | at least 256 bits | 256 bits at every corner | met |
 | Words 0x55, 0x33 and 0x0F written through the D pins and read back, whole macro (project row) | at least 24 bits | 24 bits at every corner | met |
-| Sense amplifier latch-node differential at SAE (project row) | at least 72 mV | 148.05 mV at fs_hot | met |
-| Preset pattern read back after the standby windows and a wake (project row) | at least 256 bits | 256 bits at ff_hot | met |
-| Two successive standby current windows agree (project row) | at most 2 % | 0.000017 % at ff_hot | met |
-| SLPL falls within 15 ns of SLEEP (project row) | at most 15 ns | 11.965 ns at ss_cold | met |
+| Sense amplifier latch-node differential at SAE (project row) | at least 72 mV | 130 mV at fs_hot | met |
+| Preset pattern read back after the standby window and a wake (project row) | at least 256 bits | 256 bits at ff_hot | met |
+| SLPL falls within 15 ns of SLEEP (project row) | at most 15 ns | 12.0 ns at ss_cold | met |
+| Sense amplifier mean offset from the drawn pair's diffusion lengths, schematic with the drawn sa and sb (project row) | within 4 mV either way | -0.825 mV at ss_cold | met |
 | A cell with mismatch flips on a write of 1 and of 0 through the mux and write driver (project row) | at least 2 writes | 2 writes in each of 30 samples at every corner | met |
 
 The planted faults of that run:
 
 | Fault | Row it must fail | Result |
 |---|---|---|
-| SAE taken from the dummy wordline | latch_diff | caught |
-| Cell pass gates at minimum length | read_snm | caught |
+| SAE taken from the dummy wordline | latch_diff | caught (34.3 mV at ff_hot) |
+| SAE taken from the dummy wordline | model_bl_diff | caught (77 to 83 % off at every corner) |
+| Cell pass gates at minimum length | read_snm | caught (86.5 mV at ff_hot) |
 | Cell pull-down equal to the pass gate | read_snm | not caught: the lowest read SNM stays at 199 mV (listed in signoff/pending) |
-| March C- element 4 run upward | bist_bench | caught |
+| March C- element 4 run upward | bist_bench | caught (38 failures) |
 | Sense amplifier guard ring left untied (slice configuration) | LVS | caught |
 
-The bitlines swing 350 to 891 mV at sense enable over the corners, more than the planned 150 to
-400 mV, and the average current keeps 1.6 uA of margin to its limit against a target of 10 uA.
+The bitlines swing 318 to 810 mV at sense enable over the corners, more than the planned 200 to
+400 mV, and the average current keeps 0.4 uA of margin to its limit against a target of 10 uA.
 Both are listed in `signoff/pending` with their reasons.
 
 ## Getting started
@@ -166,45 +168,51 @@ Inputs come from PWL sources through sky130_fd_sc_hd__buf_2 and each Q drives an
 macro's own. The stimulus, the array presets and the read strobes are written by
 `bidrow/stimulus.py`, and the array netlist by `spice/make_array.py`.
 
-The same run took 33 minutes on 8 cores (169 CPU-minutes in all, with another design job on
-two of the cores). Each bench's ngspice analysis time per corner, from the logs of that run
-(`make cputime`), is below. The function bench sets the run's length. The bist and bist_flow
-benches run no ngspice: the Icarus bench takes about a second and the flow about 1.5 minutes on
-two cores.
+The same run took 48 minutes on 8 cores (234 CPU-minutes in all, the slice's configuration and
+the planted faults included), over the specification's aim of 30 minutes. The planted faults take 18 minutes of it, mostly
+in reruns of the access and model benches. Each bench's ngspice analysis time
+per corner, from the logs of that run (`make cputime`), is below. The function bench sets the
+length of the row checks. The bist and bist_flow benches run no ngspice: the Icarus bench takes
+about a second and the flow about 1.5 minutes on two cores.
 
 | Bench | Corner | Runs | CPU time (min) |
 |---|---|---|---|
-| access | ff_hot | 1 | 1.1 |
-| access | fs_hot | 1 | 0.9 |
-| access | sf_cold | 1 | 1.2 |
-| access | ss_cold | 1 | 1.0 |
-| access | tt | 1 | 1.1 |
-| function | ff_hot | 1 | 18.4 |
-| function | fs_hot | 1 | 17.7 |
-| function | sf_cold | 1 | 20.1 |
-| function | ss_cold | 1 | 19.5 |
-| function | tt | 1 | 19.0 |
+| access | ff_hot | 1 | 3.0 |
+| access | fs_hot | 1 | 3.5 |
+| access | sf_cold | 1 | 2.9 |
+| access | ss_cold | 1 | 3.3 |
+| access | tt | 1 | 3.0 |
+| function | ff_hot | 1 | 13.5 |
+| function | fs_hot | 1 | 13.1 |
+| function | sf_cold | 1 | 15.6 |
+| function | ss_cold | 1 | 15.1 |
+| function | tt | 1 | 14.4 |
 | hold_snm | ff_hot_vdd_1.1 | 1 | 0.0 |
 | hold_snm | fs_hot_vdd_1.1 | 1 | 0.0 |
 | hold_snm | sf_cold_vdd_1.1 | 1 | 0.0 |
 | hold_snm | ss_cold_vdd_1.1 | 1 | 0.0 |
 | hold_snm | tt_vdd_1.1 | 1 | 0.0 |
-| model | ff_hot | 1 | 1.3 |
-| model | fs_hot | 1 | 1.4 |
-| model | sf_cold | 1 | 1.4 |
-| model | ss_cold | 1 | 1.4 |
-| model | tt | 1 | 1.5 |
-| patterns | ff_hot | 1 | 4.7 |
-| patterns | fs_hot | 1 | 4.4 |
-| patterns | sf_cold | 1 | 5.4 |
-| patterns | ss_cold | 1 | 5.2 |
-| patterns | tt | 1 | 5.1 |
-| power | tt | 1 | 2.3 |
-| sa_offset | ff_hot | 30 | 1.7 |
-| sa_offset | fs_hot | 30 | 1.9 |
-| sa_offset | sf_cold | 30 | 1.6 |
-| sa_offset | ss_cold | 30 | 1.7 |
-| sa_offset | tt | 30 | 2.2 |
+| model | ff_hot | 1 | 3.3 |
+| model | fs_hot | 1 | 3.2 |
+| model | sf_cold | 1 | 3.4 |
+| model | ss_cold | 1 | 3.3 |
+| model | tt | 1 | 3.4 |
+| patterns | ff_hot | 1 | 4.0 |
+| patterns | fs_hot | 1 | 3.7 |
+| patterns | sf_cold | 1 | 4.3 |
+| patterns | ss_cold | 1 | 4.2 |
+| patterns | tt | 1 | 4.2 |
+| power | tt | 1 | 1.9 |
+| sa_mean_offset | ff_hot | 1 | 0.1 |
+| sa_mean_offset | fs_hot | 1 | 0.1 |
+| sa_mean_offset | sf_cold | 1 | 0.1 |
+| sa_mean_offset | ss_cold | 1 | 0.1 |
+| sa_mean_offset | tt | 1 | 0.1 |
+| sa_offset | ff_hot | 30 | 3.9 |
+| sa_offset | fs_hot | 30 | 4.1 |
+| sa_offset | sf_cold | 30 | 3.9 |
+| sa_offset | ss_cold | 30 | 4.2 |
+| sa_offset | tt | 30 | 4.2 |
 | sleep_release | ff_hot | 1 | 0.0 |
 | sleep_release | fs_hot | 1 | 0.0 |
 | sleep_release | sf_cold | 1 | 0.0 |
@@ -215,13 +223,13 @@ two cores.
 | snm | sf_cold | 30 | 0.1 |
 | snm | ss_cold | 30 | 0.1 |
 | snm | tt | 30 | 0.1 |
-| standby | ff_hot | 1 | 10.6 |
-| write_margin | ff_hot | 30 | 0.3 |
-| write_margin | fs_hot | 30 | 0.3 |
-| write_margin | sf_cold | 30 | 0.3 |
-| write_margin | ss_cold | 30 | 0.3 |
-| write_margin | tt | 30 | 0.3 |
-| all | | 482 | 155.9 |
+| standby | ff_hot | 1 | 7.6 |
+| write_margin | ff_hot | 30 | 0.8 |
+| write_margin | fs_hot | 30 | 0.8 |
+| write_margin | sf_cold | 30 | 0.9 |
+| write_margin | ss_cold | 30 | 0.8 |
+| write_margin | tt | 30 | 0.8 |
+| all | | 487 | 159.4 |
 
 No ngspice analysis in: bist, bist_flow.
 

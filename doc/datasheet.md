@@ -74,7 +74,7 @@ the block benches and the access bench. They are listed in the crossings record 
 
 ## Performance
 
-Every figure below comes from the sign-off run of commit 37b0f4e (`signoff run
+Every figure below comes from the sign-off run of commit 6f22af1 (`signoff run
 signoff/bidrow.toml` in a fresh clone, by `.ci/run`), unless the table says otherwise. "Macro" is
 the whole macro on transistors, with the drawn column slice from its capacitance extraction and the
 rest as schematic with junction areas and estimated wire loads. Each figure is the worst over the
@@ -83,18 +83,19 @@ five corners, and over the mismatch samples where the row has them.
 | Figure | Limit | Worst | At | Source |
 |---|---|---|---|---|
 | Checkerboard and inverse written and read back | 512 bits | 512 bits | every corner | macro |
-| Access time, CLK rising to valid Q | at most 5 ns | 2.71 ns | ss_cold | macro |
-| Bitline differential at SAE | at least 100 mV | 350 mV | fs_hot | macro |
-| Latch-node differential at SAE (project row) | at least 72 mV | 148 mV | fs_hot | macro |
-| Sense amplifier offset, sigma of 30 samples, untrimmed | at most 12 mV | 8.34 mV | fs_hot | extracted slice |
+| Access time, CLK rising to valid Q | at most 5 ns | 2.55 ns | ss_cold | macro |
+| Bitline differential at SAE | at least 100 mV | 318 mV | fs_hot | macro |
+| Latch-node differential at SAE (project row) | at least 72 mV | 130 mV | fs_hot | macro |
+| Sense amplifier offset, sigma of 30 samples, untrimmed | at most 12 mV | 7.18 mV | sf_cold | extracted slice |
+| Sense amplifier mean offset from the drawn pair's diffusion lengths (project row) | within 4 mV either way | -0.825 mV | ss_cold | schematic amplifier with the drawn sa and sb |
 | Cell read static noise margin, lowest of 30 samples | at least 140 mV | 306 mV | sf_cold | schematic cell |
 | Cell hold noise margin at 1.1 V (stretch) | at least 100 mV | 369 mV | sf_cold | schematic cell |
 | Write of 1 and of 0 through the mux and write driver, 30 samples | every sample | every sample | every corner | extracted slice and schematic cell |
 | Standby current | at most 2 uA | 27.0 nA | ff_hot | macro |
 | Standby current (stretch) | at most 0.8 uA | 27.0 nA | ff_hot | macro |
-| Average current, read and write alternating at 20 MHz | at most 50 uA | 48.4 uA | tt | macro |
+| Average current, read and write alternating at 20 MHz | at most 50 uA | 49.6 uA | tt | macro |
 | SLPL release after SLEEP falls (project row) | at most 15 ns | 12.0 ns | ss_cold | macro's sleep control |
-| Model against transistors, bitline differential at SAE | at most 15 % | 3.07 % | sf_cold | model and macro |
+| Model against transistors, bitline differential at SAE | at most 15 % | 2.75 % | fs_hot | model and macro |
 | BIST testbench failures | 0 | 0 | one run | RTL |
 | BIST unknown outputs after reset | 0 | 0 | one run | RTL |
 | BIST clock period | at most 20 ns | 20 ns | | flow |
@@ -103,7 +104,7 @@ five corners, and over the mismatch samples where the row has them.
 | BIST hold slack | at least 0 ns | 0.17 ns | fast (ff, 1.95 V, 100 C) | flow |
 | Routed design rule violations of the BIST | 0 | 0 | | flow |
 
-The average current meets its limit with 1.6 uA to spare. The BIST's corners are the kit's Liberty
+The average current meets its limit with 0.4 uA to spare, less than before the sense amplifier's input pair was drawn on one diffusion, whose larger gates are charged on every read. The BIST's corners are the kit's Liberty
 corners nearest to the macro's supply range, timed cold and hot (the fast Liberty is at 1.95 V).
 
 ## Standby
@@ -136,32 +137,36 @@ over process, supply and temperature.
 ![A read at tt](read_tt.png)
 
 The error model (Read path error model, in the project's documents) predicts the bitline
-differential at SAE from the cell's read current, integrated from the real wordline edge, over a
-bitline of two nodes: the array's bitline, then the data line and latch behind the column mux and
-isolation devices. It takes every parameter from block simulations at the corner it is judged at,
-and it is compared with the whole macro's read on transistors.
+differential at SAE from block simulations alone, run at the corner it is judged at. A timing
+bench of the read path (flops, control, decoder and one row on one side, the replica path and
+SAE's load on the other, all on the gated rail) gives the develop window. Column benches give the
+cell's read current from the real wordline edge and a bitline of two nodes: the array's bitline,
+then the data line and latch behind the column mux and isolation devices. A short mismatch run
+gives the sense amplifier's offset spread and mean. The whole macro's read on transistors is run
+only to compare, and nothing of it enters the prediction.
 
 | Corner | Model (mV) | Transistors (mV) | Error | Read error probability per bit |
 |---|---|---|---|---|
-| tt | 481.8 | 486.9 | 1.04 % | 2e-108 |
-| ss_cold | 587.9 | 604.1 | 2.69 % | 4e-122 |
-| ff_hot | 467.5 | 467.7 | 0.04 % | 5e-105 |
-| sf_cold | 740.5 | 763.9 | 3.07 % | 2e-123 |
-| fs_hot | 326.4 | 328.7 | 0.70 % | 2e-73 |
+| tt | 481 | 474 | 1.36 % | 1e-118 |
+| ss_cold | 600 | 589 | 1.80 % | 2e-135 |
+| ff_hot | 462 | 455 | 1.53 % | 3e-109 |
+| sf_cold | 754 | 748 | 0.79 % | 7e-127 |
+| fs_hot | 328 | 319 | 2.75 % | 1e-76 |
 
-These come from the model bench of the same run. Its transistor read takes 10 ps steps, so its
-differential reads a few percent under the access bench's, which takes longer steps. At tt the
-model's inputs are a read current of 63 uA, t_eff 0.23 ns, 16.9 fF on the bitline and 25.1 fF on
-the data line and latch, an offset sigma of 7.1 mV from the kit's mismatch law, and an input noise
-of 0.97 mV rms (estimate from `.noise`).
+These come from the model bench of the same run. At tt the model's inputs are a read current of
+63 uA, t_eff 0.235 ns, 17.0 fF on the bitline and 25.6 fF on the data line and latch, an offset
+sigma of 6.5 mV and a mean of 0.64 mV from ten mismatch samples, and an input noise of 0.91 mV rms
+(estimate from `.noise`). The model's transistor read takes 10 ps steps and the access bench a
+grid of about 10 ps steps near each read, and the two agree on the first read's bitline
+differential within 0.2 % at every corner.
 
 ![The model against the transistors](model_bl_diff.png)
 
 The read error probability per bit is the chance that the latch-node differential, less the spread
 of the cell current, falls inside the sense amplifier's offset spread and input noise. The input
 noise is an estimate from `.noise` at the latch's balance point, because ngspice has no periodic
-noise analysis. The probability is optimistic: the model's latch-node differential reads 2 to
-33 % above the transistors'.
+noise analysis. The probability is optimistic: the model's latch-node differential reads 15 to
+29 % above the transistors'.
 
 ## Read stability
 

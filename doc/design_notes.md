@@ -455,3 +455,13 @@ the pair was redrawn. The mean offset bench reads -0.75 mV at tt and -0.69 mV at
 offset samples' mean is -0.69 and -0.78 mV, and the access bench at fs_hot reads 130 mV on the
 latch nodes, 318 mV on the bitline and 2.09 ns. Narrower fingers lose more to the kit's width
 term than the smaller area alone would give, so 0.5 um fingers came out near the sigma limit.
+
+## CI grew past its aim
+
+The fresh-clone `.ci/run` of commit 6f22af1 took 48 minutes on 8 cores, against 33 minutes for
+commit 37b0f4e and the specification's aim of 30. The row checks took 30 minutes and the planted
+faults 18. The access bench's time grid raised it from about 1 to 3 CPU-minutes a corner, the
+model bench's own timing, column and mismatch benches from 1.4 to 3.3, and the offset bench's
+buffers and finer pair from 1.9 to 4.1. The new model fault reruns the model bench at every
+corner, and the SAE fault the access bench. The function bench is 13 to 16 CPU-minutes a corner.
+

@@ -137,32 +137,33 @@ and must fail the model_bl_diff row.
 
 ## Results
 
-Each row comes from `signoff sim signoff/bidrow.toml model --corner CORNER` on commit d9f3b44,
-two corners at a time. Model figures are from the model's block benches, transistor figures from
-the whole macro's read with the extracted slice and the rest as schematic. The ngspice CPU time
-counts every simulation of the command.
+Each row comes from the model bench of `signoff run signoff/bidrow.toml` on commit 6f22af1, in a
+fresh clone by `.ci/run`. Model figures are from the model's block benches, transistor figures
+from the whole macro's read with the extracted slice and the rest as schematic. The ngspice CPU
+time counts every simulation of the command.
 
 | Corner | Model (mV) | Transistors (mV) | Error (%) | Window, model and transistors (ns) | Latch nodes, model and transistors (mV) | mu_os and sigma_os (mV) | log10 P_err | ngspice CPU (min) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 480.77 | 486.89 | 1.26 | 0.2756 and 0.2732 | 188.3 and 161.6 | 1.25 and 5.29 | -169.6 | 2.51 |
-| ss_cold | 578.86 | 604.10 | 4.18 | 0.4176 and 0.4146 | 222.4 and 183.6 | 0.55 and 5.80 | -156.6 | 2.54 |
-| ff_hot | 466.99 | 467.71 | 0.16 | 0.2111 and 0.2087 | 182.3 and 148.8 | 2.00 and 5.48 | -168.3 | 2.58 |
-| sf_cold | 720.00 | 763.88 | 5.74 | 0.3539 and 0.3511 | 210.9 and 154.5 | 4.20 and 5.49 | -167.2 | 2.68 |
-| fs_hot | 327.80 | 328.73 | 0.28 | 0.3501 and 0.3459 | 151.7 and 144.8 | -0.27 and 5.13 | -119.0 | 2.54 |
+| tt | 481 | 474 | 1.36 | 0.276 and 0.273 | 176 and 146 | 0.64 and 6.50 | -118 | 3.4 |
+| ss_cold | 600 | 589 | 1.80 | 0.418 and 0.415 | 198 and 160 | 0.58 and 5.96 | -135 | 3.3 |
+| ff_hot | 462 | 455 | 1.53 | 0.211 and 0.208 | 166 and 139 | 0.00 and 6.75 | -109 | 3.3 |
+| sf_cold | 754 | 748 | 0.79 | 0.354 and 0.351 | 176 and 137 | 0.72 and 5.96 | -126 | 3.4 |
+| fs_hot | 328 | 319 | 2.75 | 0.350 and 0.346 | 148 and 129 | 0.86 and 6.94 | -76 | 3.2 |
 
-Every corner is within the row's 15 % and within 6 %. The timing bench's window is 0.9 to 1.3 %
-longer than the macro's. The model is low at ss_cold and sf_cold because the column bench never
-fires SAE: in the macro the latch starts to regenerate while its isolation devices are still
-partly on and kicks about 1 fC back onto the data line and bitline during the SAE edge. The same
-kickback holds the transistor latch nodes 5 to 27 % under the model's, so the argument of P_err is
-optimistic by as much. With the transistor latch figure in its place, P_err stays under 1e-100 at
-every corner.
+Every corner is within the row's 15 % and within 3 %. The timing bench's window is 0.7 to 1.2 %
+longer than the macro's. The model's latch-node differential is 15 to 29 % above the transistors',
+because the column bench never fires SAE: in the macro the latch starts to regenerate while its
+isolation devices are still partly on and kicks charge back onto the data line and bitline
+during the SAE edge. The argument of P_err is optimistic by as much. With the transistor latch
+figure in its place, P_err stays under 1e-60 at every corner.
 
-The schematic sense amplifier's nominal offset was 0.078 mV in these runs, because
-`spice/senseamp.spice` did not yet carry the pair's diffusion lengths. The mean offset is then the
-extracted slice's sample mean.
+The ten-seed sigma_os of 5.96 to 6.94 mV compares with 6.80 to 7.18 mV from the offset bench's
+30 samples over the corners (same run), within the spread that ten samples give. The schematic amplifier's nominal
+offset from the drawn sa and sb is the mean offset bench's figure (-0.65 to -0.83 mV), and the
+extracted slice's sample mean brings mu_os to the values above.
 
-With SAE taken from the dummy wordline (the same command at tt, in a copy of commit d9f3b44 with
-`tests/faults/sae_from_dummy_wordline.patch` applied), the transistor read's window shrinks to
-0.1555 ns and its differential to 269.69 mV, while the model, whose timing bench keeps the
-designed SAE path, stays at 480.77 mV. The error of 78.27 % fails the model_bl_diff row.
+With SAE taken from the dummy wordline (the `sae_from_dummy_wordline_model` fault of the same
+run, which applies `tests/faults/sae_from_dummy_wordline.patch` to a copy), the transistor read's
+window shrinks and its differential falls, while the model, whose timing bench keeps the designed
+SAE path, stays where it was, and the model_bl_diff row fails. In the same command at tt on commit
+d9f3b44, the model gave 480.77 mV against 269.69 mV on transistors, 78.3 % apart.
