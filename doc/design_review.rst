@@ -446,10 +446,11 @@ column.
        statistic shows.
      - serious
      - The pair is one diffusion with two tied-off dummy gates at each end, every device in two
-       1/0.5 fingers around its own drain, so the X and XB drains are equal. The schematic's
+       0.6/0.5 fingers around its own drain, so the X and XB drains are equal. The schematic's
        fingers carry the drawn sa and sb, and a met1 stub on X balances the sense core's wiring.
-       The mean offset bench reads -0.78 to -0.90 mV (schematic amplifier with the drawn sa and
-       sb), and the model carries the mean into the read error probability.
+       The mean offset bench reads -0.65 to -0.83 mV (schematic amplifier with the drawn sa and
+       sb, sign-off run of 6f22af1), and the model carries the mean into the read error
+       probability. Wider fingers put the average current over its limit (design notes).
      - sa_mean_offset row at every corner (within 4 mV either way); tests/test_layout.py (each
        finger's sa, sb and drain area against the schematic); sa_offset_sigma; the guard ring
        fault in LVS.
