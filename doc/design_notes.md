@@ -465,3 +465,12 @@ model bench's own timing, column and mismatch benches from 1.4 to 3.3, and the o
 buffers and finer pair from 1.9 to 4.1. The new model fault reruns the model bench at every
 corner, and the SAE fault the access bench. The function bench is 13 to 16 CPU-minutes a corner.
 
+## The model's column bench stopped at fs_hot
+
+With the pair on one diffusion, the model bench at fs_hot stopped in the first picosecond of its
+column bench on a time step too small at a mux PMOS of the extracted slice (`signoff sim
+signoff/bidrow.toml model --corner fs_hot`, commit 5cff81a). The bench started with uic, so the
+buffered select and precharge lines started at 0 V against bitlines held at VDD. It now starts
+from its operating point with the array preset, bitlines and data lines held by .ic, and ran at
+every corner in the sign-off run of 6f22af1 (3.2 to 3.4 CPU-minutes a corner).
+
