@@ -69,14 +69,15 @@ Cwd4 DQ4 VSS 6f
 Cwd5 DQ5 VSS 6f
 Cwd6 DQ6 VSS 6f
 Cwd7 DQ7 VSS 6f
-* slice controls across eight slices, 55 um
-Cwpcb PCB VSS 5.5f
-Cws0 S0 VSS 5.5f
-Cws0b S0B VSS 5.5f
-Cws1 S1 VSS 5.5f
-Cws1b S1B VSS 5.5f
-Cwwei WEI VSS 5.5f
-Cwsae SAE VSS 5.5f
+* slice controls from ctrl and se_delay to the slice row, 10 um
+* The drawn slices carry these lines across their own width.
+Cwpcb PCB VSS 1f
+Cws0 S0 VSS 1f
+Cws0b S0B VSS 1f
+Cws1 S1 VSS 1f
+Cws1b S1B VSS 1f
+Cwwei WEI VSS 1f
+Cwsae SAE VSS 1f
 * timing nets
 Cwwlen WLEN VSS 4f
 Cwdwl DWL VSS 2f

@@ -151,4 +151,71 @@ XPM5 S1 A0QB NM2 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XNM6 S1B S1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XPM6 S1B S1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 
+* internal wires, estimated
+* The kit's li1 and met1 load a minimum-width wire with about 0.09 fF/um to substrate (Magic
+* tech file, area plus fringe), about 0.1 fF/um with its neighbours. Lengths are for a
+* standard-cell row of this block. Routes between blocks are in the macro netlist.
+* clock complement, delay chain and start pulse
+Cwclkb CLKB VSS 0.6f
+Cwcd1 CD1 VSS 0.3f
+Cwcd2 CD2 VSS 0.3f
+Cwcd3 CD3 VSS 0.3f
+Cwcd4 CD4 VSS 0.3f
+Cwcd5 CD5 VSS 0.4f
+Cwnp NP VSS 0.1f
+Cwsetp SETP VSS 0.4f
+* end of cycle and cycle latch
+Cwrn RN VSS 0.4f
+Cwnr1 NR1 VSS 0.1f
+Cwnr2 NR2 VSS 0.1f
+Cwrst RST VSS 0.4f
+Cwnl1 NL1 VSS 0.1f
+Cwnl2 NL2 VSS 0.1f
+Cwcyc CYC VSS 1.2f
+Cwcycb CYCB VSS 0.4f
+* decode wait
+Cww1 W1 VSS 0.3f
+Cww2 W2 VSS 0.3f
+Cww3 W3 VSS 0.3f
+Cww4 W4 VSS 0.3f
+Cww5 W5 VSS 0.3f
+Cww6 W6 VSS 0.4f
+* wordline enable and write pulse
+Cwwln WLN VSS 0.4f
+Cwne1 NE1 VSS 0.1f
+Cwne3 NE3 VSS 0.1f
+Cwwlen WLEN VSS 0.5f
+Cwwin WIN VSS 0.3f
+Cwni1 NI1 VSS 0.1f
+* write timer and write done
+Cwnt1 NT1 VSS 0.1f
+Cwt1 T1 VSS 0.3f
+Cwt2 T2 VSS 0.3f
+Cwt3 T3 VSS 0.3f
+Cwt4 T4 VSS 0.3f
+Cwt5 T5 VSS 0.3f
+Cwt6 T6 VSS 0.3f
+Cwt7 T7 VSS 0.3f
+Cwt8 T8 VSS 0.3f
+Cwwdn WDN VSS 0.3f
+Cwno1 NO1 VSS 0.1f
+Cwwdone WDONE VSS 0.5f
+* precharge and column selects
+Cwa0qb A0QB VSS 0.4f
+Cwpcbb PCBB VSS 0.4f
+Cwnc1 NC1 VSS 0.1f
+Cwnc2 NC2 VSS 0.1f
+Cwnm1 NM1 VSS 0.1f
+Cwnm2 NM2 VSS 0.1f
+Cws0 S0 VSS 0.4f
+Cws1 S1 VSS 0.4f
+* inputs spread over the block
+Cwdwl DWL VSS 0.8f
+Cwrblb RBLB VSS 0.4f
+Cwsae SAE VSS 0.4f
+Cwslpl SLPL VSS 1.2f
+Cwslp SLP VSS 0.3f
+Cwweq WEQ VSS 1f
+Cwa0q A0Q VSS 0.6f
+
 .ends ctrl

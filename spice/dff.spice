@@ -34,4 +34,25 @@ XPQ Q SB VDDP VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 p
 XNQB QB S VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XPQB QB S VDDP VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 
+* internal wires, estimated
+* The kit's li1 and met1 load a minimum-width wire with about 0.09 fF/um to substrate (Magic
+* tech file, area plus fringe), about 0.1 fF/um with its neighbours. Lengths are for a
+* standard-cell row of this block.
+* stack nodes, 1 um
+Cwnt1 NT1 VSS 0.1f
+Cwnt2 NT2 VSS 0.1f
+* master and slave nodes, 4 to 5 um
+Cwm M VSS 0.5f
+Cwmb MB VSS 0.5f
+Cwmf MF VSS 0.4f
+Cws S VSS 0.5f
+Cwsb SB VSS 0.5f
+Cwsf SF VSS 0.4f
+* clock phases across the flop, 6 um each
+Cwckb CKB VSS 0.6f
+Cwckp CKP VSS 0.6f
+* outputs to the cell edge, 3 um
+Cwq Q VSS 0.3f
+Cwqb QB VSS 0.3f
+
 .ends dff

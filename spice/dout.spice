@@ -43,4 +43,24 @@ XPB2 QIB QI VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd
 XNQD Q QIB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPQD Q QIB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58
 
+* internal wires, estimated
+* The kit's li1 and met1 load a minimum-width wire with about 0.09 fF/um to substrate (Magic
+* tech file, area plus fringe), about 0.1 fF/um with its neighbours. Lengths are for a
+* standard-cell row of this block.
+* sleep complement to six gates, 10 um
+Cwslplb SLPLB VSS 1f
+* set and reset to the latch, 4 um
+Cwsetn SETN VSS 0.4f
+Cwrstn RSTN VSS 0.4f
+* latch nodes to each other and to the Q driver, 6 um
+Cwqi QI VSS 0.6f
+Cwqib QIB VSS 0.6f
+* stack nodes, 1 um
+Cwns1 NS1 VSS 0.1f
+Cwns2 NS2 VSS 0.1f
+Cwnr1 NR1 VSS 0.1f
+Cwnr2 NR2 VSS 0.1f
+Cwnq1 NQ1 VSS 0.1f
+Cwnb1 NB1 VSS 0.1f
+
 .ends dout

@@ -49,4 +49,28 @@ XPE3 N3 EN VDDP VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XNY3 Y3 N3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.43 as=0.43 pd=3.58 ps=3.58
 XPY3 Y3 N3 VDDP VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
+* internal wires, estimated
+* The kit's li1 and met1 load a minimum-width wire with about 0.09 fF/um to substrate (Magic
+* tech file, area plus fringe), about 0.1 fF/um with its neighbours. Lengths are for a
+* standard-cell row of this block.
+* address complements to two NAND gates, 8 um
+Cwa0b A0B VSS 0.8f
+Cwa1b A1B VSS 0.8f
+* enable to four NAND gates, 16 um
+Cwen EN VSS 1.6f
+* NAND outputs to their line drivers, 4 um
+Cwn0 N0 VSS 0.4f
+Cwn1 N1 VSS 0.4f
+Cwn2 N2 VSS 0.4f
+Cwn3 N3 VSS 0.4f
+* stack nodes, 1 um
+Cwm0 M0 VSS 0.1f
+Cwm1 M1 VSS 0.1f
+Cwm2 M2 VSS 0.1f
+Cwm3 M3 VSS 0.1f
+Cwk0 K0 VSS 0.1f
+Cwk1 K1 VSS 0.1f
+Cwk2 K2 VSS 0.1f
+Cwk3 K3 VSS 0.1f
+
 .ends predec2to4

@@ -16,4 +16,13 @@ XPW WL N VDDP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=
 * sleep clamp, always on
 XNC WL SLPL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* internal wires, estimated
+* The kit's li1 and met1 load a minimum-width wire with about 0.09 fF/um to substrate (Magic
+* tech file, area plus fringe), about 0.1 fF/um with its neighbours. Lengths are for a
+* standard-cell row of this block.
+* NAND output to the driver, 4 um
+Cwn N VSS 0.4f
+* stack node, 1 um
+Cwm M VSS 0.1f
+
 .ends wldrv

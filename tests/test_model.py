@@ -495,7 +495,7 @@ def test_timing_deck_wires_the_read_path_as_designed():
     assert sum(line.endswith(" dout") for line in deck) == 8
     assert sum(line.endswith(" dff") for line in deck) == 14
     assert sum(line.endswith(" wl15 vdd 0 sram6t") for line in deck) == 16
-    assert "cwsae sae 0 5.5f" in deck
+    assert "cwsae sae 0 1f" in deck
     assert "cwrow wl15 0 5.44f" in deck
 
     # word 30 is A4:A0 = 11110, and nothing of the access bench's read is included
