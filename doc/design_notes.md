@@ -474,3 +474,25 @@ buffered select and precharge lines started at 0 V against bitlines held at VDD.
 from its operating point with the array preset, bitlines and data lines held by .ic, and ran at
 every corner in the sign-off run of 6f22af1 (3.2 to 3.4 CPU-minutes a corner).
 
+
+## The periphery's wiring
+
+Until now ctrl, the flops, the predecoder, wldrv and dout were simulated with no internal wiring,
+while the top netlist still loaded PCB, the selects, WEI and SAE with 5.5 fF each for the run
+across eight slices that the drawn slice's extraction already holds. Each of those blocks now
+carries an estimate of its own wiring at the end of its file: about 0.1 fF/um (the kit's li1 and
+met1 at minimum width, area plus fringe from its Magic tech file, with neighbours), times a length
+for each net in a standard-cell row (1 um for a stack node, 3 to 6 um between neighbouring gates,
+8 to 16 um for a net that reaches several gates). The slice controls keep 1 fF at the top level for
+the run from ctrl and se_delay to the slice row.
+
+| Design | Read (pC) | Write (pC) | Average current at 20 MHz |
+|---|---|---|---|
+| no internal wiring (commit c9f5d02) | 2.57 | 2.40 | 49.6 uA |
+| wiring estimated (commit c99a231) | 2.65 | 2.45 | 50.9 uA |
+
+Charges are from `make charge` (extracted slice, tt) at each commit, the averages from the power
+bench at tt (the sign-off run of c9f5d02, and `signoff sim signoff/bidrow.toml power --corner tt`
+at c99a231). The wiring took 0.081 pC from a read and 0.055 pC from a write: the flops 0.017 and
+0.021 pC, dout 0.017 pC on a read, and ctrl 0.039 and 0.025 pC, net of the 4.5 fF lines that
+left PCB and the selects. The average current went 0.93 uA over the specification's 50 uA.
