@@ -33,6 +33,11 @@ FIT_SPAN_NS = 0.45
 # A wordline edge starts where it leaves 5 % of the supply.
 EDGE_START = 0.05
 
+# cell current against wordline and bitline voltage: wordline steps, and bitline levels as
+# fractions of the supply
+CELL_WORDLINE_STEPS = 60
+CELL_BITLINE_LEVELS = tuple(k / 12 for k in range(2, 13))
+
 # cell sensitivity step
 DELVTO_STEP_V = 0.01
 
@@ -115,6 +120,108 @@ def develop_window(t, clk, wordline, sae, vdd, after):
     if not t_sae > t_wl:
         raise MeasureError(f"SAE fires {(t_wl - t_sae) * 1e12:.1f} ps before the wordline")
     return {"clk": t_clk, "wl": t_wl, "sae": t_sae, "window": t_sae - t_wl}
+
+
+def falling_edge(t, wordline, after, vdd):
+    """Start, 50 % point and end of the wordline's first fall after `after`, with the level
+    that it falls from, or None when it stays open to the end of the data.
+
+    The edge starts where the wordline last sits within 5 % of vdd of its peak, and ends where
+    it first reaches 5 % of vdd.
+    """
+    t, wordline = check_series(t, wordline)
+    try:
+        half = crossing(t, wordline, 0.5 * vdd, "fall", after=after)
+    except MeasureError:
+        return None
+    inside = np.nonzero((t >= after) & (t < half))[0]
+    if inside.size == 0:
+        raise MeasureError("no wordline sample between its rise and its fall")
+    peak = float(np.max(wordline[inside]))
+    level = peak - EDGE_START * vdd
+    above = inside[wordline[inside] >= level]
+    k = int(above[-1])
+    frac = (wordline[k] - level) / (wordline[k] - wordline[k + 1])
+    start = float(t[k] + frac * (t[k + 1] - t[k]))
+    try:
+        end = crossing(t, wordline, EDGE_START * vdd, "fall", after=half)
+    except MeasureError:
+        raise MeasureError("the wordline's fall does not reach 5 % of the supply in the data") \
+            from None
+    low = float(np.min(wordline[t >= end]))
+    return {"start": start, "half": half, "end": end, "open": level, "low": low}
+
+
+def cell_current(table, v_wordline, v_bitline):
+    """Read current of the cell at a wordline and a bitline voltage, by bilinear interpolation
+    of its table, with both voltages held inside the table."""
+    wordline_axis, bitline_axis, current = table
+    v_wordline, v_bitline = np.broadcast_arrays(np.asarray(v_wordline, dtype=float),
+                                                np.asarray(v_bitline, dtype=float))
+    shape = v_wordline.shape
+    v_wordline = np.clip(v_wordline.ravel(), wordline_axis[0], wordline_axis[-1])
+    v_bitline = np.clip(v_bitline.ravel(), bitline_axis[0], bitline_axis[-1])
+    upper = np.clip(np.searchsorted(bitline_axis, v_bitline, side="right"), 1,
+                    len(bitline_axis) - 1)
+    lower = upper - 1
+    frac = (v_bitline - bitline_axis[lower]) / (bitline_axis[upper] - bitline_axis[lower])
+    rows = np.array([np.interp(v_wordline, wordline_axis, row) for row in current])
+    index = np.arange(v_wordline.size)
+    values = (1 - frac) * rows[lower, index] + frac * rows[upper, index]
+    return values.reshape(shape)
+
+
+def closing_weight(table, v_wordline, v_bitline, v_open):
+    """The cell's current at a closing wordline as a fraction of its current at v_open, at the
+    same bitline voltage, held within 0 and 1."""
+    full = cell_current(table, np.full(np.shape(v_bitline), v_open), v_bitline)
+    if not np.all(full > 0):
+        raise MeasureError(f"the cell draws no current at a wordline of {v_open:.4g} V")
+    return np.clip(cell_current(table, v_wordline, v_bitline) / full, 0.0, 1.0)
+
+
+def closing_drive(times, drive, cell, v_read, wordline, close, table, coupling):
+    """Bitline drive and cell current when the wordline closes inside the develop window.
+
+    `times`, `drive`, `cell` and `v_read` (the read bitline's voltage) come from the column
+    bench with its wordline open. `wordline` is the timing bench's (time, voltage), and `close`
+    its falling edge, both moved onto the column bench's time. From the start of the edge, the
+    cell current is weighted by the cell's current at the closing wordline, and the edge couples
+    `coupling` (Q0 over the column bench's wordline swing) a volt back onto the bitline. From
+    the end of the edge only leakage is left. Returns the times, the drive and the cell current.
+    """
+    times, drive = check_series(times, drive)
+    wordline_t, wordline_v = check_series(*wordline)
+    if not close["start"] < times[-1]:
+        return times, drive, np.asarray(cell, dtype=float)
+    if close["start"] <= times[0]:
+        raise MeasureError("the timing bench's wordline starts to close before the cell reads")
+    # Add the timing bench's samples of the edge and a point just ahead of each end of the
+    # edge, so the steps there carry no charge. Near repeats of a sample are dropped.
+    step = float(np.median(np.diff(times)))
+    nudge = 1e-3 * step
+    edge_t = wordline_t[(wordline_t > close["start"]) & (wordline_t < times[-1])]
+    extra = np.concatenate(([close["start"], close["end"], close["start"] - nudge,
+                             close["end"] - nudge], edge_t))
+    grid = np.unique(np.concatenate((times, extra[(extra > times[0]) & (extra < times[-1])])))
+    keep = np.ones(grid.size, dtype=bool)
+    keep[1:-1] = np.diff(grid)[:-1] > 1e-6 * step
+    grid = grid[keep]
+    current = np.interp(grid, times, cell)
+    rest = np.interp(grid, times, drive) - current
+    bitline = np.interp(grid, times, v_read)
+
+    after = grid >= close["start"]
+    level = np.interp(grid[after], wordline_t, wordline_v)
+    weight = np.ones_like(grid)
+    weight[after] = closing_weight(table, level, bitline[after], close["open"])
+    weight[grid >= close["end"]] = 0.0
+
+    slope = np.interp(grid[after], wordline_t, np.gradient(wordline_v, wordline_t))
+    edge = np.zeros_like(grid)
+    edge[after] = -coupling * slope
+    current = current * weight
+    return grid, rest + current + edge, current
 
 
 def effective_time(t, current, start, end):
@@ -667,6 +774,41 @@ def column_deck(env, read, cells, mux_on):
     return "\n".join(lines) + "\n"
 
 
+def cell_wordline_deck(env, read):
+    """One cell holding the read's data, its read current swept over the wordline voltage at
+    each bitline level, one table a level."""
+    vdd = env["vdd"]
+    side = read["side"]
+    bitline = "vblb" if side == "r" else "vbl"
+    stored = "{vdd}" if read["value"] else "0"
+    stored_b = "0" if read["value"] else "{vdd}"
+    current = f"{device('xcell', side, 'pg')}[id]"
+    lines = deck_head("Bidrow model, cell current against the wordline", env["header"],
+                      env["netlist"])
+    lines += [
+        "Vvdd vdd 0 {vdd}",
+        "Vbl bl 0 {vdd}",
+        "Vblb blb 0 {vdd}",
+        "Vwl wl 0 0",
+        "Xcell bl blb wl vdd 0 sram6t",
+        f".nodeset v(xcell.q)={stored} v(xcell.qb)={stored_b}",
+        f".save {current}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    for index, level in enumerate(CELL_BITLINE_LEVELS):
+        lines += [
+            f"alter {bitline} dc = {level * vdd:.6g}",
+            f"dc vwl 0 {vdd:.6g} {vdd / CELL_WORDLINE_STEPS:.6g}",
+            f"let icell = {current}",
+            f"wrdata cell_wordline_{index}.dat icell",
+        ]
+    lines += ["rusage time", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def offset_deck(title, header, netlist, fixture):
     """An input offset found by bisection of the source's differential in one run.
 
@@ -890,6 +1032,26 @@ def bisected_offset(lines, where):
     return offset
 
 
+def wordline_table(folder, vdd):
+    """The cell's current table of cell_wordline.sp: wordline axis, bitline axis and the
+    current, one row a bitline level."""
+    axis, rows = None, []
+    for index in range(len(CELL_BITLINE_LEVELS)):
+        path = folder / f"cell_wordline_{index}.dat"
+        table = read_table(path, ["icell"], first=None)
+        sweep = table["sweep"]
+        if not np.all(np.diff(sweep) > 0):
+            raise MeasureError(f"{path}: the wordline sweep does not rise")
+        if axis is None:
+            axis = sweep
+        elif sweep.shape != axis.shape or not np.allclose(sweep, axis, rtol=0, atol=1e-9):
+            raise MeasureError(f"{path}: the wordline sweep differs from the first level's")
+        if not table["icell"][-1] > 0:
+            raise MeasureError(f"{path}: the cell draws no current with its wordline open")
+        rows.append(table["icell"])
+    return axis, np.array(CELL_BITLINE_LEVELS) * vdd, np.array(rows)
+
+
 def noise_rms(path):
     table = read_table(path, ["onoise_spectrum"], first="frequency")
     density = table["onoise_spectrum"]
@@ -943,15 +1105,20 @@ def transistor_read(env, read):
     t = table["time"]
     times = develop_window(t, table["v(clk)"], table[wl], table["v(xdut.sae)"], vdd,
                            (read["edge_ns"] - 1) * 1e-9)
+    close = falling_edge(t, table[wl], times["wl"], vdd)
+    if close is None:
+        raise MeasureError("the transistor read's wordline never closes")
     sign = 1 if read["value"] else -1
     found = {
         "window": times["window"],
+        "close": close["half"] - times["sae"],
         "bl_diff": value_at(t, differential(table, bl, blb, sign), times["sae"]),
         "latch_diff": value_at(t, differential(table, x, xb, sign), times["sae"]),
     }
     progress(f"transistor read: WL {(times['wl'] - times['clk']) * 1e9:.4f} ns and SAE "
              f"{(times['sae'] - times['clk']) * 1e9:.4f} ns after CLK, develop window "
-             f"{found['window'] * 1e9:.4f} ns, VDDP "
+             f"{found['window'] * 1e9:.4f} ns, WL 50 % fall {found['close'] * 1e9:+.4f} ns "
+             f"from SAE, VDDP "
              f"{value_at(t, table['v(xdut.vddp)'], times['wl']):.4f} V at the WL edge")
     progress(f"transistor read: bitline {found['bl_diff'] * 1e3:.2f} mV, latch nodes "
              f"{found['latch_diff'] * 1e3:.2f} mV at SAE")
@@ -966,6 +1133,9 @@ def timing_run(env, read, cells):
     t = table["time"]
     times = develop_window(t, table["v(clk)"], table[wl], table["v(sae)"], vdd,
                            (TIMING_EDGE_NS - 1) * 1e-9)
+    close = falling_edge(t, table[wl], times["wl"], vdd)
+    if close is None:
+        raise MeasureError("the timing bench's wordline never closes")
     vddp = table["v(vddp)"]
     settled = value_at(t, vddp, times["clk"])
     lowest = float(np.min(vddp[(t >= times["clk"]) & (t <= times["sae"])]))
@@ -973,7 +1143,11 @@ def timing_run(env, read, cells):
              f"{(times['sae'] - times['clk']) * 1e9:.4f} ns after CLK, develop window "
              f"{times['window'] * 1e9:.4f} ns, VDDP {settled:.4f} V at CLK and "
              f"{lowest:.4f} V lowest up to SAE")
-    return times["window"]
+    progress(f"timing bench: WL falls from {close['open']:.4f} V at "
+             f"{(close['start'] - times['sae']) * 1e9:+.4f} ns, through 50 % at "
+             f"{(close['half'] - times['sae']) * 1e9:+.4f} ns and 5 % at "
+             f"{(close['end'] - times['sae']) * 1e9:+.4f} ns from SAE")
+    return dict(times, t=t, wordline=table[wl], close=close)
 
 
 def column_run(env, read, cells, mux_on):
@@ -1008,6 +1182,7 @@ def column_run(env, read, cells, mux_on):
         "d1": drop(names[3], names[4]),
         "d_data": drop(names[5], names[6]),
         "d_latch": drop(names[7], names[8]),
+        "v_read": table[names[4]] if read["value"] else table[names[3]],
         "vddp": value_at(t, table["v(vddp)"], t_half),
     }
 
@@ -1047,10 +1222,11 @@ def extract(on, off, span):
             "swing": float(np.max(on["d1"][mask]))}
 
 
-def predict(on, params, window, cells, read):
-    """The model's differentials at the column bench's wordline 50 % point plus the window."""
+def predict(on, params, timing, cells, read, table):
+    """The model's differentials at the column bench's wordline 50 % point plus the window,
+    with the cell current ended by the timing bench's wordline where it closes first."""
     t, start = on["t"], on["start"]
-    end = on["t_half"] + window
+    end = on["t_half"] + timing["window"]
     if end >= on["t_fall"]:
         raise MeasureError("the column bench's wordline closes before the develop window ends")
 
@@ -1064,15 +1240,26 @@ def predict(on, params, window, cells, read):
 
     # the wordline edge couples Q0 onto the bitline as it rises
     wl = on["wl"]
-    coupling = -params["q0"] * np.gradient(wl, t) / (np.max(wl) - np.min(wl))
-    drive = on["icell"] + coupling + (n_same - n_opposite) * leak
+    per_volt = params["q0"] / (np.max(wl) - np.min(wl))
+    drive = on["icell"] - per_volt * np.gradient(wl, t) + (n_same - n_opposite) * leak
     times, values = clip(t, drive, start, end)
+    _, cell = clip(t, on["icell"], start, end)
+
+    # move the timing bench's wordline onto the column bench's time at the 50 % points
+    shift = on["t_half"] - timing["wl"]
+    close = {key: value + shift if key in ("start", "half", "end") else value
+             for key, value in timing["close"].items()}
+    _, v_read = clip(t, on["v_read"], start, end)
+    times, values, cell = closing_drive(times, values, cell, v_read,
+                                        (timing["t"] + shift, timing["wordline"]), close,
+                                        table, per_volt)
 
     v1, v2, latch = bitline_nodes(times, values, params["c1"], params["c2"], params["law"],
                                   params["tau"])
-    t_eff, i_read = effective_time(t, on["icell"], start, end)
+    t_eff, i_read = effective_time(times, cell, start, end)
     return {"bl_diff": v1, "data_diff": v2, "latch_diff": latch, "t_eff": t_eff,
-            "i_read": i_read, "leak": leak, "n_opposite": n_opposite, "n_same": n_same}
+            "i_read": i_read, "leak": leak, "n_opposite": n_opposite, "n_same": n_same,
+            "closed": close["start"] < end}
 
 
 def cell_spread(env, read, law):
@@ -1140,11 +1327,14 @@ def run_bench():
              f"{read['column']}, cell holds {read['value']}")
 
     # model: timing, column, cell, offset and noise benches
-    window = timing_run(env, read, cells)
+    timing = timing_run(env, read, cells)
+    window = timing["window"]
     on = column_run(env, read, cells, mux_on=True)
     off = column_run(env, read, cells, mux_on=False)
     params = extract(on, off, FIT_SPAN_NS * 1e-9)
-    model = predict(on, params, window, cells, read)
+    run_deck(env["dir"], "cell_wordline", cell_wordline_deck(env, read))
+    table = wordline_table(env["dir"], env["vdd"])
+    model = predict(on, params, timing, cells, read, table)
     progress(f"fitted over {FIT_SPAN_NS} ns from the column bench's wordline, up to "
              f"{params['swing'] * 1e3:.0f} mV of swing: C1 {params['c1'] * 1e15:.3f} fF, Q0 "
              f"{params['q0'] * 1e15:.3f} fC, C_DL {params['c_data'] * 1e15:.3f} fF, C_X "
@@ -1155,6 +1345,11 @@ def run_bench():
              f"{params['tau'] * 1e12:.2f} ps, column bench VDDP {on['vddp']:.4f} V at its edge")
     progress(f"leakage {model['leak'] * 1e12:.4g} pA a cell, {model['n_opposite']} cells of "
              f"opposite data, {model['n_same']} of the same")
+    half_open = cell_current(table, 0.5 * env["vdd"], env["vdd"]) / cell_current(
+        table, timing["close"]["open"], env["vdd"])
+    progress(f"cell current at half the supply on the wordline {half_open * 100:.2f} % of that "
+             f"at {timing['close']['open']:.4f} V; the wordline "
+             f"{'closes inside' if model['closed'] else 'stays open over'} the develop window")
 
     global_file, fet_file = kit_model_files(env["header_text"])
     law = mismatch_law(read_text(global_file, "kit model"), read_text(fet_file, "kit model"))
@@ -1180,6 +1375,8 @@ def run_bench():
         ("log10_p_error", log10_p),
         ("model_window_ns", window * 1e9),
         ("tran_window_ns", tran["window"] * 1e9),
+        ("model_wl_close_ns", (timing["close"]["half"] - timing["sae"]) * 1e9),
+        ("tran_wl_close_ns", tran["close"] * 1e9),
         ("model_latch_diff_mv", model["latch_diff"] * 1e3),
         ("tran_latch_diff_mv", tran["latch_diff"] * 1e3),
         ("i_read_ua", model["i_read"] * 1e6),

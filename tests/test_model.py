@@ -204,6 +204,200 @@ def test_bitline_nodes_fail_past_the_conductance_law():
         model.bitline_nodes(t, np.ones_like(t), 1e-15, 1e-15, (1e-3, float("nan"), 0.0), 1e-12)
 
 
+# ---------------------------------------------------------------- a wordline that closes before SAE
+
+
+def linear_cell_table(per_volt=40e-6):
+    """A cell whose current is proportional to its wordline voltage at every bitline level."""
+    wordline_axis = np.linspace(0, VDD, 61)
+    bitline_axis = np.linspace(0.3, VDD, 11)
+    current = np.array([per_volt * wordline_axis for _ in bitline_axis])
+    return wordline_axis, bitline_axis, current
+
+
+def test_falling_edge_of_a_wordline_pulse():
+    print("falling edge: wordline up at 1 ns, down at 2 ns, 0.1 ns edges")
+    t = np.linspace(0, 3e-9, 3001)
+    wl = wordline(t, 1e-9, 2e-9)
+    close = model.falling_edge(t, wl, 1.05e-9, VDD)
+    assert close["start"] == pytest.approx(2.005e-9, abs=1e-15)
+    assert close["half"] == pytest.approx(2.05e-9, abs=1e-15)
+    assert close["end"] == pytest.approx(2.095e-9, abs=1e-15)
+    assert close["open"] == pytest.approx(0.95 * VDD)
+    assert close["low"] == pytest.approx(0.0)
+
+    # a wordline open to the end of the data has no falling edge
+    assert model.falling_edge(t, wordline(t, 1e-9, 5e-9), 1.05e-9, VDD) is None
+
+    # a sag of the rail under the peak before the fall is not the fall
+    sag = wl - 0.04 * VDD * np.clip((t - 1.5e-9) / 0.2e-9, 0, 1) * (t < 2e-9)
+    assert model.falling_edge(t, sag, 1.05e-9, VDD)["start"] > 2e-9
+
+
+def test_falling_edge_must_end_inside_the_data():
+    t = np.linspace(0, 2.09e-9, 2091)
+    with pytest.raises(MeasureError, match="does not reach 5 %"):
+        model.falling_edge(t, wordline(t, 1e-9, 2e-9), 1.05e-9, VDD)
+
+
+def test_cell_current_table_interpolates_both_voltages():
+    print("cell table: 40 uA/V of wordline times the bitline over 1.8 V, read between samples")
+    wordline_axis = np.linspace(0, VDD, 7)
+    bitline_axis = np.array([0.6, 1.2, VDD])
+    current = np.outer(bitline_axis / VDD, 40e-6 * wordline_axis)
+    table = (wordline_axis, bitline_axis, current)
+
+    # bilinear in both, so exact between samples
+    assert model.cell_current(table, 1.0, 1.5) == pytest.approx(40e-6 * 1.0 * 1.5 / VDD)
+    found = model.cell_current(table, np.array([0.45, 1.35]), np.array([0.9, 1.65]))
+    assert found == pytest.approx([40e-6 * 0.45 * 0.9 / VDD, 40e-6 * 1.35 * 1.65 / VDD])
+
+    # voltages outside the table are held at its edge
+    assert model.cell_current(table, 2.5, 0.1) == pytest.approx(40e-6 * VDD * 0.6 / VDD)
+
+    weight = model.closing_weight(table, np.array([1.8, 0.9, 0.0, 2.0]), np.full(4, 1.2), 1.2)
+    assert weight == pytest.approx([1.0, 0.75, 0.0, 1.0])
+    with pytest.raises(MeasureError, match="draws no current"):
+        model.closing_weight(table, np.array([0.9]), np.array([1.2]), 0.0)
+
+
+def test_two_nodes_share_the_charge_of_a_closed_wordline():
+    print("closed form: 50 uA for 0.25 ns into 17 fF, 25 fF behind 250 uS, then 2 ns of wait")
+    current, t_on, c1, c2 = 50e-6, 0.25e-9, 17e-15, 25e-15
+    t = np.array([0.0, t_on, t_on + 1e-16, 2.25e-9])
+    drive = np.array([current, current, 0.0, 0.0])
+    v1, v2, latch = model.bitline_nodes(t, drive, c1, c2, (2.5e-4, 0.0, 0.0), 20e-12)
+    shared = current * t_on / (c1 + c2)
+    assert shared == pytest.approx(0.2976e-3 * 1e3, rel=1e-3)
+    for value in (v1, v2, latch):
+        assert value == pytest.approx(shared, rel=2e-3)
+
+    # while the wordline is open the bitline leads, as in the open-wordline closed form
+    grid, w1, w2, _ = model.bitline_waveforms(t, drive, c1, c2, (2.5e-4, 0.0, 0.0), 20e-12)
+    e1, e2, _ = two_node_step(current, c1, c2, 4e3, t_on)
+    assert np.interp(t_on, grid, w1) == pytest.approx(e1, rel=2e-3)
+    assert np.interp(t_on, grid, w2) == pytest.approx(e2, rel=2e-3)
+    assert np.interp(t_on, grid, w1) > shared > np.interp(t_on, grid, w2)
+
+
+def closing_read(close_at, window, current=50e-6, q0=0.0, fall=10e-12):
+    """Column run, fitted parameters and timing run for a read whose timing bench wordline falls
+    at close_at after its own rise (both 0.1 ns edges, 1 ps samples), with no leakage."""
+    t = np.linspace(0, 3e-9, 3001)
+    wl = wordline(t, 1e-9, 2.5e-9)
+    start = 1.005e-9
+    on = {"t": t, "wl": wl, "t_half": 1.05e-9, "t_fall": 2.55e-9, "start": start,
+          "icell": current * (t >= start - 1e-16), "ileak": np.zeros_like(t),
+          "v_read": np.full_like(t, VDD)}
+    params = {"c1": 17e-15, "c2": 25e-15, "law": (2.5e-4, 0.0, 0.0), "tau": 20e-12, "q0": q0}
+    timing_t = np.linspace(0, 6e-9, 6001)
+    timing_wl = VDD * (np.clip((timing_t - 3e-9) / 0.1e-9, 0, 1)
+                       - np.clip((timing_t - 3e-9 - close_at) / fall, 0, 1))
+    timing = {"wl": 3.05e-9, "sae": 3.05e-9 + window, "window": window, "t": timing_t,
+              "wordline": timing_wl}
+    timing["close"] = model.falling_edge(timing_t, timing_wl, timing["wl"], VDD)
+    cells = model.preset_cells((ROOT / "benches" / "access.preset").read_text())
+    return on, params, timing, cells
+
+
+def test_a_wordline_that_closes_before_sae_leaves_the_nodes_sharing_its_charge():
+    print("prediction: the timing bench's wordline falls 0.3 ns after its rise over 10 ps, "
+          "SAE 1 ns after the rise")
+    current, c_total = 50e-6, 42e-15
+    on, params, timing, cells = closing_read(close_at=0.3e-9, window=1e-9, current=current)
+    found = model.predict(on, params, timing, cells, model.first_read(), linear_cell_table())
+    assert found["closed"]
+
+    # Full current from the column bench's edge start to the start of the fall (95 % of the
+    # supply), then falling with the wordline to 5 % of the supply and nothing after.
+    fall_start = on["t_half"] + 0.25e-9 + 0.05 * 10e-12
+    on_time = fall_start - on["start"] + 0.9 * 10e-12 * (1 + 1 / 19) / 2
+    shared = current * on_time / c_total
+    for key in ("bl_diff", "data_diff", "latch_diff"):
+        assert found[key] == pytest.approx(shared, rel=1e-3)
+    assert found["i_read"] == pytest.approx(current)
+    assert found["t_eff"] == pytest.approx(on_time, rel=1e-6)
+
+
+def test_a_wordline_that_closes_after_sae_changes_nothing():
+    print("prediction: the same read with the wordline closing after SAE, and not at all")
+    read, table = model.first_read(), linear_cell_table()
+    on, params, timing, cells = closing_read(close_at=0.5e-9, window=0.4e-9)
+    found = model.predict(on, params, timing, cells, read, table)
+    assert not found["closed"]
+
+    times, values = model.clip(on["t"], on["icell"], on["start"], on["t_half"] + 0.4e-9)
+    expected = model.bitline_nodes(times, values, params["c1"], params["c2"], params["law"],
+                                   params["tau"])
+    assert (found["bl_diff"], found["data_diff"], found["latch_diff"]) == expected
+    assert found["bl_diff"] > found["data_diff"] > found["latch_diff"] > 0
+
+
+def test_the_closing_edge_couples_q0_back():
+    print("closing drive: 0.3 fC a supply of wordline, coupled off by the rise, back on the fall")
+    on, params, timing, cells = closing_read(close_at=0.3e-9, window=1e-9, q0=0.3e-15,
+                                             fall=50e-12)
+    close = timing["close"]
+    shift = on["t_half"] - timing["wl"]
+    moved = dict(close, start=close["start"] + shift, end=close["end"] + shift)
+    t = on["t"]
+    grid, drive, cell = model.closing_drive(
+        t, on["icell"], on["icell"], on["v_read"], (timing["t"] + shift, timing["wordline"]),
+        moved, linear_cell_table(), 0.3e-15 / VDD)
+    assert model.trapezoid(grid, drive - cell) == pytest.approx(0.95 * 0.3e-15, rel=1e-2)
+    assert np.all(cell[grid >= moved["end"]] == 0)
+    assert np.all(cell[(grid >= on["start"]) & (grid < moved["start"])] == 50e-6)
+
+    # Both edges count from 5 % of the supply into the edge, so the pulse couples nothing.
+    found = model.predict(on, params, timing, cells, model.first_read(), linear_cell_table())
+    q0_free = model.predict(*closing_read(close_at=0.3e-9, window=1e-9, fall=50e-12)[:3], cells,
+                            model.first_read(), linear_cell_table())
+    assert found["bl_diff"] == pytest.approx(q0_free["bl_diff"], rel=2e-4)
+
+    late = t > 1.31e-9
+    with pytest.raises(MeasureError, match="before the cell reads"):
+        model.closing_drive(t[late], on["icell"][late], on["icell"][late], on["v_read"][late],
+                            (timing["t"] + shift, timing["wordline"]), moved,
+                            linear_cell_table(), 0.0)
+
+
+def test_cell_wordline_table_from_its_files(tmp_path):
+    print("cell table: eleven bitline levels of a 61-point wordline sweep")
+    sweep = np.linspace(0, VDD, 61)
+    for index, level in enumerate(model.CELL_BITLINE_LEVELS):
+        rows = "\n".join(f" {v:.6e} {40e-6 * v * level:.6e}" for v in sweep)
+        (tmp_path / f"cell_wordline_{index}.dat").write_text(f" v-sweep icell\n{rows}\n")
+    wordline_axis, bitline_axis, current = model.wordline_table(tmp_path, VDD)
+    assert wordline_axis == pytest.approx(sweep)
+    assert bitline_axis == pytest.approx([VDD * k / 12 for k in range(2, 13)])
+    assert current[-1, -1] == pytest.approx(40e-6 * VDD)
+
+    last = tmp_path / f"cell_wordline_{len(model.CELL_BITLINE_LEVELS) - 1}.dat"
+    last.write_text(" v-sweep icell\n 0 0\n 0.9 0\n")
+    with pytest.raises(MeasureError, match="differs from the first"):
+        model.wordline_table(tmp_path, VDD)
+    last.write_text("".join(f" {v:.6e} 0\n" for v in sweep).join([" v-sweep icell\n", ""]))
+    with pytest.raises(MeasureError, match="no current with its wordline open"):
+        model.wordline_table(tmp_path, VDD)
+    last.write_text(" v-sweep icell\n 0 0\n 0.9 nan\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        model.wordline_table(tmp_path, VDD)
+    last.unlink()
+    with pytest.raises(MeasureError, match="file not found"):
+        model.wordline_table(tmp_path, VDD)
+
+
+def test_cell_wordline_deck_sweeps_the_read_side():
+    env = dict(deck_env(), vdd=VDD)
+    deck = model.cell_wordline_deck(env, model.first_read()).splitlines()
+    assert sum(line.startswith("dc vwl 0 1.8 ") for line in deck) == 11
+    assert "alter vblb dc = 0.3" in deck and "alter vblb dc = 1.8" in deck
+    assert ".save @m.xcell.xpgr.msky130_fd_pr__nfet_01v8[id]" in deck
+    read = dict(model.first_read(), value=0, side="l")
+    deck = model.cell_wordline_deck(env, read).splitlines()
+    assert "alter vbl dc = 0.3" in deck and ".save @m.xcell.xpgl.msky130_fd_pr__nfet_01v8[id]" in deck
+
+
 # ---------------------------------------------------------------- fits
 
 
