@@ -172,21 +172,23 @@ def cell_current(table, v_wordline, v_bitline):
 
 
 def closing_weight(table, v_wordline, v_bitline, v_open):
-    """The cell's current at a closing wordline as a fraction of its current at v_open, at the
-    same bitline voltage, held within 0 and 1."""
-    full = cell_current(table, np.full(np.shape(v_bitline), v_open), v_bitline)
+    """The cell's current at a closing wordline as a fraction of its current at the open
+    wordline v_open, at the same bitline voltage, held within 0 and 1."""
+    full = cell_current(table, v_open, v_bitline)
     if not np.all(full > 0):
-        raise MeasureError(f"the cell draws no current at a wordline of {v_open:.4g} V")
+        raise MeasureError(f"the cell draws no current at a wordline of "
+                           f"{float(np.min(v_open)):.4g} V")
     return np.clip(cell_current(table, v_wordline, v_bitline) / full, 0.0, 1.0)
 
 
-def closing_drive(times, drive, cell, v_read, wordline, close, table, coupling):
+def closing_drive(times, drive, cell, v_read, v_open, wordline, close, table, coupling):
     """Bitline drive and cell current when the wordline closes inside the develop window.
 
-    `times`, `drive`, `cell` and `v_read` (the read bitline's voltage) come from the column
-    bench with its wordline open. `wordline` is the timing bench's (time, voltage), and `close`
-    its falling edge, both moved onto the column bench's time. From the start of the edge, the
-    cell current is weighted by the cell's current at the closing wordline, and the edge couples
+    `times`, `drive`, `cell`, `v_read` (the read bitline's voltage) and `v_open` (the wordline's)
+    come from the column bench with its wordline open. `wordline` is the timing bench's (time,
+    voltage), and `close` its falling edge, both moved onto the column bench's time. From the
+    start of the edge, the cell current is weighted by the cell's current at the closing
+    wordline over that at the open one, and the edge couples
     `coupling` (Q0 over the column bench's wordline swing) a volt back onto the bitline. From
     the end of the edge only leakage is left. Returns the times, the drive and the cell current.
     """
@@ -210,11 +212,13 @@ def closing_drive(times, drive, cell, v_read, wordline, close, table, coupling):
     current = np.interp(grid, times, cell)
     rest = np.interp(grid, times, drive) - current
     bitline = np.interp(grid, times, v_read)
+    held = np.interp(grid, times, v_open)
 
     after = grid >= close["start"]
-    level = np.interp(grid[after], wordline_t, wordline_v)
+    during = after & (grid < close["end"])
+    level = np.interp(grid[during], wordline_t, wordline_v)
     weight = np.ones_like(grid)
-    weight[after] = closing_weight(table, level, bitline[after], close["open"])
+    weight[during] = closing_weight(table, level, bitline[during], held[during])
     weight[grid >= close["end"]] = 0.0
 
     slope = np.interp(grid[after], wordline_t, np.gradient(wordline_v, wordline_t))
@@ -1250,7 +1254,8 @@ def predict(on, params, timing, cells, read, table):
     close = {key: value + shift if key in ("start", "half", "end") else value
              for key, value in timing["close"].items()}
     _, v_read = clip(t, on["v_read"], start, end)
-    times, values, cell = closing_drive(times, values, cell, v_read,
+    _, v_open = clip(t, wl, start, end)
+    times, values, cell = closing_drive(times, values, cell, v_read, v_open,
                                         (timing["t"] + shift, timing["wordline"]), close,
                                         table, per_volt)
 

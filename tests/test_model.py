@@ -257,6 +257,9 @@ def test_cell_current_table_interpolates_both_voltages():
 
     weight = model.closing_weight(table, np.array([1.8, 0.9, 0.0, 2.0]), np.full(4, 1.2), 1.2)
     assert weight == pytest.approx([1.0, 0.75, 0.0, 1.0])
+    weight = model.closing_weight(table, np.array([0.9, 0.9]), np.array([1.2, 0.6]),
+                                  np.array([1.8, 1.2]))
+    assert weight == pytest.approx([0.5, 0.75])
     with pytest.raises(MeasureError, match="draws no current"):
         model.closing_weight(table, np.array([0.9]), np.array([1.2]), 0.0)
 
@@ -309,9 +312,10 @@ def test_a_wordline_that_closes_before_sae_leaves_the_nodes_sharing_its_charge()
     assert found["closed"]
 
     # Full current from the column bench's edge start to the start of the fall (95 % of the
-    # supply), then falling with the wordline to 5 % of the supply and nothing after.
+    # supply), then the current at the falling wordline against the open one's, from 95 % to
+    # 5 %, and nothing after.
     fall_start = on["t_half"] + 0.25e-9 + 0.05 * 10e-12
-    on_time = fall_start - on["start"] + 0.9 * 10e-12 * (1 + 1 / 19) / 2
+    on_time = fall_start - on["start"] + 0.9 * 10e-12 * (0.95 + 0.05) / 2
     shared = current * on_time / c_total
     for key in ("bl_diff", "data_diff", "latch_diff"):
         assert found[key] == pytest.approx(shared, rel=1e-3)
@@ -342,8 +346,8 @@ def test_the_closing_edge_couples_q0_back():
     moved = dict(close, start=close["start"] + shift, end=close["end"] + shift)
     t = on["t"]
     grid, drive, cell = model.closing_drive(
-        t, on["icell"], on["icell"], on["v_read"], (timing["t"] + shift, timing["wordline"]),
-        moved, linear_cell_table(), 0.3e-15 / VDD)
+        t, on["icell"], on["icell"], on["v_read"], on["wl"],
+        (timing["t"] + shift, timing["wordline"]), moved, linear_cell_table(), 0.3e-15 / VDD)
     assert model.trapezoid(grid, drive - cell) == pytest.approx(0.95 * 0.3e-15, rel=1e-2)
     assert np.all(cell[grid >= moved["end"]] == 0)
     assert np.all(cell[(grid >= on["start"]) & (grid < moved["start"])] == 50e-6)
@@ -357,7 +361,7 @@ def test_the_closing_edge_couples_q0_back():
     late = t > 1.31e-9
     with pytest.raises(MeasureError, match="before the cell reads"):
         model.closing_drive(t[late], on["icell"][late], on["icell"][late], on["v_read"][late],
-                            (timing["t"] + shift, timing["wordline"]), moved,
+                            on["wl"][late], (timing["t"] + shift, timing["wordline"]), moved,
                             linear_cell_table(), 0.0)
 
 

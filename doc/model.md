@@ -14,17 +14,36 @@ and the replica path on the same clock edge:
 
     window = t_SAE,50% - t_WL,50%
 
-The read cell pulls its bitline through a wordline that rises on a real edge. The charge that it
-removes in the window is
+The same bench gives the wordline's falling edge. The edge starts where the wordline last sits
+within 5 % of the supply of its peak, and ends where it reaches 5 % of the supply. The timing
+bench's wordline V_WL(t) is moved onto the column bench's time so that the two rising 50 % points
+meet.
+
+The read cell pulls its bitline through a wordline that rises on a real edge. The column bench
+holds its wordline (V_WL,col) open, and its cell current I_col(t) is weighted by the cell's own
+current at the timing bench's wordline against that at the open one:
+
+    I_cell(t) = w(t) I_col(t)
+    w(t) = 1                                                   before the falling edge
+    w(t) = I_c(V_WL(t), V_BL(t)) / I_c(V_WL,col(t), V_BL(t))   during the edge
+    w(t) = 0                                                   after the edge
+
+where I_c is the cell's current table and V_BL the read bitline's voltage in the column bench.
+When the wordline closes after SAE, w stays 1 over the window and the prediction is that of an
+open wordline. The charge that the cell removes in the window is
 
     Q = integral of I_cell dt, from the start of the wordline edge to t_WL,50% + window
     t_eff = Q / I_read
 
-where I_read is the peak cell current over that time. The same edge couples a charge Q0 back onto
-the bitline, and the 15 cells of opposite data in the column leak I_leak each onto the other
-bitline, so the differential current into the bitline pair is
+where I_read is the peak cell current over that time. The rising edge couples a charge Q0 back
+onto the bitline, and a falling edge inside the window takes it off again at the same rate per
+volt. The 15 cells of opposite data in the column leak I_leak each onto the other bitline, so the
+differential current into the bitline pair is
 
-    I(t) = I_cell(t) - Q0 (dV_WL/dt) / V_WL,swing - 15 I_leak
+    I(t) = I_cell(t) - (Q0 / V_WL,swing) dV_WL/dt - 15 I_leak
+
+with dV_WL/dt from the column bench's rising edge and the timing bench's falling edge. Both edges
+count from 5 % of the supply into the edge, so a whole pulse couples no net charge.
 
 The bitline is two nodes. The first is the array side of the bitline (C1). The second holds the
 data line and the latch nodes (C2 = C_DL + C_X), behind the column mux and the isolation devices:
@@ -38,6 +57,10 @@ V1 at the end of the window is the bitline differential at SAE (model_bl_diff_mv
 latch-node differential. The mux is a transmission gate. Its PMOS loses overdrive as the bitline
 falls, and its NMOS starts to conduct once the swing passes its threshold, so the conductance first
 falls with the swing and then levels out, which the quadratic term follows over the fixed fit span.
+
+Once the wordline has closed, only leakage drives the two nodes, and they share the charge through
+G until SAE. A current I held for a time t_on and then stopped leaves both nodes at
+I t_on / (C1 + C2) after a wait that is long against C1 C2 / ((C1 + C2) G).
 
 The read fails when the latch-node differential, less the sense amplifier's mean offset in the
 worse direction, falls inside the spread of the offset, the cell current and the input noise:
@@ -54,7 +77,8 @@ Every run writes its decks and logs into its own folder under
 
 | Term | Deck | How it is taken |
 |---|---|---|
-| window | timing.sp | The 14 input flops, ctrl, the row decoder and the read row (its 16 cells and the array's wordline wire) on one side, dummy_wl, se_delay and SAE's load (eight slices, eight output latches) on the other, all on VDDP through pgate, with the macro's wire loads from `spice/bidrow.spice`. SAE comes from the replica bitline through se_delay, as designed. One clock edge reads word 30, the first read of the access stimulus. |
+| window, V_WL(t), falling edge | timing.sp | The 14 input flops, ctrl, the row decoder and the read row (its 16 cells and the array's wordline wire) on one side, dummy_wl, se_delay and SAE's load (eight slices, eight output latches) on the other, all on VDDP through pgate, with the macro's wire loads from `spice/bidrow.spice`. SAE comes from the replica bitline through se_delay, as designed. One clock edge reads word 30, the first read of the access stimulus. The read row's wordline is saved for its falling edge. |
+| I_c | cell_wordline.sp | One cell holding the read's data. Its pass gate's drain current is swept by DC over the wordline from 0 to VDD in 60 steps, at read bitline levels from VDD/6 to VDD in steps of VDD/12 with the other bitline at VDD. The table is read bilinearly and held at its edges. |
 | I_cell(t), I_read, t_eff, I_leak | column_on.sp | The row decoder on VDDP through the header, the array with the access bench's preset, and the read column's slice and output latch. The read cell's wordline comes from its own wldrv. The cell current is the pass gate's drain current, and the leakage that of a cell of opposite data before the edge. |
 | C1, Q0 | column_off.sp | The same bench with both mux selects off. Q = C1 V1 + Q0 is fitted over the fit span. |
 | C_DL, C_X, R_iso | column_on.sp | The charge that leaves the bitline is fitted as C_DL V_DL + C_X V_X, and R_iso as the integral of the isolation devices' voltage drop over C_X V_X. |
@@ -67,7 +91,9 @@ Every fit of the column bench runs from its own wordline's 50 % point over a fix
 span holds the longest develop window of the timing bench over the five corners (0.418 ns at
 ss_cold), so the fitted swing covers the swing that the model integrates over at every corner. The
 bench fails if its wordline closes inside the span, and the fit fails if the conductance law turns
-negative within the fitted swing.
+negative within the fitted swing. The column bench's wordline stays open to 2.5 ns, so a close
+enters the prediction through w(t) alone. After a close, V1 falls back towards V2 and stays
+inside the fitted swing.
 
 The cell's threshold sigma is read at every run from the kit's `models_global.spice` (the matching
 constant sw_mm_vth0_sky130_fd_pr__nfet_01v8) and the delvto line of the nfet_01v8 subcircuit in
@@ -105,7 +131,8 @@ the input-referred noise of the decision.
 
 read.sp is the whole macro with the access bench's preset and stimulus, steps of at most 10 ps,
 first read (word 30, row 15, column 0, the cell holding 1 against 15 cells of 0). Its bitline
-differential at SAE is tran_bl_diff_mv, and its SAE minus WL at 50 % is tran_window_ns.
+differential at SAE is tran_bl_diff_mv, its SAE minus WL at 50 % is tran_window_ns, and its
+wordline's falling 50 % point less SAE's is tran_wl_close_ns.
 
 ## Running it
 
@@ -122,6 +149,7 @@ non-zero when a simulation fails.
 | bl_diff_error_pct | abs(model - transistors) / transistors, judged by the model_bl_diff row |
 | p_error, log10_p_error | Read error probability per bit |
 | model_window_ns, tran_window_ns | SAE minus WL at 50 %, timing bench and transistor read |
+| model_wl_close_ns, tran_wl_close_ns | The wordline's falling 50 % point minus SAE's, timing bench and transistor read (negative when the wordline closes first) |
 | model_latch_diff_mv, tran_latch_diff_mv | Latch-node differential at SAE |
 | i_read_ua, t_eff_ns | Peak cell current and effective develop time |
 | c_bitline_ff, c_data_latch_ff | C1 and C2 |
