@@ -474,3 +474,25 @@ buffered select and precharge lines started at 0 V against bitlines held at VDD.
 from its operating point with the array preset, bitlines and data lines held by .ic, and ran at
 every corner in the sign-off run of 6f22af1 (3.2 to 3.4 CPU-minutes a corner).
 
+
+## The closing cell current was scaled against the wrong wordline
+
+The model's cell current follows the timing bench's wordline when it closes inside the develop
+window. It was first scaled by the cell's DC current at the closing wordline over that at the level
+where the fall starts, 5 % of the supply under the peak, which leaves the scale at 1 when the edge
+starts. Because the column bench's open wordline sits above that level, the model overstated the
+cell's current all through the edge. It was checked against the column bench itself, run once
+more with its WLEN source falling at 1.45 ns in place of 2.5 ns, so that its wordline closed 224 ps
+(tt) and 175 ps (fs_hot) after its rising 50 % point. That bench's bitline differential is a
+transistor reference for a closing wordline. The model took its fits from the model bench's own
+open-wordline runs and the early bench's wordline as V_WL. The early bench and the comparison were
+run by hand with the model bench's header and netlist of commit c9f5d02 at tt and fs_hot. Neither
+is part of the project.
+
+At fs_hot the cell removed 0.726 fC from the start of the edge on transistors and 0.925 fC in the
+model, and the model's bitline differential 450 ps after the wordline rose was 89.4 against
+83.8 mV (6.73 % high, model code of commit f4eac5f). The scale is now the current at the closing
+wordline over that at the column bench's own wordline at the same time. With it (commit 2996e98)
+the model removes 0.757 fC from the start of the edge, and its differential from 250 to 450 ps
+after the rise lies within -3.54 to +2.18 % of the transistors' at fs_hot and -4.16 to +0.47 % at
+tt. Just after the close the model's two nodes settle a little faster than the transistors'.
