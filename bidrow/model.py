@@ -187,10 +187,10 @@ def closing_drive(times, drive, cell, v_read, v_open, wordline, close, table, co
     `times`, `drive`, `cell`, `v_read` (the read bitline's voltage) and `v_open` (the wordline's)
     come from the column bench with its wordline open. `wordline` is the timing bench's (time,
     voltage), and `close` its falling edge, both moved onto the column bench's time. From the
-    start of the edge, the cell current is weighted by the cell's current at the closing
-    wordline over that at the open one, and the edge couples
-    `coupling` (Q0 over the column bench's wordline swing) a volt back onto the bitline. From
-    the end of the edge only leakage is left. Returns the times, the drive and the cell current.
+    start of the edge the cell current is weighted by the cell's current at the closing wordline
+    over that at the open one, and the edge couples `coupling` (Q0 over the column bench's
+    wordline swing) a volt back onto the bitline. After the edge only leakage is left. Returns
+    the times, the drive and the cell current.
     """
     times, drive = check_series(times, drive)
     wordline_t, wordline_v = check_series(*wordline)
@@ -198,8 +198,9 @@ def closing_drive(times, drive, cell, v_read, v_open, wordline, close, table, co
         return times, drive, np.asarray(cell, dtype=float)
     if close["start"] <= times[0]:
         raise MeasureError("the timing bench's wordline starts to close before the cell reads")
-    # Add the timing bench's samples of the edge and a point just ahead of each end of the
-    # edge, so the steps there carry no charge. Near repeats of a sample are dropped.
+
+    # Add the timing bench's samples of the edge, and a point just ahead of each end of the
+    # edge so that the steps there carry no charge. Near repeats of a sample are dropped.
     step = float(np.median(np.diff(times)))
     nudge = 1e-3 * step
     edge_t = wordline_t[(wordline_t > close["start"]) & (wordline_t < times[-1])]
@@ -209,6 +210,8 @@ def closing_drive(times, drive, cell, v_read, v_open, wordline, close, table, co
     keep = np.ones(grid.size, dtype=bool)
     keep[1:-1] = np.diff(grid)[:-1] > 1e-6 * step
     grid = grid[keep]
+
+    # weight the cell current over the edge
     current = np.interp(grid, times, cell)
     rest = np.interp(grid, times, drive) - current
     bitline = np.interp(grid, times, v_read)
@@ -221,6 +224,7 @@ def closing_drive(times, drive, cell, v_read, v_open, wordline, close, table, co
     weight[during] = closing_weight(table, level, bitline[during], held[during])
     weight[grid >= close["end"]] = 0.0
 
+    # couple the falling edge
     slope = np.interp(grid[after], wordline_t, np.gradient(wordline_v, wordline_t))
     edge = np.zeros_like(grid)
     edge[after] = -coupling * slope
