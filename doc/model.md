@@ -179,11 +179,12 @@ time counts every simulation of the command.
 | fs_hot | 328 | 319 | 2.75 | 0.350 and 0.346 | 148 and 129 | 0.86 and 6.94 | -76 | 3.2 |
 
 Every corner is within the row's 15 % and within 3 %. On this read path the wordline closes after
-SAE, so the model integrates an open wordline over the whole window. The model bench of commit
-2996e98 (`signoff sim signoff/bidrow.toml model`, at tt and fs_hot) starts the wordline's fall
-192 ps (tt) and 231 ps (fs_hot) after SAE, with model_wl_close_ns at 0.239 and 0.286 ns against
-0.237 and 0.284 ns on transistors, and prints every figure of commit c9f5d02 unchanged at both
-corners (481 against 474 mV at tt, 328 against 319 mV at fs_hot). The timing bench's window is 0.7 to 1.2 %
+SAE, so the model integrates an open wordline over the whole window. In the model bench of commit
+6fb6077 (`signoff sim signoff/bidrow.toml model`, at tt and fs_hot), the timing bench's wordline
+starts to fall 192 ps (tt) and 231 ps (fs_hot) after SAE, model_wl_close_ns is 0.239 and
+0.286 ns against 0.237 and 0.284 ns on transistors, and every other figure is that of commit
+c9f5d02, unchanged to the last digit printed (481 against 474 mV at tt, 328 against 319 mV at
+fs_hot). The timing bench's window is 0.7 to 1.2 %
 longer than the macro's. The model's latch-node differential is 15 to 29 % above the transistors',
 because the column bench never fires SAE: in the macro the latch starts to regenerate while its
 isolation devices are still partly on and kicks charge back onto the data line and bitline
