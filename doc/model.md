@@ -178,18 +178,25 @@ time counts every simulation of the command.
 | sf_cold | 754 | 748 | 0.79 | 0.354 and 0.351 | 176 and 137 | 0.72 and 5.96 | -126 | 3.4 |
 | fs_hot | 328 | 319 | 2.75 | 0.350 and 0.346 | 148 and 129 | 0.86 and 6.94 | -76 | 3.2 |
 
-Every corner is within the row's 15 % and within 3 %. On this read path the wordline closes after
-SAE, so the model integrates an open wordline over the whole window. In the model bench of commit
-6fb6077 (`signoff sim signoff/bidrow.toml model`, at tt and fs_hot), the timing bench's wordline
-starts to fall 192 ps (tt) and 231 ps (fs_hot) after SAE, model_wl_close_ns is 0.239 and
-0.286 ns against 0.237 and 0.284 ns on transistors, and every other figure is that of commit
-c9f5d02, unchanged to the last digit printed (481 against 474 mV at tt, 328 against 319 mV at
-fs_hot). The timing bench's window is 0.7 to 1.2 %
+Every corner is within the row's 15 % and within 3 %. The timing bench's window is 0.7 to 1.2 %
 longer than the macro's. The model's latch-node differential is 15 to 29 % above the transistors',
 because the column bench never fires SAE: in the macro the latch starts to regenerate while its
-isolation devices are still partly on and kicks charge back onto the data line and bitline
-during the SAE edge. The argument of P_err is optimistic by as much. With the transistor latch
-figure in its place, P_err stays under 1e-60 at every corner.
+isolation devices are still partly on and kicks charge back onto the data line and bitline during
+the SAE edge. The argument of P_err is optimistic by as much. With the transistor latch figure in
+its place, P_err stays under 1e-60 at every corner.
+
+On this read path the wordline closes after SAE, so the model integrates an open wordline over the
+whole window. In the model bench of commit 6fb6077 (`signoff sim signoff/bidrow.toml model`, at tt
+and fs_hot), the timing bench's wordline starts to fall 192 ps (tt) and 231 ps (fs_hot) after SAE,
+model_wl_close_ns is 0.239 and 0.286 ns against 0.237 and 0.284 ns on transistors, and every other
+figure is that of commit c9f5d02, unchanged to the last digit printed (481 against 474 mV at tt, 328
+against 319 mV at fs_hot).
+
+No read path of this macro closes its wordline before SAE yet, so that branch of the model has not
+been compared with a whole-macro read. The model's pytest cases run it on synthetic waveforms,
+among them the closed form of a current held for a time t_on and then stopped, and the design
+notes (section "The closing cell current was scaled against the wrong wordline") compare it with
+a column bench whose wordline was closed early by hand.
 
 The ten-seed sigma_os of 5.96 to 6.94 mV compares with 6.80 to 7.18 mV from the offset bench's
 30 samples over the corners (same run), within the spread that ten samples give. The schematic amplifier's nominal
