@@ -543,7 +543,8 @@ def timing_deck(env, read, cells):
     lines += [buffer("low_in", f"d{bit}") for bit in range(stimulus.BITS)]
     lines += ["", "* input flops", "Xfwe we ckb ckp weq weqb vddp vdd 0 dff"]
     lines += [f"Xfa{bit} a{bit} ckb ckp a{bit}q a{bit}qb vddp vdd 0 dff" for bit in range(5)]
-    lines += [f"Xfd{bit} d{bit} ckb ckp dq{bit} dqb{bit} vddp vdd 0 dff"
+    lines += ["Xckg clk we ckb ckp dckb dckp vddp vdd 0 ckgate"]
+    lines += [f"Xfd{bit} d{bit} dckb dckp dq{bit} dqb{bit} vddp vdd 0 dff"
               for bit in range(stimulus.BITS)]
     words = " ".join(f"wl{r}" for r in range(stimulus.ROWS))
     lines += [

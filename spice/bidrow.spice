@@ -12,14 +12,19 @@ Xfa1 A1 CKB CKP A1Q A1QB VDDP VDD VSS dff
 Xfa2 A2 CKB CKP A2Q A2QB VDDP VDD VSS dff
 Xfa3 A3 CKB CKP A3Q A3QB VDDP VDD VSS dff
 Xfa4 A4 CKB CKP A4Q A4QB VDDP VDD VSS dff
-Xfd0 D0 CKB CKP DQ0 DQB0 VDDP VDD VSS dff
-Xfd1 D1 CKB CKP DQ1 DQB1 VDDP VDD VSS dff
-Xfd2 D2 CKB CKP DQ2 DQB2 VDDP VDD VSS dff
-Xfd3 D3 CKB CKP DQ3 DQB3 VDDP VDD VSS dff
-Xfd4 D4 CKB CKP DQ4 DQB4 VDDP VDD VSS dff
-Xfd5 D5 CKB CKP DQ5 DQB5 VDDP VDD VSS dff
-Xfd6 D6 CKB CKP DQ6 DQB6 VDDP VDD VSS dff
-Xfd7 D7 CKB CKP DQ7 DQB7 VDDP VDD VSS dff
+
+* data flops, clocked on writes only
+* They keep the last written data through reads. Nothing reads DQ then, because WEI gates the
+* write drivers.
+Xckg CLK WE CKB CKP DCKB DCKP VDDP VDD VSS ckgate
+Xfd0 D0 DCKB DCKP DQ0 DQB0 VDDP VDD VSS dff
+Xfd1 D1 DCKB DCKP DQ1 DQB1 VDDP VDD VSS dff
+Xfd2 D2 DCKB DCKP DQ2 DQB2 VDDP VDD VSS dff
+Xfd3 D3 DCKB DCKP DQ3 DQB3 VDDP VDD VSS dff
+Xfd4 D4 DCKB DCKP DQ4 DQB4 VDDP VDD VSS dff
+Xfd5 D5 DCKB DCKP DQ5 DQB5 VDDP VDD VSS dff
+Xfd6 D6 DCKB DCKP DQ6 DQB6 VDDP VDD VSS dff
+Xfd7 D7 DCKB DCKP DQ7 DQB7 VDDP VDD VSS dff
 
 * control, replica timing and sense enable
 Xctrl CLK WEQ A0Q DWL RBLB SAE SLP SLPL CKB CKP WLEN PCB S0 S0B S1 S1B WEI VDDP VDD VSS ctrl
@@ -54,6 +59,9 @@ Xout7 SO7 SOB7 SAE SLPL Q7 VDD VSS dout
 * clock phases to 14 flops, 120 um each
 Cwckb CKB VSS 12f
 Cwckp CKP VSS 12f
+* data flop clock phases, 70 um each
+Cwdckb DCKB VSS 7f
+Cwdckp DCKP VSS 7f
 * flop outputs to the decoder, ctrl and slices
 Cwa0 A0Q VSS 2f
 Cwa1 A1Q VSS 4f
