@@ -494,6 +494,8 @@ def test_timing_deck_wires_the_read_path_as_designed():
     assert sum(line.endswith(" col_slice") for line in deck) == 8
     assert sum(line.endswith(" dout") for line in deck) == 8
     assert sum(line.endswith(" dff") for line in deck) == 14
+    assert "xckg clk we ckb ckp dckb dckp vddp vdd 0 ckgate" in deck
+    assert "xfd0 d0 dckb dckp dq0 dqb0 vddp vdd 0 dff" in deck
     assert sum(line.endswith(" wl15 vdd 0 sram6t") for line in deck) == 16
     assert "cwsae sae 0 5.5f" in deck
     assert "cwrow wl15 0 5.44f" in deck

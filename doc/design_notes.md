@@ -474,3 +474,98 @@ buffered select and precharge lines started at 0 V against bitlines held at VDD.
 from its operating point with the array preset, bitlines and data lines held by .ic, and ran at
 every corner in the sign-off run of 6f22af1 (3.2 to 3.4 CPU-minutes a corner).
 
+
+## Clock and control charge of the periphery
+
+The eight data flops now run from clock phases of their own, DCKB and DCKP, which the clock gate
+(ckgate) switches on write cycles only. Its latch follows the WE pin while CLK is low and holds
+while CLK is high, and a NAND of the latch with CLK and an inverter after it give the two phases.
+The latch is clocked by CKB and CKP, which close it within 0.2 ns of the clock edge at tt, well
+inside the 0.5 ns hold of WE. The NAND takes CLK itself, so DCKB is already high when the latch opens
+again. The address and WE flops keep CKB and CKP. The data flops hold the last written word
+through reads, and nothing reads DQ then, because WEI gates the write drivers.
+
+In ctrl, the start pulse chain is now three stages at l=0.5 driven from CKB, in place of a clock
+inverter of its own and five stages, since every node of that chain switches on both clock edges.
+The start pulse rises 59 ps later than before at tt and lasts 0.542 ns against 0.365 ns (the deck
+of `make charge` with ctrl's nodes saved, commits c9f5d02 and a58fd88). The clock phase drivers
+were cut from 1.5/3 to 1/2 um for the six flops and the gate, the decode wait lost its gate load
+on W2 to make up the later start, the flops' master input PMOS went from 0.84 to 0.42 um, and the
+NMOS that turns precharge back on went from 2 to 1 um.
+
+Each attempt was split by block with `make charge` (tt, extracted slice) and measured with
+`signoff sim signoff/bidrow.toml power --corner tt -j 1` (tt, extracted slice), on the commit
+named. The power bench of attempt 3 was not run.
+
+| Attempt | Commit | Change | Read (pC) | Write (pC) | Power bench |
+|---|---|---|---|---|---|
+| 0 | c9f5d02 | none | 2.57 | 2.40 | 49.6 uA |
+| 1 | 3809c93 | data flops clocked on writes only | 2.44 | 2.54 | 49.7 uA |
+| 2 | 4c808d9 | start pulse chain from CKB, smaller clock phase drivers | 2.42 | 2.52 | 49.3 uA |
+| 3 | 8b764ad | 0.42 um PMOS in the decode wait's rising stages, no gate load on W2, 0.42 um master input PMOS | 2.39 | 2.50 | not run |
+| 4 | a58fd88 | decode wait's PMOS back at 0.84 um | 2.40 | 2.50 | 49.0 uA |
+| 5 | 67e86ae | 1 um precharge turn-on NMOS | 2.40 | 2.50 | 48.9 uA |
+
+The split by block, read and write in pC, after each attempt:
+
+| Block | Supply | c9f5d02 | 3809c93 | 4c808d9 | 8b764ad | a58fd88 | 67e86ae |
+|---|---|---|---|---|---|---|---|
+| dff (14) | VDDP | 0.174 / 0.254 | 0.125 / 0.305 | 0.124 / 0.305 | 0.115 / 0.306 | 0.115 / 0.306 | 0.115 / 0.306 |
+| ckgate | VDDP | | 0.011 / 0.096 | 0.011 / 0.096 | 0.010 / 0.091 | 0.010 / 0.091 | 0.010 / 0.091 |
+| ctrl | VDDP | 0.362 / 0.508 | 0.312 / 0.462 | 0.295 / 0.443 | 0.280 / 0.430 | 0.285 / 0.435 | 0.285 / 0.435 |
+| ctrl | VDD | 0.112 / 0.249 | 0.112 / 0.248 | 0.112 / 0.247 | 0.112 / 0.247 | 0.111 / 0.247 | 0.107 / 0.243 |
+| dummy_wl | VDDP and VDD | 0.162 / 0.090 | 0.162 / 0.089 | 0.162 / 0.090 | 0.162 / 0.089 | 0.162 / 0.089 | 0.162 / 0.090 |
+| se_delay | VDDP | 0.275 / 0 | 0.274 / 0 | 0.275 / 0 | 0.275 / 0 | 0.274 / 0 | 0.274 / 0 |
+| rowdec | VDDP | 0.139 / 0.197 | 0.138 / 0.197 | 0.138 / 0.197 | 0.139 / 0.197 | 0.138 / 0.197 | 0.138 / 0.197 |
+| array16x16 | VDD | 0 / 0.038 | 0 / 0.038 | 0 / 0.039 | 0 / 0.039 | 0 / 0.038 | 0 / 0.038 |
+| col_slice (8) | VDDP | 0.346 / 0.355 | 0.315 / 0.385 | 0.309 / 0.385 | 0.312 / 0.386 | 0.313 / 0.386 | 0.313 / 0.389 |
+| col_slice (8) | VDD | 0.718 / 0.705 | 0.716 / 0.706 | 0.720 / 0.707 | 0.715 / 0.707 | 0.718 / 0.705 | 0.721 / 0.703 |
+| dout (8) | VDD | 0.284 / 0 | 0.284 / 0 | 0.284 / 0 | 0.282 / 0 | 0.283 / 0 | 0.282 / 0 |
+| total | | 2.565 / 2.398 | 2.437 / 2.535 | 2.416 / 2.516 | 2.395 / 2.497 | 2.403 / 2.500 | 2.401 / 2.497 |
+
+Attempt 1 moved the flops' and the slices' figures, attempts 2 to 4 ctrl's VDDP branch and
+attempt 5 its VDD branch. The small rows (pgate, the flops' VDD branch) are left out.
+
+### The clock gate in the power bench
+
+The clock gate alone did not lower the power bench (49.6 to 49.7 uA). The gate saves the data
+flops' clock load on every read, 0.050 pC in ctrl's VDDP branch, but draws 0.096 pC itself on a
+write (two phases of about 25 fF, each with 7 fF of new wire) and 0.011 pC on a read, when its
+latch follows WE. Its first sizes (1.5 um series NMOS, 1.68 um PMOS and a 1/2 um inverter) drew
+0.104 pC on a write. Note that the split's read and write are not a fair comparison here. The
+power stimulus changes D shortly before a read edge, so the old flops took the new word on that
+read, outside the measured pair, while the gated flops take it on the next write, inside it. That
+moves about 0.05 pC of the flops and 0.03 pC of the slices' VDDP branch (the write drivers' data
+inverters) from the read to the write column. Over the power bench's ten cycles both designs take
+every new word once.
+
+The top level's CKB and CKP wire loads (12 fF each) still stand for 120 um to all 14 flops,
+although the phases now reach six flops and the gate, so the data flops' wire is counted twice,
+about 0.025 pC a cycle (0.5 uA). About 5 fF each would match the shorter run. They were left for
+the periphery's wiring estimate.
+
+### The decode wait
+
+With 0.42 um PMOS in the decode wait's rising stages (attempt 3) the wordline rose 66 ps later at
+tt, and the access time at ss_cold grew to 2.67 ns (`signoff sim signoff/bidrow.toml access
+--corner ss_cold`, commit 8b764ad, extracted slice) against 2.55 ns in the sign-off run of
+6f22af1. The wait on the falling edge became faster instead, and the write pulse at ff_1v98_cold
+shrank by 80 ps. The PMOS went back to 0.84 um in attempt 4, and the access time at ss_cold is
+2.56 ns on commit 67e86ae. At tt the wordline of a read rises 4 ps later on a58fd88 than on
+c9f5d02 and the flops' CKP 10 ps earlier, so the decode keeps its time (the deck of `make charge`
+with ctrl's nodes saved, both commits).
+
+### The write pulse
+
+A shorter write pulse was not tried. The write timer is an inverter chain, so the pulse is longest
+where the cell is slowest and shortest at the fast cold crossing: on c9f5d02 the wordline of a
+write is high for 1.45 ns at tt (the deck of `make charge` with ctrl's nodes saved) and 1.03 ns at
+ff_1v98_cold, where WEI and the wordline overlap for 0.932 ns (`signoff sim
+crossings/crossings.toml write_pulse --corner ff_1v98_cold`). The half-selected bitlines are fully
+discharged 0.75 ns into the pulse at tt (see "Charge a cycle"), so a cut saves charge only once the
+pulse at tt is under 0.75 ns, which would bring the pulse at ff_1v98_cold to about 0.5 ns. There
+the written cell flips 0.43 ns after WEI rises, and the crossings' write_flip row needs WEI at
+least twice as long. The write margin bench, which runs the shortest pulse of the macro at every
+corner, already flips the cell only after WEI has fallen at ss_cold with 0.83 ns (see "The slice
+benches drove the slice from ideal sources"). A pulse that tracks the cell, for example one ended
+from a replica write, would be needed.
