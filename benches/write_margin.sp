@@ -4,7 +4,7 @@ Bidrow write margin
 
 * write pulse
 * The wordline and write enable are both high for 0.83 ns at every corner, under the macro's
-* shortest overlap of the crossings (0.93 ns at ff, 1.98 V and -40 C, whole macro). The buffers
+* shortest overlap of the crossings (0.879 ns at ff, 1.98 V and -40 C, whole macro). The buffers
 * shorten the pulse by a delay that moves with corner and sample, so the deck trims the pulse at
 * their inputs until the overlap at WL and WEI, between their 50 % points, is t_write.
 .param t_write=0.83n
