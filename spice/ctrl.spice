@@ -4,14 +4,15 @@
 
 * clock phases for the address and WE flops and the data clock gate
 * 1/2 for six flops, the gate's latch, the start pulse and 120 um of wire, about 35 fF each
+* Shared phases cost less charge a cycle than a local pair of inverters in every flop.
 XNK2 CKB CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPK2 CKB CLK VDDP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNK3 CKP CKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPK3 CKP CKB VDDP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * delay the clock for the edge pulse
-* Three stages at l=0.5 from CKB give the pulse of the old five-stage chain, and CKB replaces a
-* clock inverter of its own, because every node here switches on both clock edges.
+* Three stages at l=0.5 from CKB set the pulse, 0.54 ns at tt. CKB replaces a clock inverter of
+* the chain's own, because every node here switches on both clock edges.
 XND1 CD1 CKB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPD1 CD1 CKB VDDP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XND2 CD2 CD1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
