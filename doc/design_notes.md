@@ -548,8 +548,7 @@ the periphery's wiring estimate.
 
 With 0.42 um PMOS in the decode wait's rising stages (attempt 3) the wordline rose 66 ps later at
 tt, and the access time at ss_cold grew to 2.67 ns (`signoff sim signoff/bidrow.toml access
---corner ss_cold`, commit 8b764ad, extracted slice) against 2.55 ns in the sign-off run of
-6f22af1. The wait on the falling edge became faster instead, and the write pulse at ff_1v98_cold
+--corner ss_cold`, commit 8b764ad, extracted slice) against 2.55 ns on c9f5d02. The wait on the falling edge became faster instead, and the write pulse at ff_1v98_cold
 shrank by 80 ps. The PMOS went back to 0.84 um in attempt 4, and the access time at ss_cold is
 2.56 ns on commit 67e86ae. At tt the wordline of a read rises 4 ps later on a58fd88 than on
 c9f5d02 and the flops' CKP 10 ps earlier, so the decode keeps its time (the deck of `make charge`
@@ -569,3 +568,31 @@ least twice as long. The write margin bench, which runs the shortest pulse of th
 corner, already flips the cell only after WEI has fallen at ss_cold with 0.83 ns (see "The slice
 benches drove the slice from ideal sources"). A pulse that tracks the cell, for example one ended
 from a replica write, would be needed.
+
+### Checks
+
+The final design was checked with these runs, on commits 67e86ae to e4f58cf, which differ only in
+comments, the notes and a test. The whole-macro benches simulate the extracted slice, and the
+write margin bench the extracted slice with the schematic cell.
+
+| Run | Corner | c9f5d02 | Final |
+|---|---|---|---|
+| `signoff sim signoff/bidrow.toml function` | tt | not run | 512 bits |
+| `signoff sim signoff/bidrow.toml function` | fs_hot | not run | 512 bits |
+| `signoff sim signoff/bidrow.toml access` | ss_cold | 2.55 ns, 588 mV, 161 mV | 2.56 ns, 589 mV, 163 mV |
+| `signoff sim signoff/bidrow.toml access` | fs_hot | 2.09 ns, 318 mV, 130 mV | 2.12 ns, 319 mV, 131 mV |
+| `signoff sim signoff/bidrow.toml power` | tt | 49.6 uA | 48.9 uA |
+| `signoff sim signoff/bidrow.toml write_margin` | fs_hot | not run | 2 flips in each of 30 samples |
+| `signoff sim signoff/bidrow.toml model` | tt | not run | 1.59 % |
+| `signoff sim crossings/crossings.toml write_pulse` | ff_1v98_cold | overlap 0.932 ns, WEI 1.02 ns, flip at 42.4 % | overlap 0.879 ns, WEI 0.957 ns, flip at 44.8 % |
+| `signoff sim crossings/crossings.toml pin_timing` | ff_1v98_cold | not run | 48 bits |
+| `signoff sim crossings/crossings.toml pin_timing` | ss_cold | not run | 48 bits |
+
+The access figures are the access time, the bitline differential and the latch-node differential
+at SAE, worst of six reads. The write pulse at ff_1v98_cold is 53 ps shorter than before. WEI
+rises 28 to 43 ps later there, after the later start pulse, and falls between 33 ps earlier and
+16 ps later, because the wordline enable waits for W6 as well as the cycle latch and the decode
+wait without its gate load falls sooner. The write margin bench keeps its 0.83 ns pulse, which is
+still under the macro's shortest.
+The standby, patterns and sleep_release benches and the other corners were not run.
+
