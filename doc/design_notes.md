@@ -591,8 +591,8 @@ write margin bench the extracted slice with the schematic cell.
 The access figures are the access time, the bitline differential and the latch-node differential
 at SAE, worst of six reads. The write pulse at ff_1v98_cold is 53 ps shorter than before. WEI
 rises 28 to 43 ps later there, after the later start pulse, and falls between 33 ps earlier and
-16 ps later, because the wordline enable waits for W6 as well as the cycle latch and the decode
-wait without its gate load falls sooner. The write margin bench keeps its 0.83 ns pulse, which is
+16 ps later, because the wordline enable turns off faster once W6 has fallen with the cycle latch,
+and the decode wait without its gate load falls sooner. The write margin bench keeps its 0.83 ns pulse, which is
 still under the macro's shortest.
 The standby, patterns and sleep_release benches and the other corners were not run.
 
