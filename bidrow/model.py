@@ -555,7 +555,7 @@ def timing_deck(env, read, cells):
         "Xsed rblb sae vddp vdd 0 se_delay",
         "",
         "* row decoder, and the read row's cells and wire",
-        f"Xrow a1q a2q a3q a4q wlen slpl {words} vddp vdd 0 rowdec",
+        f"Xrow a1q a2q a3q a4q wlen rblb slpl {words} vddp vdd 0 rowdec",
     ]
     lines += [f"Xcell{c} bl{c} blb{c} wl{row} vdd 0 sram6t" for c in range(stimulus.COLUMNS)]
     array_loads = dict(wire_loads(array, "array16x16"))
@@ -628,7 +628,7 @@ def column_deck(env, read, cells, mux_on):
         f"{WORDLINE_OFF_NS}n {{vdd}} {WORDLINE_OFF_NS + 0.05:.2f}n 0)",
         buffer("wlen_in", "wlen"),
         "Cwlen wlen 0 4f",
-        f"Xrow a1q a2q a3q a4q wlen slpl {words} vddp vdd 0 rowdec",
+        f"Xrow a1q a2q a3q a4q wlen 0 slpl {words} vddp vdd 0 rowdec",
         f"Xarray {bits} {words} vdd 0 array16x16",
         "",
         "* slice controls: precharge off, column 0 selected or neither, SAE and write off",

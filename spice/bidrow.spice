@@ -27,7 +27,7 @@ Xdwl WLEN WEQB PCB DWL RBLB VDDP VDD VSS dummy_wl
 Xsed RBLB SAE VDDP VDD VSS se_delay
 
 * row decoder and array
-Xrow A1Q A2Q A3Q A4Q WLEN SLPL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VDD VSS rowdec
+Xrow A1Q A2Q A3Q A4Q WLEN RBLB SLPL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VDD VSS rowdec
 Xarray BL0 BLB0 BL1 BLB1 BL2 BLB2 BL3 BLB3 BL4 BLB4 BL5 BLB5 BL6 BLB6 BL7 BLB7 BL8 BLB8 BL9 BLB9 BL10 BLB10 BL11 BLB11 BL12 BLB12 BL13 BLB13 BL14 BLB14 BL15 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS array16x16
 
 * column slices, bit i on columns 2i and 2i+1
@@ -80,7 +80,8 @@ Cwsae SAE VSS 5.5f
 * timing nets
 Cwwlen WLEN VSS 4f
 Cwdwl DWL VSS 2f
-Cwrblb RBLB VSS 2f
+* RBLB also runs up the row decoder, 42 um more
+Cwrblb RBLB VSS 6f
 Cwweqb WEQB VSS 4f
 * sleep nets, SLPL reaches the decoder, ctrl and every latch
 Cwslpl SLPL VSS 15f
