@@ -104,7 +104,7 @@ Crbl RBL VSS 7.07f
 
 * sense the replica
 * A strong pull-up puts the threshold above half the supply, so it trips early. RBLB drives the
-* 16 wordline kills and the drivers' header, about 80 fF, at a 10:1 skew. A small first stage
+* 16 wordline kills and the drivers' header, about 100 fF, at a 10:1 skew. A small first stage
 * with two buffers after it was 20 to 40 ps slower at the cold corners.
 XNS RBLB RBL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPS RBLB RBL VDDP VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -19,8 +19,8 @@ Cpb2 PB2 VSS 3.7f
 Cpb3 PB3 VSS 3.7f
 
 * wordline drivers' supply, off while KILL is high
-* One row at most is driven, so one header serves all 16. At 12 um against the driver's 4 um PMOS
-* it slows the wordline's rise by a few ps.
+* One row at most is driven, so one header serves all 16. At 16 um, four times the driver's PMOS,
+* it delays the wordline's rise by 10 to 20 ps.
 XPH VWL KILL VDDP VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * wordline drivers, row = A4:A1

@@ -3,8 +3,9 @@
 .subckt se_delay IN OUT VDDP VDD VSS
 
 * wait for the wordline to close
-* SAE fires once the read wordline has closed and the bitline has shared its charge with the
-* latch nodes. Only the rising input edge is timed, so the reset edges are left weak.
+* The kill closes the read wordline about 0.1 ns after RBLB rises. Two minimum stages, the second's
+* 0.42 um PMOS loaded by the 4 um of gate below, then hold SAE until the bitline has shared its
+* charge with the latch nodes.
 XNA A IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPA A IN VDDP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNB B A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

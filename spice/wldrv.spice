@@ -14,9 +14,9 @@ XNW WL N VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.72 as=0.72 pd=5.58 ps
 XPW WL N VWL VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * kill from the replica
-* Pulls the wordline down one gate after the replica trips, while the shared header in the row
-* decoder lifts its PMOS off VWL. A quarter of the driver's own pull-down closes the row within
-* about 0.1 ns at sf_cold, and 16 of them are what RBLB can drive.
+* Pulls a read's wordline down one gate after the replica trips, while the shared header in the
+* row decoder lifts the driver's PMOS off VWL. At 3 um it closes the row 0.09 to 0.13 ns after RBLB
+* rises at sf_cold and fs_hot. Wider would load RBLB, which already drives 16 of them.
 XNK WL KILL VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * sleep clamp, always on

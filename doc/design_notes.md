@@ -474,3 +474,72 @@ buffered select and precharge lines started at 0 V against bitlines held at VDD.
 from its operating point with the array preset, bitlines and data lines held by .ic, and ran at
 every corner in the sign-off run of 6f22af1 (3.2 to 3.4 CPU-minutes a corner).
 
+
+## The read wordline ended from the replica
+
+Ending the wordline through ctrl's enable, the predecoder and the driver left it open for 0.19 to
+0.34 ns after SAE (table below), so every read bitline kept falling after it was sensed. At SAE the bitlines
+carried 318 to 810 mV, against the planned window of 200 to 400 mV, while the latch nodes, which
+trail the bitline through the mux and the isolation PMOS, kept only 130 to 181 mV. Moving SAE alone
+could not reach the window, because 400 mV on the bitline at sf_cold would have left the latch
+nodes well under their 72 mV row.
+
+The read wordline is now ended by the replica itself, and SAE fires once the bitline has shared
+its charge with the latch nodes. RBLB drives a kill NMOS on every wordline driver's output and a
+shared 16 um header that lifts the drivers' PMOS off their supply, so the row closes one gate after
+the replica trips. The dummy path's predecode copy is ended by RBLB as well. se_delay has two more
+stages, which put SAE 0.09 to 0.29 ns after the wordline's fall, and the bitline and the latch
+nodes are then within 29 to 81 mV of each other. ctrl's enable still follows RBLB, so the
+predecoder line is low before precharge returns and RBLB releases the kill. Writes are unchanged,
+since the replica's pull-downs sit on WEQB and the kill stays low.
+
+With the kill alone, the differential stayed too wide, because nearly all of the wordline's
+on-time was gate delay (the dummy wordline's lag, the sense inverter and the kill). The on-time
+was 0.40 ns at sf_cold and 0.45 ns at fs_hot, where the cell current is about half. Two changes
+made the on-time follow the cell current. The replica cells are opened from the predecode copy,
+0.1 to 0.2 ns ahead of the read wordline, so that this lead stands for the sense and kill delays.
+Only 3 of the 8 replica cells read, so that their discharge sets most of the on-time, which is
+now 0.31 ns at sf_cold and 0.40 ns at fs_hot. The steps are in the table below.
+
+| Step | On-time, sf_cold (ns) | Bitline and latch nodes, sf_cold (mV) | On-time, fs_hot (ns) | Bitline and latch nodes, fs_hot (mV) |
+|---|---|---|---|---|
+| predecoder line ended by RBLB, 8 replica cells on the dummy wordline | 0.484 | 939 to 962, 246 to 273 | 0.511 | 430 to 463, 226 to 250 |
+| kill on each wordline driver instead | 0.400 | 510 to 575, 338 to 358 | 0.446 | 273 to 293, 251 to 276 |
+| replica cells opened from the predecode copy | 0.291 | 285 to 310, 219 to 244 | 0.296 | 154 to 165, 131 to 146 |
+| predecode copy's PMOS doubled, 5 replica cells | 0.202 | 140 to 146, 117 to 131 | 0.292 | 152 to 158, 129 to 140 |
+| 2 replica cells | 0.414 | 643 to 646, 312 to 326 | 0.536 | 339 to 374, 294 to 330 |
+| 3 replica cells | 0.306 | 325 to 326, 241 to 253 | 0.408 | 244 to 260, 211 to 230 |
+
+These steps come from the access deck cut to its first two reads and run directly with ngspice on
+the branch's netlists, with the extracted slice (on-time between the wordline's 50 % points of the
+second read). SAE's delay changed between the steps, so their differentials are not all taken at
+the same time after the close. A small first sense stage followed by two buffers, tried in place of the single
+skewed inverter, made RBLB 20 to 25 ps later at sf_cold and ss_cold and was dropped.
+
+The table gives each corner before and after. "Before" is commit c9f5d02 and "after" commit
+4d941ba, both from `signoff sim signoff/bidrow.toml access --corner C -j 1` with the extracted
+slice, as the range over the six reads. Times run from CLK to the 50 % points.
+
+| Corner | Design | WL rise (ns) | WL fall (ns) | SAE (ns) | Bitline at SAE (mV) | Latch nodes at SAE (mV) | Low bitline stops at (V) | Access time (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt | before | 0.920 to 0.935 | 1.43 to 1.44 | 1.20 to 1.21 | 473 to 506 | 147 to 167 | 0.767 to 0.830 | 1.63 to 1.64 |
+| tt | after | 0.933 to 0.947 | 1.22 to 1.24 | 1.37 to 1.39 | 303 to 316 | 244 to 263 | 1.40 to 1.42 | 1.79 to 1.82 |
+| ss_cold | before | 1.43 to 1.45 | 2.19 to 2.21 | 1.85 to 1.87 | 588 to 642 | 161 to 181 | 0.465 to 0.490 | 2.52 to 2.55 |
+| ss_cold | after | 1.45 to 1.48 | 1.84 to 1.88 | 2.13 to 2.16 | 308 to 325 | 256 to 275 | 1.18 to 1.20 | 2.79 to 2.83 |
+| ff_hot | before | 0.693 to 0.704 | 1.09 to 1.10 | 0.903 to 0.913 | 455 to 482 | 139 to 157 | 1.01 to 1.07 | 1.23 to 1.25 |
+| ff_hot | after | 0.702 to 0.713 | 0.926 to 0.939 | 1.02 to 1.03 | 301 to 312 | 220 to 235 | 1.60 to 1.62 | 1.34 to 1.36 |
+| sf_cold | before | 1.22 to 1.24 | 1.88 to 1.90 | 1.57 to 1.59 | 747 to 810 | 138 to 159 | 0.303 to 0.390 | 2.15 to 2.17 |
+| sf_cold | after | 1.24 to 1.26 | 1.55 to 1.58 | 1.83 to 1.86 | 313 to 330 | 240 to 258 | 1.15 to 1.17 | 2.39 to 2.42 |
+| fs_hot | before | 1.15 to 1.17 | 1.79 to 1.80 | 1.51 to 1.52 | 318 to 341 | 130 to 148 | 0.941 to 0.992 | 2.05 to 2.09 |
+| fs_hot | after | 1.17 to 1.19 | 1.58 to 1.59 | 1.73 to 1.75 | 244 to 260 | 211 to 231 | 1.31 to 1.32 | 2.26 to 2.30 |
+
+The access time grew by 0.11 to 0.28 ns, because SAE now waits for the charge to share, and is
+2.83 ns at ss_cold. The low bitline stops 0.33 to 0.85 V higher.
+
+The smaller swing cut the bitline restore (col_slice on VDD) from 0.718 to 0.500 pC a read, but
+RBLB now switches the 16 kill NMOS and the header, about 100 fF, and dummy_wl took 0.306 pC a
+read against 0.120 pC before. A read draws 2.54 pC against 2.57 pC, and a write 2.42 pC against
+2.40 pC (`make charge`, tt, extracted slice, commits c9f5d02 and 4d941ba). The power bench reads
+49.5 uA at tt against 49.6 uA before (`signoff sim signoff/bidrow.toml power --corner tt`, extracted
+slice, same commits). Most of RBLB's new load is the kill NMOS of the 15 rows that are not read,
+so the 40 uA target stays open.
