@@ -543,3 +543,13 @@ read against 0.120 pC before. A read draws 2.54 pC against 2.57 pC, and a write 
 49.5 uA at tt against 49.6 uA before (`signoff sim signoff/bidrow.toml power --corner tt`, extracted
 slice, same commits). Most of RBLB's new load is the kill NMOS of the 15 rows that are not read,
 so the 40 uA target stays open.
+
+The planted SAE fault (se_delay fed from the dummy wordline) is no longer caught by the latch_diff
+row. With the fault applied, the latch nodes still hold 119 to 134 mV at ff_hot and 129 to 146 mV
+at fs_hot at SAE (`signoff sim signoff/bidrow.toml access`, extracted slice, commit 4d941ba with
+the patch), because se_delay's two new stages put SAE near the wordline's close even when it
+starts from the dummy wordline. The other three corners and the model row's copy of the fault
+were not run. Moving the two waiting stages out of se_delay, onto a delayed copy of RBLB in
+dummy_wl that feeds se_delay while the undelayed RBLB drives the kill, would restore the fault's
+early SAE. That changes dummy_wl's ports, its instance in the model's timing deck and the test
+that checks it, and was not done.
