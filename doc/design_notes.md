@@ -544,6 +544,11 @@ read against 0.120 pC before. A read draws 2.54 pC against 2.57 pC, and a write 
 slice, same commits). Most of RBLB's new load is the kill NMOS of the 15 rows that are not read,
 so the 40 uA target stays open.
 
+The function bench reads all 512 bits at tt and at sf_cold (`signoff sim signoff/bidrow.toml
+function`, extracted slice, commit 4d941ba, 893 and 1010 s of analysis), and the write_margin
+bench flips the cell twice in each of 30 samples at fs_hot. The standby, sleep_release and model
+benches were not run on this design.
+
 The planted SAE fault (se_delay fed from the dummy wordline) is no longer caught by the latch_diff
 row. With the fault applied, the latch nodes still hold 119 to 134 mV at ff_hot and 129 to 146 mV
 at fs_hot at SAE (`signoff sim signoff/bidrow.toml access`, extracted slice, commit 4d941ba with
