@@ -667,8 +667,8 @@ def timing_deck(env, read, cells):
         "* control, replica bitline and sense enable, wired as in the macro",
         "Xctrl clk weq a0q dwl rblb sae slp slpl ckb ckp wlen pcb s0 s0b s1 s1b wei vddp vdd 0 "
         "ctrl",
-        "Xdwl wlen weqb pcb dwl rblb vddp vdd 0 dummy_wl",
-        "Xsed rblb sae vddp vdd 0 se_delay",
+        "Xdwl wlen weqb pcb dwl rblb rbld vddp vdd 0 dummy_wl",
+        "Xsed rbld sae vddp vdd 0 se_delay",
         "",
         "* row decoder, and the read row's cells and wire",
         f"Xrow a1q a2q a3q a4q wlen rblb slpl {words} vddp vdd 0 rowdec",

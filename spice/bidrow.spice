@@ -28,8 +28,8 @@ Xfd7 D7 DCKB DCKP DQ7 DQB7 VDDP VDD VSS dff
 
 * control, replica timing and sense enable
 Xctrl CLK WEQ A0Q DWL RBLB SAE SLP SLPL CKB CKP WLEN PCB S0 S0B S1 S1B WEI VDDP VDD VSS ctrl
-Xdwl WLEN WEQB PCB DWL RBLB VDDP VDD VSS dummy_wl
-Xsed RBLB SAE VDDP VDD VSS se_delay
+Xdwl WLEN WEQB PCB DWL RBLB RBLD VDDP VDD VSS dummy_wl
+Xsed RBLD SAE VDDP VDD VSS se_delay
 
 * row decoder and array
 Xrow A1Q A2Q A3Q A4Q WLEN RBLB SLPL WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VDD VSS rowdec
@@ -91,6 +91,7 @@ Cwwlen WLEN VSS 4f
 Cwdwl DWL VSS 2f
 * RBLB also runs up the row decoder, 42 um more
 Cwrblb RBLB VSS 6f
+Cwrbld RBLD VSS 2f
 Cwweqb WEQB VSS 4f
 * sleep nets, SLPL reaches the decoder, ctrl and every latch
 Cwslpl SLPL VSS 15f

@@ -1,6 +1,6 @@
 * dummy wordline
 
-.subckt dummy_wl WLEN WEQB PCB DWL RBLB VDDP VDD VSS
+.subckt dummy_wl WLEN WEQB PCB DWL RBLB RBLD VDDP VDD VSS
 
 * predecoder line copy at half size, other inputs tied on
 * The whole copy, row included, is half the real path, so it keeps the real path's delay for
@@ -108,5 +108,16 @@ Crbl RBL VSS 7.07f
 * with two buffers after it was 20 to 40 ps slower at the cold corners.
 XNS RBLB RBL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPS RBLB RBL VDDP VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* hold the sense enable until the wordline has closed
+* The kill closes the read wordline about 0.1 ns after RBLB rises. Two minimum stages, the second's
+* 0.42 um PMOS loaded by se_delay's 4 um of gate, delay RBLD until the bitline has shared its
+* charge with the latch nodes. They sit here, behind the replica, so that only a replica that has
+* tripped can start SAE.
+XNA RBLA RBLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPA RBLA RBLB VDDP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNB RBLD RBLA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPB RBLD RBLA VDDP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Cwrbla RBLA VSS 0.3f
 
 .ends dummy_wl

@@ -687,8 +687,8 @@ def test_timing_deck_wires_the_read_path_as_designed():
     print("timing deck: SAE from the replica bitline, eight slices and latches, one row")
     cells = model.preset_cells((ROOT / "benches" / "access.preset").read_text())
     deck = model.timing_deck(deck_env(), model.first_read(), cells).lower().splitlines()
-    assert "xsed rblb sae vddp vdd 0 se_delay" in deck
-    assert "xdwl wlen weqb pcb dwl rblb vddp vdd 0 dummy_wl" in deck
+    assert "xsed rbld sae vddp vdd 0 se_delay" in deck
+    assert "xdwl wlen weqb pcb dwl rblb rbld vddp vdd 0 dummy_wl" in deck
     assert sum(line.endswith(" col_slice") for line in deck) == 8
     assert sum(line.endswith(" dout") for line in deck) == 8
     assert sum(line.endswith(" dff") for line in deck) == 14
