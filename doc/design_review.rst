@@ -405,9 +405,8 @@ Each fix was then checked with the same variant (bist bench by hand in scratch c
 The macro as built (model, BIST, flow, drawn slice, datasheet) was then read block by block by one
 reviewer with the whole project, who ran nothing, and its findings were checked against the
 files (G1 to G6). One more reviewer, with only the specification and the plan, worked the
-model's timing by hand (H3). G3, the power row's margin with the periphery's wiring, is still
-open and stands in signoff/pending as power_margin. The fixes were run as named in the last
-column.
+model's timing by hand (H3), and the read swing and the charge a cycle (H4, H5). The fixes were
+run as named in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -480,3 +479,38 @@ column.
        at or under 10.5 ps. A 10 ps grid moved no figure of any read by more than 0.3 % at fs_hot
        (design notes). The documents give three digits.
      - access bench at every corner; the design note's two runs.
+   * - G3
+     - The power row had no room for the periphery's wiring. ctrl, the flops, the predecoder,
+       wldrv and dout carried no internal wire load, while the top level loaded the slice
+       controls with wire that the drawn slice already holds. The estimate put the average
+       current at 50.9 uA against the specification's 50 uA (power bench, commit c99a231).
+     - serious
+     - Every undrawn periphery block carries its own wire estimate (0.1 fF/um times a length for
+       each net), the duplicated slice loads are gone, and the charge was cut (H5). The power bench
+       reads 49.5 uA at tt with the wiring in (commit 39bb6c9, extracted slice). The 40 uA target
+       is a goal and stays open in signoff/pending with its attempts in the design notes.
+     - avg_current at tt; the goal on spec.avg_current; ``make charge`` (design notes, charge a
+       cycle with the wiring estimate).
+   * - H4
+     - A 150 mV bitline floor fails the latch row. With the wordline still open at SAE the latch
+       nodes trail the bitline by its slope times about 0.2 ns, so 400 mV at sf_cold (2.7 mV/ps)
+       leaves them far under 72 mV.
+     - serious
+     - The read wordline closes from the replica through a kill on each wordline driver, and SAE
+       fires two gates after RBLB, once the bitline and the latch nodes have shared the charge the
+       cell removed. The replica cells open from the predecode copy ahead of the wordline, so the
+       on-time follows the cell current. The bitline holds 240 to 308 mV at SAE over the five
+       corners and the latch nodes 216 to 277 mV (access bench, commit 39bb6c9, extracted slice).
+     - access bench at every corner: bl_diff, latch_diff, the goals on spec.bl_diff (at least
+       200 mV) and spec.bl_diff_high (at most 400 mV); the SAE fault.
+   * - H5
+     - The bitline levers alone cannot reach 40 uA, since most of the charge is the periphery's
+       fixed switching.
+     - serious
+     - Levers taken in the order of the measured split, each attempt split by block in the
+       design notes: the data flops clocked on writes only, ctrl's start pulse chain and clock
+       drivers, the precharge turn-on NMOS, then the read wordline's early close. 2.40 pC a read
+       and 2.55 pC a write (49.5 uA) against 2.65 and 2.45 pC with the wiring alone (50.9 uA).
+       The kill costs 0.21 pC a read of the 0.24 pC that it saves on the bitlines. The goal stays
+       open.
+     - ``make charge`` before and after each attempt; the power bench and its goal.

@@ -723,3 +723,47 @@ were not run. Moving the two waiting stages out of se_delay, onto a delayed copy
 dummy_wl that feeds se_delay while the undelayed RBLB drives the kill, would restore the fault's
 early SAE. That changes dummy_wl's ports, its instance in the model's timing deck and the test
 that checks it, and was not done.
+
+## Charge a cycle with the wiring estimate
+
+With the periphery's wiring in, the average current stood at 50.9 uA, so every cut had to come
+before the 40 uA target could even be approached. The levers were taken in the order of the split:
+the flop clocks and ctrl's clocked switching first (clock and control charge, above), then the
+bitline restore of a read (the wordline ended from the replica, above), each in its own attempt
+with its split recorded there. The table puts the three designs side by side, read and write in
+pC, from `make charge` (tt, extracted slice) at each commit.
+
+| Block | Supply | No wiring (c9f5d02) | Wiring (c99a231) | Merged design (39bb6c9) |
+|---|---|---|---|---|
+| dff (14) | VDDP | 0.174 / 0.254 | 0.191 / 0.275 | 0.098 / 0.334 |
+| ckgate | VDDP | | | 0.012 / 0.110 |
+| ctrl | VDDP | 0.363 / 0.508 | 0.410 / 0.555 | 0.293 / 0.441 |
+| ctrl | VDD | 0.112 / 0.249 | 0.104 / 0.228 | 0.098 / 0.220 |
+| dummy_wl | VDDP and VDD | 0.162 / 0.090 | 0.164 / 0.090 | 0.375 / 0.113 |
+| se_delay | VDDP | 0.275 / 0 | 0.268 / 0 | 0.261 / 0 |
+| rowdec | VDDP and VDD | 0.139 / 0.197 | 0.141 / 0.201 | 0.182 / 0.204 |
+| array16x16 | VDD | 0 / 0.038 | 0 / 0.038 | 0 / 0.038 |
+| col_slice (8) | VDDP | 0.346 / 0.355 | 0.348 / 0.354 | 0.298 / 0.394 |
+| col_slice (8) | VDD | 0.718 / 0.705 | 0.727 / 0.709 | 0.492 / 0.694 |
+| dout (8) | VDD | 0.284 / 0 | 0.301 / 0 | 0.295 / 0 |
+| total | | 2.565 / 2.398 | 2.646 / 2.453 | 2.397 / 2.552 |
+| power bench at tt | | 49.6 uA | 50.9 uA | 49.5 uA |
+
+The power bench figures are from the sign-off run of c9f5d02 and from `signoff sim
+signoff/bidrow.toml power --corner tt` at c99a231 and 39bb6c9. The pgate row and the small VDD
+branches of the flops and the clock gate are left out of the table. The read-write pair moved
+about 0.08 pC from the read column to the write column with the clock gate, because the data flops
+now take a new word on the write edge (clock and control charge, above), so compare the totals
+through the power bench.
+
+The bitline restore of a read fell by 0.235 pC, and ctrl and the flops gave 0.10 pC a cycle
+between them, but the kill that ends the read wordline costs 0.21 pC a read in dummy_wl and the
+row decoder (RBLB drives sixteen 3 um kill NMOS and the 16 um header). The design meets the
+specification's 50 uA with 0.53 uA to spare, and the 40 uA target stays open. What is left is
+mostly load: Q and its pin load (about 0.11 pC when four outputs rise), the latch nodes that one
+side of every sense amplifier discharges and the precharge restores, SAE's 90 fF, the wordline's
+70 fF, and on a write the eight written columns taken to 0 V and the eight half-selected columns,
+which discharge fully within the 1.45 ns write pulse at tt. The levers not yet tried are a kill
+on the four predecode lines in place of the sixteen drivers (about 0.15 pC a read, one gate more
+on the close), and a write timer that ends the pulse from a replica write, which would stop the
+half-selected columns early.
