@@ -89,8 +89,8 @@ Cwsae SAE VSS 1f
 * timing nets
 Cwwlen WLEN VSS 4f
 Cwdwl DWL VSS 2f
-* RBLB also runs up the row decoder, 42 um more
-Cwrblb RBLB VSS 6f
+* RBLB reaches the A2:A1 predecoder only, 20 um
+Cwrblb RBLB VSS 2f
 Cwrbld RBLD VSS 2f
 Cwweqb WEQB VSS 4f
 * sleep nets, SLPL reaches the decoder, ctrl and every latch

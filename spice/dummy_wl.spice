@@ -104,10 +104,10 @@ Crbl RBL VSS 7.07f
 
 * sense the replica
 * A strong pull-up puts the threshold above half the supply, so it trips early. RBLB drives the
-* 16 wordline kills and the drivers' header, about 100 fF, at a 10:1 skew. A small first stage
-* with two buffers after it was 20 to 40 ps slower at the cold corners.
-XNS RBLB RBL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPS RBLB RBL VDDP VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* four predecode line kills, their header and the predecode copy's kill, about 20 fF. The 7:1
+* skew keeps the threshold high with a third of the gate load on RBL.
+XNS RBLB RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPS RBLB RBL VDDP VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * hold the sense enable until the wordline has closed
 * The kill closes the read wordline about 0.1 ns after RBLB rises. Two minimum stages, the second's

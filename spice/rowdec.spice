@@ -5,8 +5,8 @@
 * predecoders, A2:A1 and A4:A3
 * Only A2:A1 is gated by WLEN. A4:A3 decodes statically, so its lines move only when the
 * address does, and a wordline still needs the gated line to rise.
-Xpla A1 A2 WLEN PA0 PA1 PA2 PA3 VDDP VDD VSS predec2to4
-Xplb A3 A4 VDDP PB0 PB1 PB2 PB3 VDDP VDD VSS predec2to4
+Xpla A1 A2 WLEN KILL PA0 PA1 PA2 PA3 VDDP VDD VSS predec2to4
+Xplb A3 A4 VDDP VSS PB0 PB1 PB2 PB3 VDDP VDD VSS predec2to4
 
 * predecode lines run the column height, met1 42 um at 0.09 fF/um
 Cpa0 PA0 VSS 3.7f
@@ -18,29 +18,22 @@ Cpb1 PB1 VSS 3.7f
 Cpb2 PB2 VSS 3.7f
 Cpb3 PB3 VSS 3.7f
 
-* wordline drivers' supply, off while KILL is high
-* One row at most is driven, so one header serves all 16. At 16 um, four times the driver's PMOS,
-* it delays the wordline's rise by 10 to 20 ps.
-XPH VWL KILL VDDP VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* header line along the 16 drivers, met1 42 um
-Cwvwl VWL VSS 4f
-
 * wordline drivers, row = A4:A1
-Xwl0 PA0 PB0 KILL WL0 SLPL VWL VDDP VDD VSS wldrv
-Xwl1 PA1 PB0 KILL WL1 SLPL VWL VDDP VDD VSS wldrv
-Xwl2 PA2 PB0 KILL WL2 SLPL VWL VDDP VDD VSS wldrv
-Xwl3 PA3 PB0 KILL WL3 SLPL VWL VDDP VDD VSS wldrv
-Xwl4 PA0 PB1 KILL WL4 SLPL VWL VDDP VDD VSS wldrv
-Xwl5 PA1 PB1 KILL WL5 SLPL VWL VDDP VDD VSS wldrv
-Xwl6 PA2 PB1 KILL WL6 SLPL VWL VDDP VDD VSS wldrv
-Xwl7 PA3 PB1 KILL WL7 SLPL VWL VDDP VDD VSS wldrv
-Xwl8 PA0 PB2 KILL WL8 SLPL VWL VDDP VDD VSS wldrv
-Xwl9 PA1 PB2 KILL WL9 SLPL VWL VDDP VDD VSS wldrv
-Xwl10 PA2 PB2 KILL WL10 SLPL VWL VDDP VDD VSS wldrv
-Xwl11 PA3 PB2 KILL WL11 SLPL VWL VDDP VDD VSS wldrv
-Xwl12 PA0 PB3 KILL WL12 SLPL VWL VDDP VDD VSS wldrv
-Xwl13 PA1 PB3 KILL WL13 SLPL VWL VDDP VDD VSS wldrv
-Xwl14 PA2 PB3 KILL WL14 SLPL VWL VDDP VDD VSS wldrv
-Xwl15 PA3 PB3 KILL WL15 SLPL VWL VDDP VDD VSS wldrv
+Xwl0 PA0 PB0 WL0 SLPL VDDP VDD VSS wldrv
+Xwl1 PA1 PB0 WL1 SLPL VDDP VDD VSS wldrv
+Xwl2 PA2 PB0 WL2 SLPL VDDP VDD VSS wldrv
+Xwl3 PA3 PB0 WL3 SLPL VDDP VDD VSS wldrv
+Xwl4 PA0 PB1 WL4 SLPL VDDP VDD VSS wldrv
+Xwl5 PA1 PB1 WL5 SLPL VDDP VDD VSS wldrv
+Xwl6 PA2 PB1 WL6 SLPL VDDP VDD VSS wldrv
+Xwl7 PA3 PB1 WL7 SLPL VDDP VDD VSS wldrv
+Xwl8 PA0 PB2 WL8 SLPL VDDP VDD VSS wldrv
+Xwl9 PA1 PB2 WL9 SLPL VDDP VDD VSS wldrv
+Xwl10 PA2 PB2 WL10 SLPL VDDP VDD VSS wldrv
+Xwl11 PA3 PB2 WL11 SLPL VDDP VDD VSS wldrv
+Xwl12 PA0 PB3 WL12 SLPL VDDP VDD VSS wldrv
+Xwl13 PA1 PB3 WL13 SLPL VDDP VDD VSS wldrv
+Xwl14 PA2 PB3 WL14 SLPL VDDP VDD VSS wldrv
+Xwl15 PA3 PB3 WL15 SLPL VDDP VDD VSS wldrv
 
 .ends rowdec
