@@ -63,8 +63,9 @@ Cfar DWL VSS 1.35f
 * 3 of the 8 replica cells read, opened from the predecode copy P about 0.1 to 0.2 ns ahead of
 * the read wordline. The lead stands for the sense and kill delays that follow, so most of the
 * on-time is the replica's discharge, which follows the cell current over the corners. 5 cells
-* gave 140 to 160 mV at SAE and 2 gave 340 to 650 mV (sf_cold and fs_hot). The other 5 have
-* their pull-downs off and load RBL and P as before. The pull-down gates sit on WEQB, so the
+* gave 140 to 160 mV at SAE and 2 gave 340 to 650 mV (sf_cold and fs_hot). With the kill on the
+* predecode lines, 4 cells gave 166 to 235 mV over the five corners. The other 5 have their
+* pull-downs off and load RBL and P as before. The pull-down gates sit on WEQB, so the
 * replica fires on reads only.
 XRG0 RBL P RN0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XRD0 RN0 WEQB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -110,10 +111,10 @@ XNS RBLB RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 XPS RBLB RBL VDDP VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * hold the sense enable until the wordline has closed
-* The kill closes the read wordline about 0.1 ns after RBLB rises. Two minimum stages, the second's
-* 0.42 um PMOS loaded by se_delay's 4 um of gate, delay RBLD until the bitline has shared its
-* charge with the latch nodes. They sit here, behind the replica, so that only a replica that has
-* tripped can start SAE.
+* The predecode kill closes the read wordline 0.18 to 0.21 ns after RBLB rises (sf_cold, fs_hot).
+* Two minimum stages, the second's 0.42 um PMOS loaded by se_delay's 4 um of gate, delay RBLD
+* until the bitline has shared its charge with the latch nodes, 0.11 to 0.26 ns after the close.
+* They sit here, behind the replica, so that only a replica that has tripped can start SAE.
 XNW1 RBLA RBLB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPW1 RBLA RBLB VDDP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNW2 RBLD RBLA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

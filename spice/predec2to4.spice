@@ -50,10 +50,12 @@ XNY3 Y3 N3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.43 as=0.43 pd=3.58 
 XPY3 Y3 N3 VY VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * kill from the replica
-* A read's line falls one gate after RBLB rises, and its wordline driver's NAND then ends the row.
-* The header lifts the line drivers off VDDP so the kill does not fight them. One line at most is
-* high, so one header serves all four. The A4:A3 predecoder ties KILL low and keeps its header on.
+* KILL pulls a read's line down 60 to 95 ps after RBLB rises (sf_cold, fs_hot), and the wordline
+* driver's NAND then ends the row. The header lifts the line drivers off VDDP so that the kill does
+* not fight them, and one header serves all four because one line at most is high. At 4 um it is
+* a little over twice the line's PMOS. The A4:A3 predecoder ties KILL low, so its header stays on.
 XPH VY KILL VDDP VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 2 um each for four driver inputs and the 42 um line, 8 um in all against 48 um on the drivers
 XNK0 Y0 KILL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNK1 Y1 KILL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNK2 Y2 KILL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

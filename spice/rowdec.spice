@@ -4,7 +4,7 @@
 
 * predecoders, A2:A1 and A4:A3
 * Only A2:A1 is gated by WLEN. A4:A3 decodes statically, so its lines move only when the
-* address does, and a wordline still needs the gated line to rise.
+* address does, and a wordline still needs the gated line to rise. Only A2:A1 takes the kill.
 Xpla A1 A2 WLEN KILL PA0 PA1 PA2 PA3 VDDP VDD VSS predec2to4
 Xplb A3 A4 VDDP VSS PB0 PB1 PB2 PB3 VDDP VDD VSS predec2to4
 
