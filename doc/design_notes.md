@@ -767,3 +767,93 @@ which discharge fully within the 1.45 ns write pulse at tt. The levers not yet t
 on the four predecode lines in place of the sixteen drivers (about 0.15 pC a read, one gate more
 on the close), and a write timer that ends the pulse from a replica write, which would stop the
 half-selected columns early.
+
+## The read wordline ended from the predecode lines
+
+RBLB now ends a read at the four A2:A1 predecode lines instead of at the sixteen wordline drivers.
+A 2 um NMOS on each line, gated by KILL, pulls the selected line down, and a 4 um header on the
+supply of the four line inverters lets go of it, because one line at most is high on a read. The
+selected driver's NAND then rises and the driver's own 2.5 um NMOS pulls the wordline down. The
+per-driver kill NMOS and the drivers' VWL header are gone, so wldrv lost its KILL and VWL ports. The
+predecoder is still one subcircuit for both pairs. Its new KILL port is tied low on A4:A3, which
+keeps that header on and those lines static. Writes are unchanged, because the replica's
+pull-downs sit on WEQB and KILL stays low on a write.
+
+RBLB's load fell from about 70 um of gate to about 18 um (four kills, the header, the predecode
+copy's kill and the RBLD stage), and its wire now ends at the A2:A1 predecoder. Its driver in
+dummy_wl shrank from 10/1 um to 3/0.42 um, which also takes about 7 um of gate off the replica
+bitline.
+
+The close is one gate later, 0.18 to 0.21 ns after RBLB rises against about 0.1 ns before, and the
+extra gate is a PMOS pull-up (the NAND's PA input), which is slowest at sf_cold, where the cell
+current is highest. Three tries were recorded. All three are from `signoff sim
+signoff/bidrow.toml access --corner C -j 1` with the extracted slice, as the range over the six
+reads, and the third is commit 7a02524.
+
+| Try | Change | Bitline at SAE (mV) | Latch nodes at SAE (mV) |
+|---|---|---|---|
+| 1 | kill on the predecode lines, RBLB driver 3/0.42 um, 3 replica cells | 300 to 588 | 222 to 301 |
+| 2 | NAND's PA PMOS in wldrv 1.5 to 3 um, 4 replica cells | 166 to 235 | 129 to 158 |
+| 3 | NAND's PA PMOS 3 um, 3 replica cells | 227 to 299 | 167 to 217 |
+
+Try 1 left sf_cold at 546 to 588 mV and tt, ss_cold and ff_hot between 403 and 466 mV, over the
+400 mV bound, while fs_hot held 300 to 313 mV. At sf_cold the wordline fell 0.16 ns after the
+predecode line, because the driver's NAND rose through its 1.5 um PMOS. Try 2 doubled that PMOS
+and added a fourth replica cell. The row then closed too early, and sf_cold, fs_hot and ss_cold
+fell under the 200 mV floor. Try 3 keeps the wider PMOS with three cells, which brings the spread
+over the corners from 288 mV (try 1) to 72 mV. The wider PMOS also loads the rising predecode line
+and delays the wordline's rise by about 80 ps at sf_cold, while the replica, which opens from the
+predecode copy, keeps its timing, so the on-time is shorter at that corner. RBLD's
+two stages were left as they were, and SAE fires 0.11 to 0.26 ns after the wordline's fall
+(sf_cold and fs_hot, from the access deck cut to its first two reads and run directly with ngspice
+on commit 7a02524).
+
+The table gives each corner before (commit 39bb6c9) and after (commit 7a02524), from the same
+command with the extracted slice, as the range over the six reads.
+
+| Corner | Bitline at SAE, before (mV) | Bitline at SAE, after (mV) | Latch nodes, before (mV) | Latch nodes, after (mV) | Access time, before (ns) | Access time, after (ns) |
+|---|---|---|---|---|---|---|
+| tt | 289 to 299 | 277 to 290 | 245 to 261 | 192 to 204 | 1.92 to 1.95 | 1.88 to 1.90 |
+| ss_cold | 291 to 308 | 258 to 283 | 259 to 277 | 202 to 217 | 3.00 to 3.04 | 2.94 to 2.99 |
+| ff_hot | 286 to 295 | 290 to 299 | 223 to 235 | 167 to 177 | 1.44 to 1.45 | 1.40 to 1.42 |
+| sf_cold | 290 to 304 | 260 to 275 | 244 to 260 | 195 to 208 | 2.59 to 2.60 | 2.55 to 2.56 |
+| fs_hot | 240 to 249 | 227 to 235 | 216 to 230 | 170 to 181 | 2.42 to 2.47 | 2.36 to 2.41 |
+
+The latch nodes now hold 167 mV or more, against 216 mV before, because SAE comes sooner after the
+close. The access time fell by 0.03 to 0.06 ns and is 2.99 ns at ss_cold.
+
+A read draws 2.24 pC against 2.40 pC, and a write 2.55 pC as before (`make charge`, tt, extracted
+slice, commits 39bb6c9 and 7a02524). The split, read and write in pC, is below. The power bench
+reads 47.8 uA at tt against 49.5 uA (`signoff sim signoff/bidrow.toml power --corner tt -j 1`,
+extracted slice, same commits).
+
+| Block | Supply | Kill on the drivers (39bb6c9) | Kill on the predecode lines (7a02524) |
+|---|---|---|---|
+| dff (14) | VDDP | 0.0975 / 0.334 | 0.0975 / 0.334 |
+| ckgate | VDDP | 0.0124 / 0.110 | 0.0124 / 0.110 |
+| ctrl | VDDP | 0.293 / 0.441 | 0.293 / 0.443 |
+| ctrl | VDD | 0.0984 / 0.220 | 0.0983 / 0.220 |
+| dummy_wl | VDDP and VDD | 0.375 / 0.113 | 0.233 / 0.115 |
+| se_delay | VDDP | 0.261 / 0 | 0.264 / 0 |
+| rowdec | VDDP and VDD | 0.182 / 0.204 | 0.161 / 0.218 |
+| array16x16 | VDD | 0 / 0.0384 | 0 / 0.0387 |
+| col_slice (8) | VDDP | 0.298 / 0.394 | 0.304 / 0.379 |
+| col_slice (8) | VDD | 0.492 / 0.694 | 0.483 / 0.689 |
+| dout (8) | VDD | 0.295 / 0 | 0.295 / 0 |
+| total | | 2.40 / 2.55 | 2.24 / 2.55 |
+| power bench at tt | | 49.5 uA | 47.8 uA |
+
+dummy_wl gave 0.142 pC a read, as RBLB's driver and load shrank, and the row decoder 0.021 pC. The
+wider NAND PMOS costs the row decoder 0.014 pC on a write, where the predecode line still rises.
+The pgate row and the small VDD branches of the flops and the clock gate are left out, as in the
+table above. The 40 uA target stays open.
+
+The function bench reads all 512 bits at sf_cold (`signoff sim signoff/bidrow.toml function
+--corner sf_cold -j 1`, extracted slice, commit 7a02524, 949 s of analysis). The model bench at
+fs_hot puts the model's bitline differential 0.649 % from the transistor read (`signoff sim
+signoff/bidrow.toml model --corner fs_hot -j 1`, model against the extracted slice, commit
+f1d61a5). With the planted SAE fault applied, the latch nodes hold 2.65 to 6.99 mV at ff_hot and
+8.60 to 11.5 mV at fs_hot (access bench, extracted slice, commit f1d61a5 with the patch), so the
+latch_diff row still catches it. The function bench at the other corners, the power bench at the
+other corners, the standby, sleep_release and write_margin benches, the model at the other corners
+and the fault at the other three corners were not run on this design.
