@@ -798,13 +798,14 @@ reads, and the third is commit 7a02524.
 
 Try 1 left sf_cold at 546 to 588 mV and tt, ss_cold and ff_hot between 403 and 466 mV, over the
 400 mV bound, while fs_hot held 300 to 313 mV. At sf_cold the wordline fell 0.16 ns after the
-predecode line, because the driver's NAND rose through its 1.5 um PMOS. Try 2 doubled that PMOS
+predecode line, because the driver's NAND rose through its 1.5 um PMOS (access deck cut to its
+first two reads and run directly with ngspice on that netlist). Try 2 doubled that PMOS
 and added a fourth replica cell. The row then closed too early, and sf_cold, fs_hot and ss_cold
 fell under the 200 mV floor. Try 3 keeps the wider PMOS with three cells, which brings the spread
 over the corners from 288 mV (try 1) to 72 mV. The wider PMOS also loads the rising predecode line
 and delays the wordline's rise by about 80 ps at sf_cold, while the replica, which opens from the
-predecode copy, keeps its timing, so the on-time is shorter at that corner. RBLD's
-two stages were left as they were, and SAE fires 0.11 to 0.26 ns after the wordline's fall
+predecode copy, keeps its timing, so the on-time is shorter at that corner. RBLD's two stages
+were left as they were, and SAE fires 0.11 to 0.26 ns after the wordline's fall
 (sf_cold and fs_hot, from the access deck cut to its first two reads and run directly with ngspice
 on commit 7a02524).
 
