@@ -40,11 +40,14 @@ amplifier) serves one bit, and A0 drives its mux.
 A, D and WE are captured by edge-triggered flops on the rising edge of CLK. They must be stable
 from 1.0 ns before that edge (setup) to 0.5 ns after it (hold), measured at the pins. The cycle is
 self-timed from the edge: precharge turns off, and the wordline rises once the decode has
-settled. The dummy wordline rises with it and opens 8 replica cells onto a replica bitline, which
-falls eight times as fast as a real one. On a read the replica's fall fires the sense amplifier
-two gates later and ends the wordline, so the bitlines stop a few hundred mV under VDD. The replica
-is held off on writes, and a timer started by the dummy wordline ends the write. Precharge returns
-once the dummy wordline is low again. The macro runs at 50 MHz at every corner, and CLK's low
+settled. On a read, a half-size copy of the predecode line opens three replica cells onto a
+replica bitline just ahead of the wordline. When the replica has fallen past the threshold of its
+sense inverter (RBLB), each wordline driver pulls its wordline down, and two gates later SAE fires,
+once the bitline and the sense amplifier's latch nodes have shared the charge that the cell
+removed. So the read wordline's on-time follows the cell current, and the bitlines stop 0.24 to
+0.31 V under VDD. The replica is held off on writes, and a timer started by the dummy wordline ends
+the write. Precharge returns once the dummy wordline is low again. The eight data flops are clocked
+on write cycles only. The macro runs at 50 MHz at every corner, and CLK's low
 phase sets nothing.
 
 SLEEP may rise once a cycle has ended. It turns the header off and holds precharge off and both

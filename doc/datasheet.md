@@ -128,18 +128,21 @@ reads 27.0 nA. At 1.8 V and 27 C the macro draws about 0.7 nA.
 
 ## Read timing and the error model
 
-A read opens the addressed wordline and, at the same time, a dummy wordline that turns on eight
-replica cells onto a replica bitline with the capacitance of a real one. When the replica bitline
-has fallen by a threshold, two gates fire SAE and end the wordline, so the read bitline stops a few
-hundred mV under VDD and the sense amplifier sees a differential that follows the cell's current
-over process, supply and temperature.
+A read opens the addressed wordline and, just ahead of it, three replica cells onto a replica
+bitline with the capacitance of a real one. When the replica bitline has fallen past the threshold
+of its sense inverter, every wordline driver pulls its wordline down, so the cell's on-time follows
+its own current over process, supply and temperature. Two gates later SAE fires, once the bitline
+has shared the charge that the cell removed with the data line and the sense amplifier's latch
+nodes behind the column mux. The sense amplifier then sees nearly the bitline's own differential,
+240 to 308 mV over the corners, and the read bitline stops about 0.3 to 0.4 V under VDD.
 
 ![A read at tt](read_tt.png)
 
 The error model (Read path error model, in the project's documents) predicts the bitline
 differential at SAE from block simulations alone, run at the corner it is judged at. A timing
 bench of the read path (flops, control, decoder and one row on one side, the replica path and
-SAE's load on the other, all on the gated rail) gives the develop window. Column benches give the
+SAE's load on the other, all on the gated rail) gives the develop window and the wordline's
+close, after which the model lets the two bitline nodes share charge until SAE. Column benches give the
 cell's read current from the real wordline edge and a bitline of two nodes: the array's bitline,
 then the data line and latch behind the column mux and isolation devices. A short mismatch run
 gives the sense amplifier's offset spread and mean. The whole macro's read on transistors is run
