@@ -496,11 +496,12 @@ run as named in the last column.
        nodes trail the bitline by its slope times about 0.2 ns, so 400 mV at sf_cold (2.7 mV/ps)
        leaves them far under 72 mV.
      - serious
-     - The read wordline closes from the replica through a kill on each wordline driver, and SAE
-       fires two gates after RBLB, once the bitline and the latch nodes have shared the charge the
-       cell removed. The replica cells open from the predecode copy ahead of the wordline, so the
-       on-time follows the cell current. The bitline holds 240 to 308 mV at SAE over the five
-       corners and the latch nodes 216 to 277 mV (access bench, commit 39bb6c9, extracted slice).
+     - The read wordline closes from the replica, and SAE fires two gates after RBLB, once the
+       bitline and the latch nodes have shared the charge the cell removed. The replica cells open
+       from the predecode copy ahead of the wordline, so the on-time follows the cell current.
+       RBLB pulls the four A2:A1 predecode lines down through a shared header. The bitline holds
+       227 to 299 mV at SAE over the five corners and the latch nodes 167 to 217 mV (access bench,
+       commit 7a02524, extracted slice).
      - access bench at every corner: bl_diff, latch_diff, the goals on spec.bl_diff (at least
        200 mV) and spec.bl_diff_high (at most 400 mV); the SAE fault.
    * - H5
@@ -509,8 +510,79 @@ run as named in the last column.
      - serious
      - Levers taken in the order of the measured split, each attempt split by block in the
        design notes: the data flops clocked on writes only, ctrl's start pulse chain and clock
-       drivers, the precharge turn-on NMOS, then the read wordline's early close. 2.40 pC a read
-       and 2.55 pC a write (49.5 uA) against 2.65 and 2.45 pC with the wiring alone (50.9 uA).
-       The kill costs 0.21 pC a read of the 0.24 pC that it saves on the bitlines. The goal stays
-       open.
+       drivers, the precharge turn-on NMOS, the read wordline's early close, first from every
+       driver and then from the four predecode lines. The power bench reads 47.8 uA at tt
+       (commit 7a02524) against 50.9 uA with the wiring alone. The goal stays open.
      - ``make charge`` before and after each attempt; the power bench and its goal.
+
+The read path's new timing (the wordline ended from the replica, SAE after the charge has been
+shared, the data flops' clock gate, ctrl's new start pulse and the wire estimates) was given to
+one more reviewer with only the specification, the plan and a list of the changes, who worked
+cases by hand from the kit's model and rule files and ran nothing (K1 to K5). The reviewer had the
+first form of the kill, on every wordline driver.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - K1
+     - The kill on every driver costs more than it saves. RBLB swings about 100 fF of kill gates
+       and header on every read, and the drivers' shared supply line discharges and recharges.
+     - serious
+     - Measured first: the per-driver kill drew 0.21 pC a read in dummy_wl and the row decoder
+       against 0.24 pC saved on the bitlines (make charge, commit 39bb6c9). The kill moved to
+       the four A2:A1 predecode lines with one 4 um header, RBLB's driver shrank to 3/0.42 um,
+       and a read fell from 2.40 to 2.24 pC (commit 7a02524).
+     - ``make charge`` and the power bench, design notes.
+   * - K2
+     - A model timing bench with one driver would see the kill rise faster than in the macro, and
+       a cell bench without the header would read the current high.
+     - serious
+     - None needed: the model's timing bench holds the whole row decoder with the kill path and
+       RBLB's wire load from the macro netlist, and its column bench runs the same decoder with
+       the kill held off. The model reads 3.54 % (tt) and 2.05 % (fs_hot) from the transistors
+       with the per-driver kill (commit 39bb6c9) and 0.649 % at fs_hot with the predecode kill
+       (commit f1d61a5).
+     - model_bl_diff at every corner.
+   * - K3
+     - A slip in the SAE taps could no longer fail a row once the kill sets the wordline's
+       on-time.
+     - serious
+     - The wait after RBLB sits in dummy_wl (RBLD), behind the replica, so the planted fault
+       (se_delay fed from the dummy wordline) skips both the replica and the wait. With the patch
+       the latch nodes hold 40.4 to 52.6 mV (per-driver kill) and 2.65 to 11.5 mV (predecode
+       kill) at ff_hot and fs_hot, under the 72 mV row, and the model is 25.0 % off at fs_hot
+       with the per-driver kill (access and model benches on a patched copy).
+     - the faults sae_from_dummy_wordline and sae_from_dummy_wordline_model at every corner.
+   * - K4
+     - 0.1 fF/um is an isolated wire's figure. A neighbour at minimum spacing adds about
+       0.09 fF/um, and the drawn slice's control lines extract at 0.2 to 0.3 fF/um.
+     - serious
+     - Not fixed. The estimate stays at the kit's figure to substrate, rounded up, until the
+       periphery is drawn. The power bench reads 47.8 uA with it, 49.5 uA with 0.2 fF/um inside
+       the undrawn blocks and 51.4 uA with 0.2 fF/um on every net, top-level routes included
+       (`signoff sim signoff/bidrow.toml power --corner tt` on copies of commit 16044be with the
+       estimates doubled), so the power row's margin rests on the 40 uA goal, which stays open.
+     - the power bench; the goal on spec.avg_current (in signoff/pending).
+   * - K5
+     - The plan's text still describes the old read timing in places (SAE ending the wordline,
+       the replica opened from the dummy wordline's far end, C_BL of 17 to 25 fF with the latch
+       side).
+     - minor
+     - The plan is a shared document that the project does not edit. The README, the datasheet
+       and the read path error model describe the read as built, with 17 fF on the bitline and
+       24 to 27 fF behind the mux.
+     - this table.
+
+The reviewer also found these sound, by hand: a write cannot trip the replica, sleep and wake put
+no supply across the kill devices, the wordline cannot reopen after the kill, the clock gate holds
+the data flops' slaves, and the new start pulse is wide enough. Left open by the reviewer and not
+yet run here: the margin from SAE to the return of precharge, and the shortest SAE after the
+wordline's close, at the crossings of supply and temperature (`make crossings`), and the offset
+bench's input common mode against the latch nodes' level at SAE, which the reviewer put at 0.1
+to 0.15 V under VDD against the bench's 0.2 V.
