@@ -729,44 +729,50 @@ that checks it, and was not done.
 With the periphery's wiring in, the average current stood at 50.9 uA, so every cut had to come
 before the 40 uA target could even be approached. The levers were taken in the order of the split:
 the flop clocks and ctrl's clocked switching first (clock and control charge, above), then the
-bitline restore of a read (the wordline ended from the replica, above), each in its own attempt
-with its split recorded there. The table puts the three designs side by side, read and write in
-pC, from `make charge` (tt, extracted slice) at each commit.
+bitline restore of a read, first with a kill on every wordline driver (the read wordline ended
+from the replica, above) and then with the kill on the four predecode lines (the read wordline
+ended from the predecode lines, below), each in its own attempt with its split recorded there. The
+table puts the designs side by side, read and write in pC, from `make charge` (tt, extracted
+slice) at each commit.
 
-| Block | Supply | No wiring (c9f5d02) | Wiring (c99a231) | Merged design (39bb6c9) |
-|---|---|---|---|---|
-| dff (14) | VDDP | 0.174 / 0.254 | 0.191 / 0.275 | 0.098 / 0.334 |
-| ckgate | VDDP | | | 0.012 / 0.110 |
-| ctrl | VDDP | 0.363 / 0.508 | 0.410 / 0.555 | 0.293 / 0.441 |
-| ctrl | VDD | 0.112 / 0.249 | 0.104 / 0.228 | 0.098 / 0.220 |
-| dummy_wl | VDDP and VDD | 0.162 / 0.090 | 0.164 / 0.090 | 0.375 / 0.113 |
-| se_delay | VDDP | 0.275 / 0 | 0.268 / 0 | 0.261 / 0 |
-| rowdec | VDDP and VDD | 0.139 / 0.197 | 0.141 / 0.201 | 0.182 / 0.204 |
-| array16x16 | VDD | 0 / 0.038 | 0 / 0.038 | 0 / 0.038 |
-| col_slice (8) | VDDP | 0.346 / 0.355 | 0.348 / 0.354 | 0.298 / 0.394 |
-| col_slice (8) | VDD | 0.718 / 0.705 | 0.727 / 0.709 | 0.492 / 0.694 |
-| dout (8) | VDD | 0.284 / 0 | 0.301 / 0 | 0.295 / 0 |
-| total | | 2.565 / 2.398 | 2.646 / 2.453 | 2.397 / 2.552 |
-| power bench at tt | | 49.6 uA | 50.9 uA | 49.5 uA |
+| Block | Supply | No wiring (c9f5d02) | Wiring (c99a231) | Kill on every driver (39bb6c9) | Kill on the predecode lines (16044be) |
+|---|---|---|---|---|---|
+| dff (14) | VDDP | 0.174 / 0.254 | 0.191 / 0.275 | 0.098 / 0.334 | 0.098 / 0.334 |
+| ckgate | VDDP | | | 0.012 / 0.110 | 0.012 / 0.110 |
+| ctrl | VDDP | 0.363 / 0.508 | 0.410 / 0.555 | 0.293 / 0.441 | 0.293 / 0.443 |
+| ctrl | VDD | 0.112 / 0.249 | 0.104 / 0.228 | 0.098 / 0.220 | 0.098 / 0.220 |
+| dummy_wl | VDDP and VDD | 0.162 / 0.090 | 0.164 / 0.090 | 0.375 / 0.113 | 0.233 / 0.115 |
+| se_delay | VDDP | 0.275 / 0 | 0.268 / 0 | 0.261 / 0 | 0.265 / 0 |
+| rowdec | VDDP and VDD | 0.139 / 0.197 | 0.141 / 0.201 | 0.182 / 0.204 | 0.161 / 0.218 |
+| array16x16 | VDD | 0 / 0.038 | 0 / 0.038 | 0 / 0.038 | 0 / 0.039 |
+| col_slice (8) | VDDP | 0.346 / 0.355 | 0.348 / 0.354 | 0.298 / 0.394 | 0.304 / 0.379 |
+| col_slice (8) | VDD | 0.718 / 0.705 | 0.727 / 0.709 | 0.492 / 0.694 | 0.483 / 0.689 |
+| dout (8) | VDD | 0.284 / 0 | 0.301 / 0 | 0.295 / 0 | 0.295 / 0 |
+| total | | 2.565 / 2.398 | 2.646 / 2.453 | 2.397 / 2.552 | 2.235 / 2.549 |
+| power bench at tt | | 49.6 uA | 50.9 uA | 49.5 uA | 47.8 uA |
 
 The power bench figures are from the sign-off run of c9f5d02 and from `signoff sim
-signoff/bidrow.toml power --corner tt` at c99a231 and 39bb6c9. The pgate row and the small VDD
+signoff/bidrow.toml power --corner tt` at the other commits. The pgate row and the small VDD
 branches of the flops and the clock gate are left out of the table. The read-write pair moved
 about 0.08 pC from the read column to the write column with the clock gate, because the data flops
 now take a new word on the write edge (clock and control charge, above), so compare the totals
 through the power bench.
 
-The bitline restore of a read fell by 0.235 pC, and ctrl and the flops gave 0.10 pC a cycle
-between them, but the kill that ends the read wordline costs 0.21 pC a read in dummy_wl and the
-row decoder (RBLB drives sixteen 3 um kill NMOS and the 16 um header). The design meets the
-specification's 50 uA with 0.53 uA to spare, and the 40 uA target stays open. What is left is
-mostly load: Q and its pin load (about 0.11 pC when four outputs rise), the latch nodes that one
-side of every sense amplifier discharges and the precharge restores, SAE's 90 fF, the wordline's
-70 fF, and on a write the eight written columns taken to 0 V and the eight half-selected columns,
-which discharge fully within the 1.45 ns write pulse at tt. The levers not yet tried are a kill
-on the four predecode lines in place of the sixteen drivers (about 0.15 pC a read, one gate more
-on the close), and a write timer that ends the pulse from a replica write, which would stop the
-half-selected columns early.
+The bitline restore of a read fell by 0.244 pC, ctrl, the flops and the clock gate gave 0.08 pC a
+cycle between them, and the kill on the predecode lines costs 0.09 pC a read in dummy_wl and the
+row decoder where the kill on every driver cost 0.25 pC. The design meets the specification's 50 uA with
+2.2 uA to spare, and the 40 uA target stays open. What is left is mostly load: Q and its pin load
+(about 0.11 pC when four outputs rise), the latch nodes that one side of every sense amplifier
+discharges and the precharge restores, SAE's 90 fF, the wordline's 70 fF, and on a write the eight
+written columns taken to 0 V and the eight half-selected columns, which discharge fully within the
+1.45 ns write pulse at tt. The lever not yet tried is a write timer that ends the pulse from a
+replica write, which would stop the half-selected columns early.
+
+The margin rests on the wire estimate. With every estimated wire at 0.2 fF/um in place of
+0.1 fF/um, which a neighbour at minimum spacing gives and which the drawn slice's control lines
+exceed, the power bench reads 49.5 uA with the undrawn blocks' own wiring doubled and 51.4 uA with
+the top-level routes doubled as well (copies of commit 16044be, `signoff sim signoff/bidrow.toml
+power --corner tt`).
 
 ## The read wordline ended from the predecode lines
 
