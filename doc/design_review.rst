@@ -534,8 +534,9 @@ first form of the kill, on every wordline driver.
      - The kill on every driver costs more than it saves. RBLB swings about 100 fF of kill gates
        and header on every read, and the drivers' shared supply line discharges and recharges.
      - serious
-     - Measured first: the per-driver kill drew 0.21 pC a read in dummy_wl and the row decoder
-       against 0.24 pC saved on the bitlines (make charge, commit 39bb6c9). The kill moved to
+     - Measured first: the per-driver kill drew 0.25 pC a read more in dummy_wl and the row
+       decoder, against 0.24 pC saved on the bitlines (make charge, commits c99a231 and 39bb6c9).
+       The kill moved to
        the four A2:A1 predecode lines with one 4 um header, RBLB's driver shrank to 3/0.42 um,
        and a read fell from 2.40 to 2.24 pC (commit 7a02524).
      - ``make charge`` and the power bench, design notes.
