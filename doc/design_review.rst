@@ -536,9 +536,8 @@ first form of the kill, on every wordline driver.
      - serious
      - Measured first: the per-driver kill drew 0.25 pC a read more in dummy_wl and the row
        decoder, against 0.24 pC saved on the bitlines (make charge, commits c99a231 and 39bb6c9).
-       The kill moved to
-       the four A2:A1 predecode lines with one 4 um header, RBLB's driver shrank to 3/0.42 um,
-       and a read fell from 2.40 to 2.24 pC (commit 7a02524).
+       The kill moved to the four A2:A1 predecode lines with one 4 um header, RBLB's driver
+       shrank to 3/0.42 um, and a read fell from 2.40 to 2.24 pC (commit 7a02524).
      - ``make charge`` and the power bench, design notes.
    * - K2
      - A model timing bench with one driver would see the kill rise faster than in the macro, and
