@@ -42,10 +42,10 @@ from 1.0 ns before that edge (setup) to 0.5 ns after it (hold), measured at the 
 self-timed from the edge: precharge turns off, and the wordline rises once the decode has
 settled. On a read, a half-size copy of the predecode line opens three replica cells onto a
 replica bitline just ahead of the wordline. When the replica has fallen past the threshold of its
-sense inverter (RBLB), each wordline driver pulls its wordline down, and two gates later SAE fires,
-once the bitline and the sense amplifier's latch nodes have shared the charge that the cell
-removed. So the read wordline's on-time follows the cell current, and the bitlines stop 0.24 to
-0.31 V under VDD. The replica is held off on writes, and a timer started by the dummy wordline ends
+sense inverter (RBLB), it pulls the A2:A1 predecode lines down, so the wordline falls, and two
+gates later SAE fires, once the bitline and the sense amplifier's latch nodes have shared the
+charge that the cell removed. So the read wordline's on-time follows the cell current, and the
+sense amplifier sees 227 to 299 mV over the corners. The replica is held off on writes, and a timer started by the dummy wordline ends
 the write. Precharge returns once the dummy wordline is low again. The eight data flops are clocked
 on write cycles only. The macro runs at 50 MHz at every corner, and CLK's low
 phase sets nothing.

@@ -130,11 +130,11 @@ reads 27.0 nA. At 1.8 V and 27 C the macro draws about 0.7 nA.
 
 A read opens the addressed wordline and, just ahead of it, three replica cells onto a replica
 bitline with the capacitance of a real one. When the replica bitline has fallen past the threshold
-of its sense inverter, every wordline driver pulls its wordline down, so the cell's on-time follows
-its own current over process, supply and temperature. Two gates later SAE fires, once the bitline
-has shared the charge that the cell removed with the data line and the sense amplifier's latch
-nodes behind the column mux. The sense amplifier then sees nearly the bitline's own differential,
-240 to 308 mV over the corners, and the read bitline stops about 0.3 to 0.4 V under VDD.
+of its sense inverter, it pulls the row's predecode line down and the wordline falls, so the
+cell's on-time follows its own current over process, supply and temperature. Two gates later SAE
+fires, once the bitline has shared the charge that the cell removed with the data line and the
+sense amplifier's latch nodes behind the column mux. The bitline differential at SAE is 227 to
+299 mV over the corners, and the latch nodes hold 167 to 217 mV of it.
 
 ![A read at tt](read_tt.png)
 
