@@ -11,12 +11,13 @@ hand-written SPICE on the kit's nfet_01v8, pfet_01v8 and pfet_01v8_hvt, one bloc
 simulates its extracted netlist.
 
 ```
- CLK,A,D,WE --> dff x14 (VDDP) --> ctrl --+-- WLEN --> rowdec: predec2to4 x2 --> wldrv x16 --> WL[15:0]
-                   CKB, CKP <-------------+         +--> dummy_wl: replica bitline --> RBLB --> se_delay --> SAE
- SLEEP --> pgate: header, SLP, SLPL ------+-- PCB (VDD) ---------> precharge +        array16x16
-                                          +-- S0/S1 (VDD, held) -> colmux    | col_slice x8 <- BL/BLB
-                                          +-- WEI ---------------> wdrv      |
-                                   SAE ---------------------------> senseamp -+--> dout (VDD) --> Q[7:0]
+ CLK,A,WE --> dff x6 (VDDP) --> ctrl --+-- WLEN --> rowdec: predec2to4 x2 --> wldrv x16 --> WL[15:0]
+ D --> dff x8 <-- ckgate (WE) <--------+         +--> dummy_wl: replica bitline --> RBLB --+--> KILL (A2:A1 lines)
+                  CKB, CKP <-----------+                                                   +--> RBLD --> se_delay --> SAE
+ SLEEP --> pgate: header, SLP, SLPL ---+-- PCB (VDD) ---------> precharge +        array16x16
+                                       +-- S0/S1 (VDD, held) -> colmux    | col_slice x8 <- BL/BLB
+                                       +-- WEI ---------------> wdrv      |
+                                SAE ---------------------------> senseamp -+--> dout (VDD) --> Q[7:0]
 ```
 
 The array has 16 rows of 16 cells with two words a row. Bit i of word {A[4:1], A0} sits in

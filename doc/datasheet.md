@@ -220,14 +220,15 @@ denser than the slice.
 |---|---|---|---|---|
 | array16x16 | 1 | 1,536 | 4,637 | estimated |
 | col_slice | 8 | 408 | 1,836 | drawn |
-| rowdec | 1 | 184 | 1,455 | estimated |
-| dff | 14 | 308 | 986 | estimated |
+| rowdec | 1 | 194 | 1,713 | estimated |
+| dff | 14 | 308 | 922 | estimated |
 | dout | 8 | 192 | 728 | estimated |
 | pgate (header and sleep control) | 1 | 53 | 690 | estimated |
-| ctrl | 1 | 109 | 585 | estimated |
-| dummy_wl | 1 | 55 | 202 | estimated |
+| ctrl | 1 | 102 | 532 | estimated |
+| dummy_wl | 1 | 69 | 262 | estimated |
 | se_delay | 1 | 4 | 102 | estimated |
-| Total | | 2,849 | 11,221 | |
+| ckgate | 1 | 16 | 57 | estimated |
+| Total | | 2,882 | 11,481 | |
 
 ![The drawn column slice](col_slice.png)
 
