@@ -104,8 +104,27 @@ five corners, and over the mismatch samples where the row has them.
 | BIST hold slack | at least 0 ns | 0.17 ns | fast (ff, 1.95 V, 100 C) | flow |
 | Routed design rule violations of the BIST | 0 | 0 | | flow |
 
-The average current meets its limit with 0.4 uA to spare, less than before the sense amplifier's input pair was drawn on one diffusion, whose larger gates are charged on every read. The BIST's corners are the kit's Liberty
-corners nearest to the macro's supply range, timed cold and hot (the fast Liberty is at 1.95 V).
+The BIST's corners are the kit's Liberty corners nearest to the macro's supply range, timed cold
+and hot (the fast Liberty is at 1.95 V).
+
+### Supply charge
+
+At 20 MHz every 0.1 pC a cycle is 2 uA. A read draws 2.24 pC and a write 2.55 pC at tt, split by
+block below (`make charge` on commit 16044be, the power bench's stimulus with the extracted slice).
+The periphery's wires are estimates at 0.1 fF/um, and with 0.2 fF/um on every net the average
+current would read 51.4 uA, so the figure above holds only as long as the drawn periphery stays
+near the estimate.
+
+| Block | Read (pC) | Write (pC) | What switches |
+|---|---|---|---|
+| col_slice (8) | 0.787 | 1.07 | bitline and latch-node restore; on a write the written columns taken to 0 V and the half-selected ones |
+| dout (8) | 0.295 | 0 | Q and its pin load |
+| ctrl | 0.392 | 0.663 | precharge and column selects, cycle timing, write pulse |
+| se_delay | 0.265 | 0 | SAE to eight slices and eight output latches |
+| dummy_wl | 0.233 | 0.115 | replica path and the kill |
+| rowdec | 0.161 | 0.218 | predecode lines and one wordline |
+| dff (14) and ckgate | 0.105 | 0.452 | flop clocks; the data flops are clocked on writes only |
+| array16x16 | 0 | 0.039 | the written cells |
 
 ## Standby
 
