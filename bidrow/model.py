@@ -706,8 +706,12 @@ def timing_deck(env, read, cells):
         for c in range(stimulus.COLUMNS)))
     probes = ["v(clk)", f"v(wl{row})", "v(sae)", "v(vddp)", "v(dwl)", "v(rblb)"]
     lines += ["", f".save {' '.join(probes)}"]
+
+    # Start from the operating point with these held, not with uic. From uic the flops' and the
+    # decoder's nodes start at 0 V under a full VDDP, and at tt the step fell to 1e-23 s in the
+    # first 0.1 ps.
     lines += deck_tail("timing.dat", probes, [
-        f"tran {STEP_PS}p {edge + READ_SPAN_NS:.3f}n 0 {STEP_PS}p uic",
+        f"tran {STEP_PS}p {edge + READ_SPAN_NS:.3f}n 0 {STEP_PS}p",
     ])
     return "\n".join(lines) + "\n"
 
