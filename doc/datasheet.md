@@ -169,26 +169,26 @@ only to compare, and nothing of it enters the prediction.
 
 | Corner | Model (mV) | Transistors (mV) | Error | Read error probability per bit |
 |---|---|---|---|---|
-| tt | 481 | 474 | 1.36 % | 1e-118 |
-| ss_cold | 600 | 589 | 1.80 % | 2e-135 |
-| ff_hot | 462 | 455 | 1.53 % | 3e-109 |
-| sf_cold | 754 | 748 | 0.79 % | 7e-127 |
-| fs_hot | 328 | 319 | 2.75 % | 1e-76 |
+| tt | 292 | 289 | 0.781 % | 6e-171 |
+| ss_cold | 284 | 283 | 0.196 % | 5e-170 |
+| ff_hot | 290 | 298 | 2.58 % | 1e-141 |
+| sf_cold | 283 | 276 | 2.75 % | 1e-181 |
+| fs_hot | 240 | 234 | 2.52 % | 8e-114 |
 
-These come from the model bench of the same run. At tt the model's inputs are a read current of
-63 uA, t_eff 0.235 ns, 17.0 fF on the bitline and 25.6 fF on the data line and latch, an offset
-sigma of 6.5 mV and a mean of 0.64 mV from ten mismatch samples, and an input noise of 0.91 mV rms
-(estimate from `.noise`). The model's transistor read takes 10 ps steps and the access bench a
-grid of about 10 ps steps near each read, and the two agree on the first read's bitline
-differential within 0.2 % at every corner.
+These come from the model bench (`signoff sim signoff/bidrow.toml model` at every corner, commit
+7303e93), which the sign-off run repeats. At tt the model's inputs are a read current of 62.9 uA,
+t_eff 0.186 ns, 17.0 fF on the bitline and 25.6 fF on the data line and latch, an offset sigma of
+6.5 mV and a mean of 0.64 mV from ten mismatch samples, and an input noise of 0.91 mV rms (estimate
+from `.noise`). The wordline closes 0.108 ns before SAE at tt and 0.248 ns before it at sf_cold in
+the model's timing bench, within 0.5 ps of the transistor read.
 
 ![The model against the transistors](model_bl_diff.png)
 
 The read error probability per bit is the chance that the latch-node differential, less the spread
 of the cell current, falls inside the sense amplifier's offset spread and input noise. The input
 noise is an estimate from `.noise` at the latch's balance point, because ngspice has no periodic
-noise analysis. The probability is optimistic: the model's latch-node differential reads 15 to
-29 % above the transistors'.
+noise analysis. The probability is optimistic: the model's latch-node differential reads 12 to
+21 % above the transistors'.
 
 ## Read stability
 

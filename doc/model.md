@@ -165,38 +165,32 @@ and must fail the model_bl_diff row.
 
 ## Results
 
-Each row comes from the model bench of `signoff run signoff/bidrow.toml` on commit 6f22af1, in a
-fresh clone by `.ci/run`. Model figures are from the model's block benches, transistor figures
-from the whole macro's read with the extracted slice and the rest as schematic. The ngspice CPU
-time counts every simulation of the command.
+On the read path as built, RBLB pulls the A2:A1 predecode lines down and the read wordline closes
+0.06 to 0.25 ns before SAE, so the model follows the cell current through the wordline's fall and
+then lets the two nodes share charge until SAE. Each row comes from the model bench
+(`signoff sim signoff/bidrow.toml model` at every corner, commit 7303e93). Model figures are from
+the model's block benches, transistor figures from the whole macro's read with the extracted slice
+and the rest as schematic. The ngspice CPU time counts every simulation of the command.
 
 | Corner | Model (mV) | Transistors (mV) | Error (%) | Window, model and transistors (ns) | Latch nodes, model and transistors (mV) | mu_os and sigma_os (mV) | log10 P_err | ngspice CPU (min) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 481 | 474 | 1.36 | 0.276 and 0.273 | 176 and 146 | 0.64 and 6.50 | -118 | 3.4 |
-| ss_cold | 600 | 589 | 1.80 | 0.418 and 0.415 | 198 and 160 | 0.58 and 5.96 | -135 | 3.3 |
-| ff_hot | 462 | 455 | 1.53 | 0.211 and 0.208 | 166 and 139 | 0.00 and 6.75 | -109 | 3.3 |
-| sf_cold | 754 | 748 | 0.79 | 0.354 and 0.351 | 176 and 137 | 0.72 and 5.96 | -126 | 3.4 |
-| fs_hot | 328 | 319 | 2.75 | 0.350 and 0.346 | 148 and 129 | 0.86 and 6.94 | -76 | 3.2 |
+| tt | 292 | 289 | 0.781 | 0.351 and 0.347 | 229 and 196 | 0.64 and 6.51 | -170 | 3.40 |
+| ss_cold | 284 | 283 | 0.196 | 0.563 and 0.560 | 248 and 216 | 0.58 and 5.96 | -169 | 4.23 |
+| ff_hot | 290 | 298 | 2.58 | 0.243 and 0.242 | 195 and 170 | 0.00 and 6.75 | -141 | 3.30 |
+| sf_cold | 283 | 276 | 2.75 | 0.500 and 0.494 | 238 and 197 | 0.72 and 5.96 | -181 | 4.28 |
+| fs_hot | 240 | 234 | 2.52 | 0.444 and 0.437 | 196 and 175 | 0.86 and 6.94 | -113 | 3.26 |
 
-Every corner is within the row's 15 % and within 3 %. The timing bench's window is 0.7 to 1.2 %
-longer than the macro's. The model's latch-node differential is 15 to 29 % above the transistors',
-because the column bench never fires SAE: in the macro the latch starts to regenerate while its
-isolation devices are still partly on and kicks charge back onto the data line and bitline during
-the SAE edge. The argument of P_err is optimistic by as much. With the transistor latch figure in
-its place, P_err stays under 1e-60 at every corner.
+Every corner is within the row's 15 % and within 3 %. The timing bench's window is 0.2 to 1.6 %
+longer than the macro's, and its wordline closes within 0.5 ps of the macro's. The model's
+latch-node differential is 12 to 21 % above the transistors', because the column bench never
+fires SAE: in the macro the latch starts to regenerate while its isolation devices are still partly
+on and kicks charge back onto the data line and bitline during the SAE edge. The argument of P_err
+is optimistic by as much. With the transistor latch figure in its place, P_err stays under 1e-60
+at every corner.
 
-On this read path the wordline closes after SAE, so the model integrates an open wordline over the
-whole window. In the model bench of commit 6fb6077 (`signoff sim signoff/bidrow.toml model`, at tt
-and fs_hot), the timing bench's wordline starts to fall 192 ps (tt) and 231 ps (fs_hot) after SAE,
-model_wl_close_ns is 0.239 and 0.286 ns against 0.237 and 0.284 ns on transistors, and every other
-figure is that of commit c9f5d02, unchanged to the last digit printed (481 against 474 mV at tt, 328
-against 319 mV at fs_hot).
-
-No read path of this macro closes its wordline before SAE yet, so that branch of the model has not
-been compared with a whole-macro read. The model's pytest cases run it on synthetic waveforms,
-among them the closed form of a current held for a time t_on and then stopped, and the design
-notes (section "The closing cell current was scaled against the wrong wordline") compare it with
-a column bench whose wordline was closed early by hand.
+Before the read wordline was ended from the replica, it closed 192 to 231 ps after SAE, and the
+model, run on that design both before and after it learnt the wordline's close (commits c9f5d02
+and 6fb6077, tt and fs_hot), gave the same figures to the last digit printed.
 
 The ten-seed sigma_os of 5.96 to 6.94 mV compares with 6.80 to 7.18 mV from the offset bench's
 30 samples over the corners (same run), within the spread that ten samples give. The schematic amplifier's nominal
