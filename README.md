@@ -109,9 +109,10 @@ The planted faults of that run:
 | March C- element 4 run upward | bist_bench | caught (38 failures) |
 | Sense amplifier guard ring left untied (slice configuration) | LVS | caught |
 
-The bitlines swing 318 to 810 mV at sense enable over the corners, more than the planned 200 to
-400 mV, and the average current keeps 0.4 uA of margin to its limit against a target of 10 uA.
-Both are listed in `signoff/pending` with their reasons.
+The average current keeps 2.2 uA of margin to its limit with the periphery's wires estimated at
+0.1 fF/um, and its 40 uA design target is listed in `signoff/pending` with its reason. The read
+swing's design target of 200 to 400 mV is met at every corner. The charge by block and the
+attempts are in the design notes.
 
 ## Getting started
 
@@ -160,7 +161,7 @@ These targets are design tools outside CI:
 | standby | From the operating point in sleep with the word-unique preset held, so that the gated rail and the floating bitlines start at their leakage balance, the supply current over 2 us, then a wake and a read of every word | ff_hot |
 | power | 20 MHz, alternating writes and reads of changing data and rows | tt |
 | snm, hold_snm | One cell, butterfly by the rotated-axis method | all, 30 samples for snm |
-| write_margin | One cell written to each value through the column slice, its pins driven through sky130_fd_sc_hd buffers, with the wordline and write enable overlapping for 0.83 ns at the cell (the macro's shortest overlap over the crossings is 0.93 ns) | all, 30 samples |
+| write_margin | One cell written to each value through the column slice, its pins driven through sky130_fd_sc_hd buffers, with the wordline and write enable overlapping for 0.83 ns at the cell (the macro's shortest overlap over the crossings is 0.879 ns, write_pulse bench at ff, 1.98 V and -40 C, commit 67e86ae) | all, 30 samples |
 | sa_offset | Column slice with a bitline source, its pins driven through sky130_fd_sc_hd buffers, and the output latch load, offset found by bisection in one run | all, 30 samples |
 | sa_mean_offset | The hand-written sense amplifier, whose pair fingers carry the drawn sa and sb, with no mismatch: its offset by bisection, and again with sa and sb taken off | all |
 | model | Error model from its own block benches: the develop window from a timing bench of the read path (flops, ctrl, decoder and one row against dummy_wl, se_delay and SAE's load, on VDDP through the header), the cell current, bitline, data-line and latch terms from column benches fitted over a fixed 0.45 ns, the offset's mean and spread from a ten-seed mismatch run of the extracted slice and the schematic amplifier with its drawn sa and sb, and the latch noise from .noise (an estimate). The whole macro's read is then run only to compare. Prints both bitline differentials, their error and the read error probability | all |
