@@ -59,7 +59,7 @@ only after an always-on delay. The first CLK edge may come 20 ns after SLEEP fal
 ## Results
 
 Every figure below comes from the `signoff run signoff/bidrow.toml` of `.ci/run` on commit
-6f22af1, in a fresh clone. The whole-macro benches simulate the extracted column slice with the
+7303e93, in a fresh clone. The whole-macro benches simulate the extracted column slice with the
 rest of the macro as schematic, with wire loads estimated from the kit's per-um figures and
 junction areas on every device (signoff calls this mix "schematic", because not every block is
 drawn). The cell's noise margins and the mean offset come from the schematic, the model from its
@@ -72,13 +72,13 @@ PASS. The datasheet (doc/datasheet.md) gives the same figures as a user guide.
 |---|---|---|---|
 | Checkerboard and inverse read back right, whole macro, typical | at least 512 bits | 512 bits | met |
 | Checkerboard and inverse read back right, whole macro, every corner | at least 512 bits | 512 bits at every corner | met |
-| Read access time, clock to valid data, extracted slice | at most 5 ns | 2.55 ns at ss_cold | met |
+| Read access time, clock to valid data, extracted slice | at most 5 ns | 2.99 ns at ss_cold | met |
 | Sense amplifier input offset sigma, untrimmed, fixed-seed mismatch, extracted slice | at most 12 mV | 7.18 mV at sf_cold, sigma of 30 samples | met |
-| Bitline differential at sense enable, extracted slice | at least 100 mV | 318 mV at fs_hot | met |
+| Bitline differential at sense enable, extracted slice | at least 100 mV | 227 mV at fs_hot | met |
 | Cell read static noise margin, lowest of a fixed-seed mismatch run, schematic | at least 140 mV | 306 mV at sf_cold sample 18 | met |
 | Standby current of the whole macro | at most 2 uA | 0.0270 uA at ff_hot | met |
-| Average supply current, alternating read and write at 20 MHz | at most 50 uA | 49.6 uA at tt | met |
-| Model's bitline differential at sense enable against transistors | at most 15 % | 2.75 % at fs_hot | met |
+| Average supply current, alternating read and write at 20 MHz | at most 50 uA | 47.8 uA at tt | met |
+| Model's bitline differential at sense enable against transistors | at most 15 % | 2.75 % at sf_cold | met |
 | Standby current of the whole macro, stretch | at most 0.8 uA | 0.0270 uA at ff_hot | met (stretch row) |
 | Hold noise margin, array alone at 1.1 V, stretch | at least 100 mV | 369 mV at sf_cold vdd=1.1 | met (stretch row) |
 | BIST self-checking bench around a behavioural memory | at most 0 failures | 0 | met |
@@ -92,11 +92,12 @@ PASS. The datasheet (doc/datasheet.md) gives the same figures as a user guide.
 | BIST routed: router DRC violations | at most 0 | 0 | met |
 | Word-unique preset read back after a wake from sleep, whole macro (project row) | at least 256 bits | 256 bits at every corner | met |
 | Words 0x55, 0x33 and 0x0F written through the D pins and read back, whole macro (project row) | at least 24 bits | 24 bits at every corner | met |
-| Sense amplifier latch-node differential at SAE (project row) | at least 72 mV | 130 mV at fs_hot | met |
+| Sense amplifier latch-node differential at SAE (project row) | at least 72 mV | 167 mV at ff_hot | met |
 | Preset pattern read back after the standby window and a wake (project row) | at least 256 bits | 256 bits at ff_hot | met |
 | SLPL falls within 15 ns of SLEEP (project row) | at most 15 ns | 12.0 ns at ss_cold | met |
-| Sense amplifier mean offset from the drawn pair's diffusion lengths, schematic with the drawn sa and sb (project row) | within 4 mV either way | -0.825 mV at ss_cold | met |
+| Sense amplifier mean offset from the drawn pair's diffusion lengths, schematic with the drawn sa and sb (project row) | within 4 mV either way | -0.825 mV at sf_cold | met |
 | A cell with mismatch flips on a write of 1 and of 0 through the mux and write driver (project row) | at least 2 writes | 2 writes in each of 30 samples at every corner | met |
+| Highest bitline differential at SAE, the read swing target's upper bound (project row) | at most 400 mV | 299 mV at ff_hot | met (stretch row) |
 
 The planted faults of that run:
 

@@ -74,7 +74,7 @@ the block benches and the access bench. They are listed in the crossings record 
 
 ## Performance
 
-Every figure below comes from the sign-off run of commit 6f22af1 (`signoff run
+Every figure below comes from the sign-off run of commit 7303e93 (`signoff run
 signoff/bidrow.toml` in a fresh clone, by `.ci/run`), unless the table says otherwise. "Macro" is
 the whole macro on transistors, with the drawn column slice from its capacitance extraction and the
 rest as schematic with junction areas and estimated wire loads. Each figure is the worst over the
@@ -83,19 +83,19 @@ five corners, and over the mismatch samples where the row has them.
 | Figure | Limit | Worst | At | Source |
 |---|---|---|---|---|
 | Checkerboard and inverse written and read back | 512 bits | 512 bits | every corner | macro |
-| Access time, CLK rising to valid Q | at most 5 ns | 2.55 ns | ss_cold | macro |
-| Bitline differential at SAE | at least 100 mV | 318 mV | fs_hot | macro |
-| Latch-node differential at SAE (project row) | at least 72 mV | 130 mV | fs_hot | macro |
+| Access time, CLK rising to valid Q | at most 5 ns | 2.99 ns | ss_cold | macro |
+| Bitline differential at SAE | at least 100 mV | 227 mV | fs_hot | macro |
+| Latch-node differential at SAE (project row) | at least 72 mV | 167 mV | ff_hot | macro |
 | Sense amplifier offset, sigma of 30 samples, untrimmed | at most 12 mV | 7.18 mV | sf_cold | extracted slice |
-| Sense amplifier mean offset from the drawn pair's diffusion lengths (project row) | within 4 mV either way | -0.825 mV | ss_cold | schematic amplifier with the drawn sa and sb |
+| Sense amplifier mean offset from the drawn pair's diffusion lengths (project row) | within 4 mV either way | -0.825 mV | sf_cold | schematic amplifier with the drawn sa and sb |
 | Cell read static noise margin, lowest of 30 samples | at least 140 mV | 306 mV | sf_cold | schematic cell |
 | Cell hold noise margin at 1.1 V (stretch) | at least 100 mV | 369 mV | sf_cold | schematic cell |
 | Write of 1 and of 0 through the mux and write driver, 30 samples | every sample | every sample | every corner | extracted slice and schematic cell |
 | Standby current | at most 2 uA | 27.0 nA | ff_hot | macro |
 | Standby current (stretch) | at most 0.8 uA | 27.0 nA | ff_hot | macro |
-| Average current, read and write alternating at 20 MHz | at most 50 uA | 49.6 uA | tt | macro |
+| Average current, read and write alternating at 20 MHz | at most 50 uA | 47.8 uA | tt | macro |
 | SLPL release after SLEEP falls (project row) | at most 15 ns | 12.0 ns | ss_cold | macro's sleep control |
-| Model against transistors, bitline differential at SAE | at most 15 % | 2.75 % | fs_hot | model and macro |
+| Model against transistors, bitline differential at SAE | at most 15 % | 2.75 % | sf_cold | model and macro |
 | BIST testbench failures | 0 | 0 | one run | RTL |
 | BIST unknown outputs after reset | 0 | 0 | one run | RTL |
 | BIST clock period | at most 20 ns | 20 ns | | flow |
