@@ -110,10 +110,21 @@ The planted faults of that run:
 | March C- element 4 run upward | bist_bench | caught (38 failures) |
 | Sense amplifier guard ring left untied (slice configuration) | LVS | caught |
 
+The design targets of the plan are goals in `signoff/bidrow.toml`, judged on the same run:
+
+| Goal | Target | Figure | Status |
+|---|---|---|---|
+| Average supply current at tt | at most 40 uA | 47.8 uA | open, in `signoff/pending` |
+| Bitline differential at SAE, lowest | at least 200 mV | 227 mV | met |
+| Bitline differential at SAE, highest | at most 400 mV | 299 mV | met |
+| Access time at ss_cold | at most 3 ns | 2.99 ns | met |
+| Sense amplifier offset sigma | at most 8 mV | 7.18 mV | met |
+| Cell read noise margin, lowest of 30 | at least 170 mV | 306 mV | met |
+| Standby current at ff_hot | at most 0.2 uA | 0.0270 uA | met |
+| Model against transistors | at most 7 % | 2.75 % | met |
+
 The average current keeps 2.2 uA of margin to its limit with the periphery's wires estimated at
-0.1 fF/um, and its 40 uA design target is listed in `signoff/pending` with its reason. The read
-swing's design target of 200 to 400 mV is met at every corner. The charge by block and the
-attempts are in the design notes.
+0.1 fF/um. The charge by block and the attempts to reach 40 uA are in the design notes.
 
 ## Getting started
 
