@@ -110,7 +110,8 @@ The planted faults of that run:
 | March C- element 4 run upward | bist_bench | caught (38 failures) |
 | Sense amplifier guard ring left untied (slice configuration) | LVS | caught |
 
-The design targets of the plan are goals in `signoff/bidrow.toml`, judged on the same run:
+The design targets of the plan are goals in `signoff/bidrow.toml`. The figures are those of the same
+run, which judged the first three goals; the last five were added after it.
 
 | Goal | Target | Figure | Status |
 |---|---|---|---|
