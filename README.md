@@ -64,9 +64,10 @@ rest of the macro as schematic, with wire loads estimated from the kit's per-um 
 junction areas on every device (signoff calls this mix "schematic", because not every block is
 drawn). The cell's noise margins and the mean offset come from the schematic, the model from its
 own block benches, and the BIST rows from RTL and the flow. Each gives the worst value over the
-corners and mismatch samples of its row, to three significant digits. The run ends SIGNOFF OPEN,
-with one planted fault listed in `signoff/pending`; the slice's own configuration ends SIGNOFF
-PASS. The datasheet (doc/datasheet.md) gives the same figures as a user guide.
+corners and mismatch samples of its row, to three significant digits. Every row is met. The run
+ended SIGNOFF FAIL on the SAE fault (below), which `signoff/pending` has listed since, with the
+average current goal open. The slice's own configuration ends SIGNOFF PASS. The datasheet
+(doc/datasheet.md) gives the same figures as a user guide.
 
 | Row | Limit | Worst figure | Status |
 |---|---|---|---|
@@ -103,8 +104,8 @@ The planted faults of that run:
 
 | Fault | Row it must fail | Result |
 |---|---|---|
-| SAE taken from the dummy wordline | latch_diff | caught (34.3 mV at ff_hot) |
-| SAE taken from the dummy wordline | model_bl_diff | caught (77 to 83 % off at every corner) |
+| SAE taken from the dummy wordline | latch_diff | not counted as caught: 2.67 to 8.88 mV at tt, ff_hot and fs_hot, but at ss_cold and sf_cold Q never switches and the access post stops on the missing edge (listed in signoff/pending) |
+| SAE taken from the dummy wordline | model_bl_diff | caught (99.3 to 187 % off at every corner) |
 | Cell pass gates at minimum length | read_snm | caught (86.5 mV at ff_hot) |
 | Cell pull-down equal to the pass gate | read_snm | not caught: the lowest read SNM stays at 199 mV (listed in signoff/pending) |
 | March C- element 4 run upward | bist_bench | caught (38 failures) |
@@ -195,42 +196,42 @@ about a second and the flow about 1.5 minutes on two cores.
 
 | Bench | Corner | Runs | CPU time (min) |
 |---|---|---|---|
-| access | ff_hot | 1 | 3.0 |
+| access | ff_hot | 1 | 4.0 |
 | access | fs_hot | 1 | 3.5 |
-| access | sf_cold | 1 | 2.9 |
-| access | ss_cold | 1 | 3.3 |
-| access | tt | 1 | 3.0 |
-| function | ff_hot | 1 | 13.5 |
-| function | fs_hot | 1 | 13.1 |
-| function | sf_cold | 1 | 15.6 |
-| function | ss_cold | 1 | 15.1 |
-| function | tt | 1 | 14.4 |
+| access | sf_cold | 1 | 3.5 |
+| access | ss_cold | 1 | 4.5 |
+| access | tt | 1 | 5.3 |
+| function | ff_hot | 1 | 18.1 |
+| function | fs_hot | 1 | 17.5 |
+| function | sf_cold | 1 | 20.5 |
+| function | ss_cold | 1 | 18.6 |
+| function | tt | 1 | 18.3 |
 | hold_snm | ff_hot_vdd_1.1 | 1 | 0.0 |
 | hold_snm | fs_hot_vdd_1.1 | 1 | 0.0 |
 | hold_snm | sf_cold_vdd_1.1 | 1 | 0.0 |
 | hold_snm | ss_cold_vdd_1.1 | 1 | 0.0 |
 | hold_snm | tt_vdd_1.1 | 1 | 0.0 |
-| model | ff_hot | 1 | 3.3 |
-| model | fs_hot | 1 | 3.2 |
-| model | sf_cold | 1 | 3.4 |
-| model | ss_cold | 1 | 3.3 |
-| model | tt | 1 | 3.4 |
-| patterns | ff_hot | 1 | 4.0 |
-| patterns | fs_hot | 1 | 3.7 |
-| patterns | sf_cold | 1 | 4.3 |
-| patterns | ss_cold | 1 | 4.2 |
-| patterns | tt | 1 | 4.2 |
-| power | tt | 1 | 1.9 |
+| model | ff_hot | 1 | 2.6 |
+| model | fs_hot | 1 | 2.6 |
+| model | sf_cold | 1 | 3.5 |
+| model | ss_cold | 1 | 3.5 |
+| model | tt | 1 | 2.7 |
+| patterns | ff_hot | 1 | 4.5 |
+| patterns | fs_hot | 1 | 4.3 |
+| patterns | sf_cold | 1 | 5.3 |
+| patterns | ss_cold | 1 | 4.7 |
+| patterns | tt | 1 | 4.6 |
+| power | tt | 1 | 2.0 |
 | sa_mean_offset | ff_hot | 1 | 0.1 |
 | sa_mean_offset | fs_hot | 1 | 0.1 |
 | sa_mean_offset | sf_cold | 1 | 0.1 |
 | sa_mean_offset | ss_cold | 1 | 0.1 |
 | sa_mean_offset | tt | 1 | 0.1 |
-| sa_offset | ff_hot | 30 | 3.9 |
-| sa_offset | fs_hot | 30 | 4.1 |
-| sa_offset | sf_cold | 30 | 3.9 |
-| sa_offset | ss_cold | 30 | 4.2 |
-| sa_offset | tt | 30 | 4.2 |
+| sa_offset | ff_hot | 30 | 4.3 |
+| sa_offset | fs_hot | 30 | 4.2 |
+| sa_offset | sf_cold | 30 | 4.5 |
+| sa_offset | ss_cold | 30 | 4.0 |
+| sa_offset | tt | 30 | 3.9 |
 | sleep_release | ff_hot | 1 | 0.0 |
 | sleep_release | fs_hot | 1 | 0.0 |
 | sleep_release | sf_cold | 1 | 0.0 |
@@ -241,13 +242,13 @@ about a second and the flow about 1.5 minutes on two cores.
 | snm | sf_cold | 30 | 0.1 |
 | snm | ss_cold | 30 | 0.1 |
 | snm | tt | 30 | 0.1 |
-| standby | ff_hot | 1 | 7.6 |
+| standby | ff_hot | 1 | 7.7 |
 | write_margin | ff_hot | 30 | 0.8 |
 | write_margin | fs_hot | 30 | 0.8 |
-| write_margin | sf_cold | 30 | 0.9 |
+| write_margin | sf_cold | 30 | 0.8 |
 | write_margin | ss_cold | 30 | 0.8 |
-| write_margin | tt | 30 | 0.8 |
-| all | | 487 | 159.4 |
+| write_margin | tt | 30 | 0.9 |
+| all | | 487 | 188.0 |
 
 No ngspice analysis in: bist, bist_flow.
 
