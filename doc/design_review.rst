@@ -557,7 +557,10 @@ first form of the kill, on every wordline driver.
        (se_delay fed from the dummy wordline) skips both the replica and the wait. With the patch
        the latch nodes hold 40.4 to 52.6 mV (per-driver kill) and 2.65 to 11.5 mV (predecode
        kill) at ff_hot and fs_hot, under the 72 mV row, and the model is 25.0 % off at fs_hot
-       with the per-driver kill (access and model benches on a patched copy).
+       with the per-driver kill (access and model benches on a patched copy). In the sign-off run
+       of 7303e93 the model fault is caught (99.3 to 187 % off), but the latch fault is not
+       counted: at ss_cold and sf_cold the faulty read never switches Q and the access post stops,
+       so the row has no value there (signoff/pending).
      - the faults sae_from_dummy_wordline and sae_from_dummy_wordline_model at every corner.
    * - K4
      - 0.1 fF/um is an isolated wire's figure. A neighbour at minimum spacing adds about

@@ -187,12 +187,13 @@ Inputs come from PWL sources through sky130_fd_sc_hd__buf_2 and each Q drives an
 macro's own. The stimulus, the array presets and the read strobes are written by
 `bidrow/stimulus.py`, and the array netlist by `spice/make_array.py`.
 
-The same run took 48 minutes on 8 cores (234 CPU-minutes in all, the slice's configuration and
-the planted faults included), over the specification's aim of 30 minutes. The planted faults take 18 minutes of it, mostly
-in reruns of the access and model benches. Each bench's ngspice analysis time
-per corner, from the logs of that run (`make cputime`), is below. The function bench sets the
-length of the row checks. The bist and bist_flow benches run no ngspice: the Icarus bench takes
-about a second and the flow about 1.5 minutes on two cores.
+The same run took 52 minutes on 8 cores (252 CPU-minutes in all by `time`, the slice's
+configuration and the planted faults included), over the specification's aim of 30 minutes. The
+row checks took 35 minutes and the planted faults 17. Each bench's ngspice analysis time per
+corner, from the logs of that run (`make cputime`), is below. The function bench sets the length
+of the row checks, at 17.5 to 20.5 CPU-minutes a corner against 13 to 16 before the read path
+changed, with the machine shared by other runs while it ran. The bist and bist_flow benches run no
+ngspice: the Icarus bench takes about a second and the flow about 1.5 minutes on two cores.
 
 | Bench | Corner | Runs | CPU time (min) |
 |---|---|---|---|

@@ -864,3 +864,22 @@ f1d61a5). With the planted SAE fault applied, the latch nodes hold 2.65 to 6.99 
 latch_diff row still catches it. The function bench at the other corners, the power bench at the
 other corners, the standby, sleep_release and write_margin benches, the model at the other corners
 and the fault at the other three corners were not run on this design.
+
+## The model's timing bench stalled at its start
+
+The first fresh-clone sign-off run of the read path with the predecode kill (commit 16044be)
+stopped the model bench at tt: its timing bench started with uic, so the flops' and the decoder's
+nodes began at 0 V under a full VDDP, and the time step fell to 1e-23 s in the first 0.1 ps. The
+same deck without uic, from its operating point with the cycle latch, precharged bitlines, latch
+nodes and the read row's cells held by .ic, ran in 10 s of analysis. The timing bench now starts
+that way, as the column bench already did, and the model reads 0.196 to 2.75 % from the
+transistors at the five corners (`signoff sim signoff/bidrow.toml model`, commit 7303e93).
+
+## The SAE fault breaks the read outright
+
+With SAE fired from the dummy wordline, the sense amplifier now fires before the cell has moved
+the latch nodes at all (2.67 to 8.88 mV at tt, ff_hot and fs_hot, sign-off run of 7303e93), so at
+ss_cold and sf_cold it resolves the wrong way and Q never switches. The access post then stops on
+the missing Q edge, the latch row has no value at those corners, and signoff does not count the
+catch. The fault stays in `signoff/pending` until the post reports a missing Q edge as a lower
+bound on the access time and still prints the latch figures.
