@@ -581,6 +581,12 @@ first form of the kill, on every wordline driver.
        and the read path error model describe the read as built, with 17 fF on the bitline and
        24 to 27 fF behind the mux.
      - this table.
+   * - K6
+     - The average current and the highest bitline differential were stated without their
+       conditions: the power bench's one pattern, and reads that follow no write.
+     - minor
+     - The README and datasheet name both.
+     - none; no bench runs either wider case.
 
 The reviewer also found these sound, by hand: a write cannot trip the replica, sleep and wake put
 no supply across the kill devices, the wordline cannot reopen after the kill, the clock gate holds

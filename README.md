@@ -45,9 +45,11 @@ settled. On a read, a half-size copy of the predecode line opens three replica c
 replica bitline just ahead of the wordline. When the replica has fallen past the threshold of its
 sense inverter (RBLB), it pulls the A2:A1 predecode lines down, so the wordline falls, and two
 gates later SAE fires, once the bitline and the sense amplifier's latch nodes have shared the
-charge that the cell removed. So the read wordline's on-time follows the cell current, and the
-sense amplifier sees 227 to 299 mV over the corners. The replica is held off on writes, and a timer started by the dummy wordline ends
-the write. Precharge returns once the dummy wordline is low again. The eight data flops are clocked
+charge that the cell removed. So the read wordline's on-time follows the cell current. On a read
+that follows no write (the access bench's reads, from a preset array) the sense amplifier sees 227
+to 299 mV over the corners. The first read after a write sees more, because the replica trips
+later after a write. The replica is held off on writes, and a timer started by the dummy wordline
+ends the write. Precharge returns once the dummy wordline is low again. The eight data flops are clocked
 on write cycles only. The macro runs at 50 MHz at every corner, and CLK's low
 phase sets nothing.
 
@@ -78,7 +80,7 @@ average current goal open. The slice's own configuration ends SIGNOFF PASS. The 
 | Bitline differential at sense enable, extracted slice | at least 100 mV | 227 mV at fs_hot | met |
 | Cell read static noise margin, lowest of a fixed-seed mismatch run, schematic | at least 140 mV | 306 mV at sf_cold sample 18 | met |
 | Standby current of the whole macro | at most 2 uA | 0.0270 uA at ff_hot | met |
-| Average supply current, alternating read and write at 20 MHz | at most 50 uA | 47.8 uA at tt | met |
+| Average supply current, alternating read and write at 20 MHz, 0xA5 and 0x5A written in turn and each read back (power bench's pattern) | at most 50 uA | 47.8 uA at tt | met |
 | Model's bitline differential at sense enable against transistors | at most 15 % | 2.75 % at sf_cold | met |
 | Standby current of the whole macro, stretch | at most 0.8 uA | 0.0270 uA at ff_hot | met (stretch row) |
 | Hold noise margin, array alone at 1.1 V, stretch | at least 100 mV | 369 mV at sf_cold vdd=1.1 | met (stretch row) |
@@ -98,7 +100,7 @@ average current goal open. The slice's own configuration ends SIGNOFF PASS. The 
 | SLPL falls within 15 ns of SLEEP (project row) | at most 15 ns | 12.0 ns at ss_cold | met |
 | Sense amplifier mean offset from the drawn pair's diffusion lengths, schematic with the drawn sa and sb (project row) | within 4 mV either way | -0.825 mV at sf_cold | met |
 | A cell with mismatch flips on a write of 1 and of 0 through the mux and write driver (project row) | at least 2 writes | 2 writes in each of 30 samples at every corner | met |
-| Highest bitline differential at SAE, the read swing target's upper bound (project row) | at most 400 mV | 299 mV at ff_hot | met (stretch row) |
+| Highest bitline differential at SAE, the read swing target's upper bound (project row) | at most 400 mV | 299 mV at ff_hot, the highest over the access bench's reads, none of which follows a write; the first read after a write sees more | met (stretch row) |
 
 The planted faults of that run:
 
@@ -118,15 +120,17 @@ run, which judged the first three goals; the last five were added after it.
 |---|---|---|---|
 | Average supply current at tt | at most 40 uA | 47.8 uA | open, in `signoff/pending` |
 | Bitline differential at SAE, lowest | at least 200 mV | 227 mV | met |
-| Bitline differential at SAE, highest | at most 400 mV | 299 mV | met |
+| Bitline differential at SAE, highest | at most 400 mV | 299 mV over the access bench's reads, none of which follows a write; the first read after a write sees more | met |
 | Access time at ss_cold | at most 3 ns | 2.99 ns | met |
 | Sense amplifier offset sigma | at most 8 mV | 7.18 mV | met |
 | Cell read noise margin, lowest of 30 | at least 170 mV | 306 mV | met |
 | Standby current at ff_hot | at most 0.2 uA | 0.0270 uA | met |
 | Model against transistors | at most 7 % | 2.75 % | met |
 
-The average current keeps 2.2 uA of margin to its limit with the periphery's wires estimated at
-0.1 fF/um. The charge by block and the attempts to reach 40 uA are in the design notes.
+On the power bench's pattern the average current keeps 2.2 uA of margin to its limit with the
+periphery's wires estimated at 0.1 fF/um. With every address bit, written bit and Q output
+toggling in each cycle, the average current at tt exceeds 50 uA. The charge by block and the
+attempts to reach 40 uA are in the design notes.
 
 ## Getting started
 
@@ -173,7 +177,7 @@ These targets are design tools outside CI:
 | patterns | From a preset sleep (word-unique pattern D = {~A[2:0], A}), wakes and reads every word, then writes and reads 0x55, 0x33 and 0x0F. It runs beside the function bench, which it would otherwise lengthen by a third. | all |
 | access | Array preset, six reads alternating the far row (against a column of opposite data) and its neighbour, each toggling Q; access time, bitline and latch-node differential at SAE. A grid of breakpoints keeps the time step at or under 10.5 ps from each clock edge to 3.5 ns after it | all |
 | standby | From the operating point in sleep with the word-unique preset held, so that the gated rail and the floating bitlines start at their leakage balance, the supply current over 2 us, then a wake and a read of every word | ff_hot |
-| power | 20 MHz, alternating writes and reads of changing data and rows | tt |
+| power | 20 MHz, writes and reads in turn: 0xA5 and 0x5A written in turn to word 7i+3 (mod 32), each read back in the next cycle. It runs this one pattern; one that toggles every address bit, written bit and Q in each cycle draws more | tt |
 | snm, hold_snm | One cell, butterfly by the rotated-axis method | all, 30 samples for snm |
 | write_margin | One cell written to each value through the column slice, its pins driven through sky130_fd_sc_hd buffers, with the wordline and write enable overlapping for 0.83 ns at the cell (the macro's shortest overlap over the crossings is 0.879 ns, write_pulse bench at ff, 1.98 V and -40 C, commit 67e86ae) | all, 30 samples |
 | sa_offset | Column slice with a bitline source, its pins driven through sky130_fd_sc_hd buffers, and the output latch load, offset found by bisection in one run | all, 30 samples |

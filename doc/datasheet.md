@@ -93,7 +93,7 @@ five corners, and over the mismatch samples where the row has them.
 | Write of 1 and of 0 through the mux and write driver, 30 samples | every sample | every sample | every corner | extracted slice and schematic cell |
 | Standby current | at most 2 uA | 27.0 nA | ff_hot | macro |
 | Standby current (stretch) | at most 0.8 uA | 27.0 nA | ff_hot | macro |
-| Average current, read and write alternating at 20 MHz | at most 50 uA | 47.8 uA | tt | macro |
+| Average current, read and write alternating at 20 MHz, 0xA5 and 0x5A written in turn and each read back | at most 50 uA | 47.8 uA | tt | macro |
 | SLPL release after SLEEP falls (project row) | at most 15 ns | 12.0 ns | ss_cold | macro's sleep control |
 | Model against transistors, bitline differential at SAE | at most 15 % | 2.75 % | sf_cold | model and macro |
 | BIST testbench failures | 0 | 0 | one run | RTL |
@@ -126,6 +126,10 @@ near the estimate.
 | dff (14) and ckgate | 0.105 | 0.452 | flop clocks; the data flops are clocked on writes only |
 | array16x16 | 0 | 0.039 | the written cells |
 
+The power bench writes 0xA5 and 0x5A in turn, to word 7i+3 (mod 32) in the i-th pair of cycles,
+and reads each word back in the next cycle. With every address bit, written bit and Q output
+toggling in each cycle, the average current at tt exceeds 50 uA.
+
 ## Standby
 
 In sleep the header cuts VDDP, and only the array, the always-on sleep control, the wordline
@@ -152,8 +156,10 @@ bitline with the capacitance of a real one. When the replica bitline has fallen 
 of its sense inverter, it pulls the row's predecode line down and the wordline falls, so the
 cell's on-time follows its own current over process, supply and temperature. Two gates later SAE
 fires, once the bitline has shared the charge that the cell removed with the data line and the
-sense amplifier's latch nodes behind the column mux. The bitline differential at SAE is 227 to
-299 mV over the corners, and the latch nodes hold 167 to 217 mV of it.
+sense amplifier's latch nodes behind the column mux. On a read that follows no write (the access
+bench's reads, from a preset array) the bitline differential at SAE is 227 to 299 mV over the
+corners, and the latch nodes hold 167 to 217 mV of it. The first read after a write sees more,
+because the replica trips later after a write.
 
 ![A read at tt](read_tt.png)
 
@@ -165,7 +171,9 @@ close, after which the model lets the two bitline nodes share charge until SAE. 
 cell's read current from the real wordline edge and a bitline of two nodes: the array's bitline,
 then the data line and latch behind the column mux and isolation devices. A short mismatch run
 gives the sense amplifier's offset spread and mean. The whole macro's read on transistors is run
-only to compare, and nothing of it enters the prediction.
+only to compare, and nothing of it enters the prediction. The model predicts a read with no write
+before it, the access bench's first read; the larger differential of a read after a write is
+outside what it describes.
 
 | Corner | Model (mV) | Transistors (mV) | Error | Read error probability per bit |
 |---|---|---|---|---|

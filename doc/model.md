@@ -5,7 +5,9 @@ the chance that one bit reads wrong. It runs as the `model` bench of `signoff/bi
 calls `python3 -m bidrow.model run` once at every corner. The prediction comes from block benches
 alone, which the command simulates at the corner it is given, so every term belongs to that corner
 and none is shared with another bench. The same command then runs the whole macro's read of the
-access stimulus, only to compare, and nothing of that read enters the prediction.
+access stimulus, only to compare, and nothing of that read enters the prediction. It describes a
+read with no write before it, the access bench's first read; the larger differential of the
+first read after a write, whose replica trips later, is outside what it describes.
 
 ## Equations
 
