@@ -177,7 +177,7 @@ These targets are design tools outside CI:
 | patterns | From a preset sleep (word-unique pattern D = {~A[2:0], A}), wakes and reads every word, then writes and reads 0x55, 0x33 and 0x0F. It runs beside the function bench, which it would otherwise lengthen by a third. | all |
 | access | Array preset, six reads alternating the far row (against a column of opposite data) and its neighbour, each toggling Q; access time, bitline and latch-node differential at SAE. A grid of breakpoints keeps the time step at or under 10.5 ps from each clock edge to 3.5 ns after it | all |
 | standby | From the operating point in sleep with the word-unique preset held, so that the gated rail and the floating bitlines start at their leakage balance, the supply current over 2 us, then a wake and a read of every word | ff_hot |
-| power | 20 MHz, writes and reads in turn: 0xA5 and 0x5A written in turn to word 7i+3 (mod 32), each read back in the next cycle. It runs this one pattern; one that toggles every address bit, written bit and Q in each cycle draws more | tt |
+| power | 20 MHz, a write and a read in each pair of cycles: 0xA5 and 0x5A written in turn to word 7i+3 (mod 32), each read back in the next cycle. It runs this one pattern; one that toggles every address bit, written bit and Q in each cycle draws more | tt |
 | snm, hold_snm | One cell, butterfly by the rotated-axis method | all, 30 samples for snm |
 | write_margin | One cell written to each value through the column slice, its pins driven through sky130_fd_sc_hd buffers, with the wordline and write enable overlapping for 0.83 ns at the cell (the macro's shortest overlap over the crossings is 0.879 ns, write_pulse bench at ff, 1.98 V and -40 C, commit 67e86ae) | all, 30 samples |
 | sa_offset | Column slice with a bitline source, its pins driven through sky130_fd_sc_hd buffers, and the output latch load, offset found by bisection in one run | all, 30 samples |
