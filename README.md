@@ -48,7 +48,7 @@ gates later SAE fires, once the bitline and the sense amplifier's latch nodes ha
 charge that the cell removed. So the read wordline's on-time follows the cell current. On a read
 that follows no write (the access bench's reads, from a preset array) the sense amplifier sees 227
 to 299 mV over the corners. The first read after a write sees more, because the replica trips
-later after a write. The replica is held off on writes, and a timer started by the dummy wordline
+later after a write; no bench of the project measures that read. The replica is held off on writes, and a timer started by the dummy wordline
 ends the write. Precharge returns once the dummy wordline is low again. The eight data flops are clocked
 on write cycles only. The macro runs at 50 MHz at every corner, and CLK's low
 phase sets nothing.
@@ -129,8 +129,8 @@ run, which judged the first three goals; the last five were added after it.
 
 On the power bench's pattern the average current keeps 2.2 uA of margin to its limit with the
 periphery's wires estimated at 0.1 fF/um. With every address bit, written bit and Q output
-toggling in each cycle, the average current at tt exceeds 50 uA. The charge by block and the
-attempts to reach 40 uA are in the design notes.
+toggling in each cycle, the average current at tt exceeds 50 uA; no bench of the project runs
+that pattern. The charge by block and the attempts to reach 40 uA are in the design notes.
 
 ## Getting started
 

@@ -128,7 +128,8 @@ near the estimate.
 
 The power bench writes 0xA5 and 0x5A in turn, to word 7i+3 (mod 32) in the i-th pair of cycles,
 and reads each word back in the next cycle. With every address bit, written bit and Q output
-toggling in each cycle, the average current at tt exceeds 50 uA.
+toggling in each cycle, the average current at tt exceeds 50 uA. No bench of the project runs
+that pattern.
 
 ## Standby
 
@@ -159,7 +160,8 @@ fires, once the bitline has shared the charge that the cell removed with the dat
 sense amplifier's latch nodes behind the column mux. On a read that follows no write (the access
 bench's reads, from a preset array) the bitline differential at SAE is 227 to 299 mV over the
 corners, and the latch nodes hold 167 to 217 mV of it. The first read after a write sees more,
-because the replica trips later after a write.
+because the replica trips later after a write. No bench of the project reads after a write and
+measures the differential.
 
 ![A read at tt](read_tt.png)
 
