@@ -587,6 +587,15 @@ first form of the kill, on every wordline driver.
      - minor
      - The README and datasheet name both.
      - none; no bench runs either wider case.
+   * - K7
+     - The guard ring's tap ran out to the column slice's sides, flush with its psdm, so psdm
+       enclosed it by 0 um where psd.5a asks 0.125 um. The kit's KLayout deck has no such rule
+       and Magic's full rules passed it.
+     - serious
+     - The ring's tap now stops 0.125 um in from each side, and its psdm widens to enclose it
+       inside by 0.125 um. DRC and LVS of the slice pass (``signoff run signoff/col_slice.toml
+       --only drc,lvs``).
+     - the implant enclosure test in ``tests/test_layout.py``, with its planted ring patch.
 
 The reviewer also found these sound, by hand: a write cannot trip the replica, sleep and wake put
 no supply across the kill devices, the wordline cannot reopen after the kill, the clock gate holds

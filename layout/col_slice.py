@@ -7,6 +7,7 @@ import sys
 import klayout.db as db
 
 WIDTH = 6.8
+EDGE = 0.125  # psdm and nsdm enclose diffusion and tap by 0.125 (psd.5a, nsd.5a), so both stay in by this
 
 # kit layers (libs.tech/klayout/tech/sky130A.lyp)
 LAYER = {
@@ -362,20 +363,20 @@ def ring(y):
     """Guard ring round the cross-coupled pair; y is the ring's bottom."""
     top = y + RING_HEIGHT
 
-    # draw the p+ ring, contacted all round
-    box("tap", 0, y, WIDTH, y + 0.29)
-    box("tap", 0, top - 0.29, WIDTH, top)
-    box("tap", 0, y, 0.255, top)
-    box("tap", WIDTH - 0.255, y, WIDTH, top)
-    licon_row(y + 0.145, 0.15, WIDTH - 0.15)
-    licon_row(top - 0.145, 0.15, WIDTH - 0.15)
-    for x in (0.145, WIDTH - 0.145):
+    # draw the p+ ring, contacted all round, 0.125 in from the slice's sides: psdm ends at the sides
+    box("tap", EDGE, y, WIDTH - EDGE, y + 0.29)
+    box("tap", EDGE, top - 0.29, WIDTH - EDGE, top)
+    box("tap", EDGE, y, EDGE + 0.255, top)
+    box("tap", WIDTH - EDGE - 0.255, y, WIDTH - EDGE, top)
+    licon_row(y + 0.145, EDGE + 0.15, WIDTH - EDGE - 0.15)
+    licon_row(top - 0.145, EDGE + 0.15, WIDTH - EDGE - 0.15)
+    for x in (EDGE + 0.145, WIDTH - EDGE - 0.145):
         licons(x, y + 0.35, top - 0.35)
         box("li", x - 0.085, y + 0.06, x + 0.085, top - 0.06)
     box("psdm", 0, y - 0.125, WIDTH, y + 0.415)
     box("psdm", 0, top - 0.415, WIDTH, top + 0.125)
-    box("psdm", 0, y - 0.125, 0.38, top + 0.125)
-    box("psdm", WIDTH - 0.38, y - 0.125, WIDTH, top + 0.125)
+    box("psdm", 0, y - 0.125, EDGE + 0.38, top + 0.125)
+    box("psdm", WIDTH - EDGE - 0.38, y - 0.125, WIDTH, top + 0.125)
 
     # Draw the pair on one diffusion, running up the axis. Its own implant is drawn here and kept
     # out of the merged ones, so that it never joins the foot switch's across the ring.

@@ -205,3 +205,81 @@ def test_layout_without_pair_fails(tmp_path):
     gds = boxes_gds(tmp_path / "short.gds", [(0, 0, 1, 3)], [(-0.2, 0.5, 1.2, 0.65)])
     with pytest.raises(GeometryError, match="0 diffusions"):
         measure_pair(gds)
+
+
+# Implant enclosure. The kit's KLayout deck has no psd.5a or nsd.5a rule, and Magic's full rules
+# let a tap end flush with its psdm at the slice's side, so this check stands in for both rules.
+IMPLANTS = {"psdm": (94, 20), "nsdm": (93, 44)}
+ACTIVE = {"diffusion": (65, 20), "tap": (65, 44)}
+ENCLOSURE = 0.125
+
+
+def implant_shortfalls(gds):
+    """Places where psdm or nsdm encloses the diffusion or tap under it by less than 0.125 um.
+
+    No butting tap is exempted: the slice has none."""
+    gds = pathlib.Path(gds)
+    if not gds.is_file():
+        raise GeometryError(f"no layout at {gds}")
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+
+    def region(layer):
+        return db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
+
+    active = {name: region(layer) for name, layer in ACTIVE.items()}
+    if all(shapes.is_empty() for shapes in active.values()):
+        raise GeometryError(f"no diffusion or tap in {gds}")
+    grow = round(ENCLOSURE / layout.dbu)
+    found = []
+    for implant, layer in IMPLANTS.items():
+        cover = region(layer)
+        for name, shapes in active.items():
+            short = ((shapes & cover).sized(grow) - cover).merged()
+            for polygon in short.each():
+                box = polygon.bbox().to_dtype(layout.dbu)
+                found.append(f"{implant} round {name}: ({box.left:g}, {box.bottom:g}; {box.right:g}, {box.top:g})")
+    return found
+
+
+def test_implants_enclose_the_drawn_diffusion_and_tap(tmp_path):
+    gds = tmp_path / "col_slice.gds"
+    subprocess.run([sys.executable, str(ROOT / "layout" / "col_slice.py"), str(gds)], cwd=ROOT, check=True)
+    found = implant_shortfalls(gds)
+    print("\n".join(found) or "every implant encloses its diffusion and tap by 0.125 um")
+    assert found == []
+
+
+def test_ring_tap_at_the_slice_sides_is_caught(tmp_path):
+    # the planted patch draws the guard ring's tap out to the slice's sides, flush with its psdm
+    copy = tmp_path / "layout"
+    copy.mkdir()
+    (copy / "col_slice.py").write_text((ROOT / "layout" / "col_slice.py").read_text())
+    subprocess.run(["git", "apply", str(CASES / "ring_tap_at_sides.patch")], cwd=tmp_path, check=True)
+    gds = tmp_path / "col_slice.gds"
+    subprocess.run([sys.executable, str(copy / "col_slice.py"), str(gds)], cwd=ROOT, check=True)
+    found = implant_shortfalls(gds)
+    print("\n".join(found))
+    assert len(found) == 2
+    assert all(line.startswith("psdm round tap") for line in found)
+    assert {line.split("(")[1].split(",")[0] for line in found} == {"-0.125", "6.8"}
+
+
+def test_known_enclosures_are_measured(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("taps")
+    # a tap enclosed by 0.125 all round, and one that ends flush with its psdm on the right
+    for x in (0.0, 2.0):
+        cell.shapes(layout.layer(*ACTIVE["tap"])).insert(db.DBox(x + 0.125, 0.125, x + 1.125, 0.415))
+    cell.shapes(layout.layer(*IMPLANTS["psdm"])).insert(db.DBox(0, 0, 1.25, 0.54))
+    cell.shapes(layout.layer(*IMPLANTS["psdm"])).insert(db.DBox(2.0, 0, 3.125, 0.54))
+    gds = tmp_path / "taps.gds"
+    layout.write(str(gds))
+    assert implant_shortfalls(gds) == ["psdm round tap: (3.125, 0; 3.25, 0.54)"]
+
+
+def test_enclosure_of_a_missing_layout_fails(tmp_path):
+    with pytest.raises(GeometryError, match="no layout"):
+        implant_shortfalls(tmp_path / "missing.gds")

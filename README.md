@@ -154,7 +154,9 @@ generated files equal their generators' output, draws the column slice (`make la
 cores) and prints `signoff/pending`. Every ngspice run of the whole macro holds about 2.3 GB, so a
 machine needs that much memory for each core that CI uses. The drawn slice
 has a configuration of its own, `signoff/col_slice.toml`, with its DRC, LVS, extraction, offset
-row and planted layout fault.
+row and planted layout fault. Neither the kit's KLayout deck nor Magic's full rules check that psdm
+and nsdm enclose the diffusion and tap under them by 0.125 um (psd.5a, nsd.5a), so
+`tests/test_layout.py` checks that on the drawn slice, with a planted case of its own.
 
 These targets are design tools outside CI:
 

@@ -883,3 +883,12 @@ ss_cold and sf_cold it resolves the wrong way and Q never switches. The access p
 the missing Q edge, the latch row has no value at those corners, and signoff does not count the
 catch. The fault stays in `signoff/pending` until the post reports a missing Q edge as a lower
 bound on the access time and still prints the latch figures.
+
+## The guard ring's tap ended flush with its implant
+
+The sense amplifier's guard ring drew its p+ tap out to both sides of the column slice, where its
+psdm also ends, so psdm enclosed the tap by 0 um against psd.5a's 0.125 um. Neither the kit's
+KLayout deck nor Magic's full rules check that enclosure, so the slice's DRC passed. The tap now
+stops 0.125 um in from each side (`EDGE` in the layout script), and the ring's side implant widens
+by as much, so each slice closes its own ring and the psdm stays continuous from slice to slice.
+A test measures every implant's enclosure of diffusion and tap in the drawn slice.
