@@ -60,7 +60,7 @@ only after an always-on delay. The first CLK edge may come 20 ns after SLEEP fal
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/bidrow.toml` of `.ci/run` on commit
+Every figure below but the offset sigma comes from the `signoff run signoff/bidrow.toml` of `.ci/run` on commit
 7303e93, in a fresh clone. The whole-macro benches simulate the extracted column slice with the
 rest of the macro as schematic, with wire loads estimated from the kit's per-um figures and
 junction areas on every device (signoff calls this mix "schematic", because not every block is
@@ -68,7 +68,10 @@ drawn). The cell's noise margins and the mean offset come from the schematic, th
 own block benches, and the BIST rows from RTL and the flow. Each gives the worst value over the
 corners and mismatch samples of its row, to three significant digits. Every row is met. The run
 ended SIGNOFF FAIL on the SAE fault (below), which `signoff/pending` has listed since, with the
-average current goal open. The slice's own configuration ends SIGNOFF PASS. The datasheet
+average current goal open. The slice's own configuration ends SIGNOFF PASS. The same run on
+commit ba6f5f2, after the guard ring's tap moved 0.125 um in from the slice's sides, gave every
+worst figure of the table below to the same three digits but the offset sigma, 7.16 mV, which the
+table gives from that run; it ended SIGNOFF OPEN with the SAE fault and the goal listed. The datasheet
 (doc/datasheet.md) gives the same figures as a user guide.
 
 | Row | Limit | Worst figure | Status |
@@ -76,7 +79,7 @@ average current goal open. The slice's own configuration ends SIGNOFF PASS. The 
 | Checkerboard and inverse read back right, whole macro, typical | at least 512 bits | 512 bits | met |
 | Checkerboard and inverse read back right, whole macro, every corner | at least 512 bits | 512 bits at every corner | met |
 | Read access time, clock to valid data, extracted slice | at most 5 ns | 2.99 ns at ss_cold | met |
-| Sense amplifier input offset sigma, untrimmed, fixed-seed mismatch, extracted slice | at most 12 mV | 7.18 mV at sf_cold, sigma of 30 samples | met |
+| Sense amplifier input offset sigma, untrimmed, fixed-seed mismatch, extracted slice | at most 12 mV | 7.16 mV at sf_cold, sigma of 30 samples (run of ba6f5f2) | met |
 | Bitline differential at sense enable, extracted slice | at least 100 mV | 227 mV at fs_hot | met |
 | Cell read static noise margin, lowest of a fixed-seed mismatch run, schematic | at least 140 mV | 306 mV at sf_cold sample 18 | met |
 | Standby current of the whole macro | at most 2 uA | 0.0270 uA at ff_hot | met |
@@ -122,7 +125,7 @@ run, which judged the first three goals; the last five were added after it.
 | Bitline differential at SAE, lowest | at least 200 mV | 227 mV | met |
 | Bitline differential at SAE, highest | at most 400 mV | 299 mV over the access bench's reads, none of which follows a write; the first read after a write sees more | met |
 | Access time at ss_cold | at most 3 ns | 2.99 ns | met |
-| Sense amplifier offset sigma | at most 8 mV | 7.18 mV | met |
+| Sense amplifier offset sigma | at most 8 mV | 7.16 mV (run of ba6f5f2) | met |
 | Cell read noise margin, lowest of 30 | at least 170 mV | 306 mV | met |
 | Standby current at ff_hot | at most 0.2 uA | 0.0270 uA | met |
 | Model against transistors | at most 7 % | 2.75 % | met |

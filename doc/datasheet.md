@@ -78,7 +78,10 @@ Every figure below comes from the sign-off run of commit 7303e93 (`signoff run
 signoff/bidrow.toml` in a fresh clone, by `.ci/run`), unless the table says otherwise. "Macro" is
 the whole macro on transistors, with the drawn column slice from its capacitance extraction and the
 rest as schematic with junction areas and estimated wire loads. Each figure is the worst over the
-five corners, and over the mismatch samples where the row has them.
+five corners, and over the mismatch samples where the row has them. The same run on commit
+ba6f5f2, after the guard ring's tap moved 0.125 um in from the slice's sides, gave every worst
+figure of the table below to the same three digits but the offset sigma, which the table gives
+from that run.
 
 | Figure | Limit | Worst | At | Source |
 |---|---|---|---|---|
@@ -86,7 +89,7 @@ five corners, and over the mismatch samples where the row has them.
 | Access time, CLK rising to valid Q | at most 5 ns | 2.99 ns | ss_cold | macro |
 | Bitline differential at SAE | at least 100 mV | 227 mV | fs_hot | macro |
 | Latch-node differential at SAE (project row) | at least 72 mV | 167 mV | ff_hot | macro |
-| Sense amplifier offset, sigma of 30 samples, untrimmed | at most 12 mV | 7.18 mV | sf_cold | extracted slice |
+| Sense amplifier offset, sigma of 30 samples, untrimmed | at most 12 mV | 7.16 mV | sf_cold | extracted slice, run of ba6f5f2 |
 | Sense amplifier mean offset from the drawn pair's diffusion lengths (project row) | within 4 mV either way | -0.825 mV | sf_cold | schematic amplifier with the drawn sa and sb |
 | Cell read static noise margin, lowest of 30 samples | at least 140 mV | 306 mV | sf_cold | schematic cell |
 | Cell hold noise margin at 1.1 V (stretch) | at least 100 mV | 369 mV | sf_cold | schematic cell |
