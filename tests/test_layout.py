@@ -43,14 +43,19 @@ def read_fingers(path):
     return fingers
 
 
-def measure_pair(gds):
-    """sa, sb of every gate and the area and perimeter of every region on the pair's diffusion."""
+def read_layout(gds):
+    """The layout in a GDS file and its top cell."""
     gds = pathlib.Path(gds)
     if not gds.is_file():
         raise GeometryError(f"no layout at {gds}")
     layout = db.Layout()
     layout.read(str(gds))
-    top = layout.top_cell()
+    return layout, layout.top_cell()
+
+
+def measure_pair(gds):
+    """sa, sb of every gate and the area and perimeter of every region on the pair's diffusion."""
+    layout, top = read_layout(gds)
     diffusion = db.Region(top.begin_shapes_rec(layout.layer(65, 20))).merged()
     poly = db.Region(top.begin_shapes_rec(layout.layer(66, 20))).merged()
     scale = layout.dbu
@@ -218,12 +223,7 @@ def implant_shortfalls(gds):
     """Places where psdm or nsdm encloses the diffusion or tap under it by less than 0.125 um.
 
     No butting tap is exempted: the slice has none."""
-    gds = pathlib.Path(gds)
-    if not gds.is_file():
-        raise GeometryError(f"no layout at {gds}")
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
+    layout, top = read_layout(gds)
 
     def region(layer):
         return db.Region(top.begin_shapes_rec(layout.layer(*layer))).merged()
