@@ -120,11 +120,16 @@ def compare(fingers, drawn):
 
 
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
+def slice_gds(tmp_path_factory):
     gds = tmp_path_factory.mktemp("layout") / "col_slice.gds"
     print("drawing the column slice")
     subprocess.run([sys.executable, str(ROOT / "layout" / "col_slice.py"), str(gds)], cwd=ROOT, check=True)
-    return measure_pair(gds)
+    return gds
+
+
+@pytest.fixture(scope="module")
+def drawn(slice_gds):
+    return measure_pair(slice_gds)
 
 
 def boxes_gds(path, diffusion, gates):
@@ -243,10 +248,8 @@ def implant_shortfalls(gds):
     return found
 
 
-def test_implants_enclose_the_drawn_diffusion_and_tap(tmp_path):
-    gds = tmp_path / "col_slice.gds"
-    subprocess.run([sys.executable, str(ROOT / "layout" / "col_slice.py"), str(gds)], cwd=ROOT, check=True)
-    found = implant_shortfalls(gds)
+def test_implants_enclose_the_drawn_diffusion_and_tap(slice_gds):
+    found = implant_shortfalls(slice_gds)
     print("\n".join(found) or "every implant encloses its diffusion and tap by 0.125 um")
     assert found == []
 
