@@ -60,8 +60,8 @@ only after an always-on delay. The first CLK edge may come 20 ns after SLEEP fal
 
 ## Results
 
-Every figure below but the offset sigma comes from the `signoff run signoff/bidrow.toml` of `.ci/run` on commit
-7303e93, in a fresh clone. The whole-macro benches simulate the extracted column slice with the
+Every figure below but the offset sigma comes from the `signoff run signoff/bidrow.toml` of
+`.ci/run` on commit 7303e93, in a fresh clone. The whole-macro benches simulate the extracted column slice with the
 rest of the macro as schematic, with wire loads estimated from the kit's per-um figures and
 junction areas on every device (signoff calls this mix "schematic", because not every block is
 drawn). The cell's noise margins and the mean offset come from the schematic, the model from its
